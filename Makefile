@@ -1,0 +1,25 @@
+RTL_BUILD = build/rtl
+COSIM = $(RTL_BUILD)/eldra_correction_cosim.vvp
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: rtl test converter check
+
+rtl: $(COSIM)
+
+$(COSIM): rtl/eldra_correction.sv benches/cosim/eldra_correction_cosim.sv
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -s eldra_correction_cosim -o $@ $^
+
+test:
+	python3 -m pytest -q tests
+
+# The whole converter at the typical corner
+converter: rtl
+	signoff sim signoff/eldra.toml converter --corner tt
+
+# Tests, then every sign-off configuration, then what is still open
+check: rtl
+	python3 -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending

@@ -1,0 +1,65 @@
+* ELDRA whole converter on a full-scale ramp
+
+.include $ROOT/cells/mdac_core.spice
+.include $ROOT/cells/mdac_stage.spice
+.include $ROOT/cells/flash2b.spice
+.include $ROOT/cells/eldra_adc.spice
+.include $ROOT/benches/cosim/correction.inc
+
+* RAMP
+* Reset for 1 us, ten settling periods, then 128 conversions from -0.51 V to +0.51 V
+* differential, slightly past full scale so that both end codes are reached.
+.param period=40n tramp0=1.4u tramp1={1.4u + 128*40n} vfs=0.51 vcm=0.6
+
+.include $ROOT/benches/include/sources.inc
+
+* INPUT
+VIP inps 0 pwl(0 {vcm-vfs/2} {tramp0} {vcm-vfs/2} {tramp1} {vcm+vfs/2})
+RIP inps vinp 50
+VIN inns 0 pwl(0 {vcm+vfs/2} {tramp0} {vcm+vfs/2} {tramp1} {vcm-vfs/2})
+RIN inns vinn 50
+
+XADC vdd vddd 0 vinp vinn vrefp vrefn phi1 phi2 rst_n d1h d1l d2h d2l d3h d3l d4h d4l t0 t1 t2 clkd eldra_adc
+
+* CORRECTION LOGIC
+* The RTL runs in Icarus; 5 fF a line stands in for the wiring and input pins of the
+* synthesised logic.
+XCOR clkd rst_n d1h d1l d2h d2l d3h d3l d4h d4l t0 t1 t2 dout0 dout1 dout2 dout3 dout4 dout5 dvalid correction_cosim
+XW1 d1h 0 cparasitic c=5f
+XW2 d1l 0 cparasitic c=5f
+XW3 d2h 0 cparasitic c=5f
+XW4 d2l 0 cparasitic c=5f
+XW5 d3h 0 cparasitic c=5f
+XW6 d3l 0 cparasitic c=5f
+XW7 d4h 0 cparasitic c=5f
+XW8 d4l 0 cparasitic c=5f
+XW9 t0 0 cparasitic c=5f
+XW10 t1 0 cparasitic c=5f
+XW11 t2 0 cparasitic c=5f
+XW12 clkd 0 cparasitic c=5f
+
+.tran 1n 6.68u
+.control
+set num_threads=1
+save vinp vinn xadc.xs1.se clkd dvalid dout0 dout1 dout2 dout3 dout4 dout5 vdd vdd#branch vrefp vrefn xadc.r1p xadc.r1n xadc.r4p xadc.r4n
+run
+
+* WAVEFORMS FOR THE CODE CHECK
+let p1e = v(xadc.xs1.se)
+let ivdd = -i(VDD)
+set wr_singlescale
+set wr_vecnames
+wrdata converter_wave.txt vinp vinn p1e clkd dvalid dout0 dout1 dout2 dout3 dout4 dout5 ivdd vdd
+
+* REFERENCE AND COMMON MODES OVER THE RAMP
+let vrefd = v(vrefp) - v(vrefn)
+let cm1v = (v(xadc.r1p) + v(xadc.r1n))/2
+let cm4v = (v(xadc.r4p) + v(xadc.r4n))/2
+meas tran vref avg vrefd from=1.4u to=6.52u
+meas tran cm1 avg cm1v from=1.4u to=6.52u
+meas tran cm4 avg cm4v from=1.4u to=6.52u
+echo "vref_v = $&vref"
+echo "cm1_v = $&cm1"
+echo "cm4_v = $&cm4"
+.endc
+.end

@@ -1,0 +1,37 @@
+.subckt bias IB1 IB2 IB3 IB4 VCMI VDD VSS
+
+* BETA MULTIPLIER
+* Long devices keep the mirrors accurate; MN2 is four MN1 in parallel, so the loop
+* settles at gm1 = 1/R (K = 4) and the current tracks the rppd sheet resistance.
+XMN1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN2 VBP VBN SR VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+XMP1 VBN VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XMP2 VBP VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XRS SR VSS VSS rppd w=1u l=40u
+
+* START-UP
+* The weak pull-up lifts SU while VBN is dead, and MS1 then draws current through the
+* PMOS mirror; once VBN rises MS3 pulls SU to ground and MS1 turns off.
+XMS2 SU VSS VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS3 SU VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1 VBP SU VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* OTA BIAS OUTPUTS
+* Each sinks 10 uA from the diode-connected PMOS of one OTA
+XMO1 IB1 VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMO2 IB2 VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMO3 IB3 VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMO4 IB4 VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* OTA INPUT COMMON MODE
+* A mirrored 10 uA into rppd sets VCMI near 0.3 V; the capacitor absorbs the top-plate
+* charge of four stages.
+XMP3 VCMI VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XRC VCMI VSS VSS rppd w=1u l=120u
+XCC VCMI VSS cap_cmim w=36u l=36u
+
+* WIRE LOADS
+XW1 VBN VSS cparasitic c=20f
+XW2 VBP VSS cparasitic c=10f
+XW3 VCMI VSS cparasitic c=30f
+.ends bias

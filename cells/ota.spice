@@ -1,0 +1,109 @@
+.subckt ota INP INN OUTP OUTN VCMO IB CKS CKS_B CKA CKA_B RSTA VDD VSS
+
+* BIAS
+XMB IB IB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit, 10 uA at Vdsat 0.18 V
+XMBN VBN IB VDD VDD sg13_lv_pmos w=3.625u l=0.5u ng=1 as=1.233p ad=1.233p ps=7.93u pd=7.93u ; 9 uA, one eighth of a fold sink
+XMND VBN VBN VSS VSS sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; one finger of XMSP
+XMBC VCN IB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA
+XMCD VCN VCN VSS VSS sg13_lv_nmos w=1.1u l=6u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u ; fold nodes 30 to 70 mV above the sink Vdsat
+XMNL VBPL VBN VSS VSS sg13_lv_nmos w=6.62u l=4u ng=1 as=2.251p ad=2.251p ps=13.92u pd=13.92u ; 10 uA
+XMPD VBPL VBPL VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; two fingers of XMPP
+XMNP VCP VBN VSS VSS sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 5 uA
+XMQD VCP VCP VDD VDD sg13_lv_pmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; fold sources 50 mV out of triode
+
+* INPUT PAIR
+* The tail carries the pair and the bleed. The bleed closes the first-stage common
+* mode loop on a common node, so its mismatch adds no offset, and it mirrors XM2P
+* (same 2 um fingers), so the first-stage output sits at the Vgs that gives the
+* second stage four times the bleed current.
+XMT TAIL IB VDD VDD sg13_lv_pmos w=36u l=0.5u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u ; 90 uA
+XMBL TAIL CMG VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; about 28 uA
+XM1P FP INP TAIL TAIL sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 32 um2 for offset, weak inversion
+XM1N FN INN TAIL TAIL sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+
+* FOLDED CASCODE
+* The pair drains into low-impedance fold nodes, so its Cgd carries no Miller
+* multiplication into the loop. With the drains on the high-gain node, that Cgd held
+* the loop gain near 41 dB.
+XMSP FP VBN VSS VSS sg13_lv_nmos w=48u l=4u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; 72 uA, 192 um2 for offset
+XMSN FN VBN VSS VSS sg13_lv_nmos w=48u l=4u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XMCP D1P VCN FP VSS sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; weak inversion, Vdsat near 0.12 V
+XMCN D1N VCN FN VSS sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMQP D1P VCP QP VDD sg13_lv_pmos w=24u l=0.3u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+XMQN D1N VCP QN VDD sg13_lv_pmos w=24u l=0.3u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+XMPP QP VBPL VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; 40 uA, long for offset
+XMPN QN VBPL VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+
+* FIRST-STAGE COMMON-MODE SENSE
+XRSP D1P CMG VSS rhigh w=0.5u l=300u ; 0.8 Mohm, 1.2 uS across the first stage
+XRSN D1N CMG VSS rhigh w=0.5u l=300u
+XCSP CMG D1P cap_cmim w=2.6u l=2.6u ; 10 fF bypass keeps the local loop single-pole
+XCSN CMG D1N cap_cmim w=2.6u l=2.6u
+
+* SECOND STAGE
+XM2P OUTP D1P VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; four times XMBL
+XM2N OUTN D1N VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XM3P OUTP VC VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; twelve units, Vdsat 0.19 V
+XM3N OUTN VC VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+
+* MILLER COMPENSATION
+* Rz of about 5 kohm puts a left-half-plane zero just above the loop crossover
+XRZP D1P ZP VSS rppd w=2u l=40u
+XRZN D1N ZN VSS rppd w=2u l=40u
+XCCP ZP OUTP cap_cmim w=13.5u l=13.5u ; 0.27 pF, loop crossover 67 MHz at both ss corners
+XCCN ZN OUTN cap_cmim w=13.5u l=13.5u
+
+* SWITCHED-CAPACITOR CMFB
+* Equal sense and refresh capacitors move half of the common-mode error a period,
+* so the outputs settle within ten periods of the reset release.
+XCMP VC OUTP cap_cmim w=6.3u l=6.3u ; 60 fF
+XCMN VC OUTN cap_cmim w=6.3u l=6.3u
+XCRP RTP RBP cap_cmim w=6.3u l=6.3u
+XCRN RTN RBN cap_cmim w=6.3u l=6.3u
+XSAPN RBP CKA OUTP VSS sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSAPP RBP CKA_B OUTP VDD sg13_lv_pmos w=1u l=0.15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSANN RBN CKA OUTN VSS sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSANP RBN CKA_B OUTN VDD sg13_lv_pmos w=1u l=0.15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSCPN RTP CKA VC VSS sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSCPP RTP CKA_B VC VDD sg13_lv_pmos w=1u l=0.15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSCNN RTN CKA VC VSS sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSCNP RTN CKA_B VC VDD sg13_lv_pmos w=1u l=0.15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSMPN RBP CKS VCMO VSS sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSMPP RBP CKS_B VCMO VDD sg13_lv_pmos w=1u l=0.15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSMNN RBN CKS VCMO VSS sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSMNP RBN CKS_B VCMO VDD sg13_lv_pmos w=1u l=0.15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSBPN RTP CKS IB VSS sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSBPP RTP CKS_B IB VDD sg13_lv_pmos w=1u l=0.15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSBNN RTN CKS IB VSS sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSBNP RTN CKS_B IB VDD sg13_lv_pmos w=1u l=0.15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* RESET
+* The first-stage outputs are also shorted. With the outputs clamped while the
+* network amplifies, the first stage would otherwise rail and push its current
+* imbalance into the VCMO tap.
+XIR RSTA_B RSTA VDD VSS sg13g2_inv_1
+XRCN VC RSTA IB VSS sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRCP VC RSTA_B IB VDD sg13_lv_pmos w=1u l=0.15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRDN D1P RSTA D1N VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; near 0.5 V only the NMOS conducts
+XRDP D1P RSTA_B D1N VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XROPN OUTP RSTA VCMO VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XROPP OUTP RSTA_B VCMO VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRONN OUTN RSTA VCMO VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRONP OUTN RSTA_B VCMO VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* WIRE LOADS
+XWFP FP VSS cparasitic c=3f
+XWFN FN VSS cparasitic c=3f
+XWD1P D1P VSS cparasitic c=3f
+XWD1N D1N VSS cparasitic c=3f
+XWOUTP OUTP VSS cparasitic c=5f
+XWOUTN OUTN VSS cparasitic c=5f
+XWVC VC VSS cparasitic c=5f
+XWTAIL TAIL VSS cparasitic c=5f
+XWCMG CMG VSS cparasitic c=2f
+XWIB IB VSS cparasitic c=5f
+XWVBN VBN VSS cparasitic c=2f
+XWVCN VCN VSS cparasitic c=2f
+XWVCP VCP VSS cparasitic c=2f
+XWVBPL VBPL VSS cparasitic c=2f
+.ends ota

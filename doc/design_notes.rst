@@ -1,0 +1,73 @@
+Design notes
+============
+
+Each entry records a failure met while building ELDRA, its cause and the fix. Figures
+name the run that gave them; all come from schematic simulations in ngspice.
+
+Kit and simulator
+-----------------
+
+- **Wide single-finger devices.** A 36 um PMOS switch drawn as one finger measured
+  29 kohm at 0.65 V (ss_cold), against 0.75 kohm for the same width in four fingers.
+  The kit's models leave their fitted range for single fingers much wider than
+  10 um. Every device wider than 4 um is split with ``ng``.
+- **Figures named with the bench.** A deck that printed ``startup.time_us = ...``
+  gave no figure, because the sign-off tool reads ``name = number`` and adds the
+  bench name itself. Every deck and post script prints bare names.
+- **Dead bias reported as a crash.** The first start-up bench quit when the bias did
+  not start, which a planted fault cannot be caught by. The bench now reports a bias
+  that never starts as unsettled over the whole run (7 us).
+- **Maximum time step.** ngspice takes the print step as its largest internal step,
+  so ``.tran 0.1n`` held the converter at 750 accepted points a period. The
+  converter and residue decks use a 1 ns print step; the step is then set by the
+  edges themselves.
+
+Clocking and stage logic
+------------------------
+
+- **Late phase too close to the early one.** The delay gate alone gave 0.25 ns at tt
+  between the early and late phases. A 15 fF cap_cmim on its output brings the gap
+  to 0.30 ns at tt, 0.48 ns at ss_cold and 0.20 ns at ff_cold (scratch clock deck
+  of clockgen and stage_logic).
+- **Comparators firing before the top plates opened.** With the comparator clock
+  buffered from the clock generator's inverted early phase, it rose 30 ps before the
+  local early phase fell at tt. The comparator clock is now the inverted local early
+  phase, one gate after it.
+
+OTA
+---
+
+- **Miller-multiplied pair capacitance.** A plain two-stage OTA with the pair's
+  drains on the high-gain node held the loop gain to 40.5 dB at tt with 62 dB of
+  OTA gain, because the pair's gate-drain capacitance (26 fF) was multiplied onto the
+  summing node. The first stage was changed to a folded cascode, whose fold nodes
+  are low impedance.
+- **NMOS-cascoded loads.** Less than 50 mV of headroom at ss_hot put the loads in
+  triode (48 dB). Abandoned for the folded cascode.
+- **First-stage common mode by a trim device.** The second-stage current moved by
+  0.9 to 2.1 times across corners. It is now set by an NMOS bleed from the tail
+  node, matched to the second-stage NMOS.
+- **Phase margin at ss_hot.** 57.9 deg with a 0.8 kohm nulling resistor; 5.2 kohm
+  and a retuned Cc give 65.7 deg (``ota_loop`` at ss_hot).
+- **Reset with the clocks running.** With the outputs clamped to VCMO while the
+  network amplified, the first stage railed and the second-stage imbalance pulled
+  the VCMO tap and the output common mode to 0.16 V. RSTA now also shorts the
+  first-stage outputs, and the CMFB sense and refresh capacitors are equal. At
+  ss_cold VCMO still sags by about 60 mV during reset, and the output common mode
+  settles about seven periods after release.
+- **Loop-gain bench.** 1e9 H loop-break inductors caused "timestep too small" in the
+  transient that follows the AC runs at ff_cold; the bench lowers them to 1 H first.
+  A floating node had made the operating point fall back to a transient one, which
+  the bench's servo check now catches.
+
+Correction logic and measurement code
+-------------------------------------
+
+- **Test expectation.** The co-simulation test first expected code 22 for digits
+  (0, 2, 0, 2) and one flash bit, which is 21. The expectation was wrong, not the RTL.
+- **Edge the tests could not see.** The synthetic DOUT first changed 1 ns after the
+  clock edge, so a script that read at the rising edge would still have passed. The
+  change was moved to 3 ns after the edge.
+- **Spurious fall in a test wave.** Removing one sampling fall from a synthetic wave
+  left a slow extra fall that the script counted. The held-high stretch was extended
+  to the next rising edge.
