@@ -35,9 +35,9 @@ IPN 0 inp dc 0 ac 0 180
 XNEXT outp outn nxp nxn nop non vrefp vrefn vcmi hi hi lo lo hi lo hi lo hi lo hi vdd 0 mdac_network
 RNOP nop vcmo 10k
 RNON non vcmo 10k
-* Two comparator inputs on each output, about 10 fF of gate each
-XKP outp 0 cparasitic c=20f
-XKN outn 0 cparasitic c=20f
+* The next stage's two comparators, in reset while it samples
+XKH outp outn th1p th1n lo kh khb khr vdd 0 comparator
+XKL outp outn th1n th1p lo kl klb klr vdd 0 comparator
 
 * OPERATING POINT
 * The loops are closed only through capacitors, so their DC states come through

@@ -1,11 +1,9 @@
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from waves import WaveError, at, falling_crossings, read_wave
+from waves import WaveError, at, falling_crossings, read_run
 
 WAVE_FILE = "residue_wave.txt"
 COLUMNS = ("time", "vinp", "vinn", "sample", "read", "r1p", "r1n", "d1h", "d1l", "vdd", "vrefp", "vrefn")
@@ -68,12 +66,8 @@ def evaluate(wave, args):
 
 def main(argv=None):
     args = arguments(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("residue_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
     try:
-        result = evaluate(read_wave(Path(folder) / WAVE_FILE, COLUMNS), args)
+        result = evaluate(read_run(WAVE_FILE, COLUMNS), args)
     except WaveError as error:
         print(f"residue_post: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,6 @@
+import os
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -60,3 +62,11 @@ def at(wave, name, instants):
     return np.interp(instants, wave["time"], wave[name])
 
 
+
+
+def read_run(wave_file, columns):
+    """The named waveform file of the run that signoff points SIGNOFF_DIR at."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveError("SIGNOFF_DIR is not set")
+    return read_wave(Path(folder) / wave_file, columns)
