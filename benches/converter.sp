@@ -38,7 +38,12 @@ XW10 t1 0 cparasitic c=5f
 XW11 t2 0 cparasitic c=5f
 XW12 clkd 0 cparasitic c=5f
 
-.tran 1n 6.68u
+* POWER-UP
+* The run starts from zero with the supplies applied, not from an operating point. At
+* ss_cold the operating-point search fails in every mode that ngspice offers (the
+* reference nodes go to NaN), while the power-up converges at every corner. RST_N
+* stays low for the first microsecond, which covers the bias start-up.
+.tran 1n 6.68u uic
 .control
 set num_threads=1
 save vinp vinn xadc.xs1.se clkd dvalid dout0 dout1 dout2 dout3 dout4 dout5 vdd vdd#branch vrefp vrefn xadc.r1p xadc.r1n xadc.r4p xadc.r4n

@@ -60,6 +60,44 @@ OTA
   A floating node had made the operating point fall back to a transient one, which
   the bench's servo check now catches.
 
+Comparator
+----------
+
+- **Kit NAND in the set-reset latch.** Its gate load depended on the held state, so a
+  decision at 1 mV overdrive repeated the previous one. The StrongARM outputs now
+  drive the grounded NMOS of a custom NAND latch.
+- **Slow regeneration at ss_cold.** Minimum-length latch devices sit near threshold at
+  1.08 V and -20 C (regeneration time constant about 110 ps). A Vt(L) sweep gave
+  0.42 V at L = 0.25 um for NMOS at ss_cold against 0.54 V at 0.13 um, so the input
+  and NMOS latch devices use 0.25 um. The PMOS latch stays at 0.13 um, because longer
+  PMOS added more capacitance than their lower threshold was worth.
+- **Memory through the drains.** Without the drain precharge the previous decision
+  leaked into the next one by more than 1 mV, so the full precharge stays.
+- **State-dependent load.** The set PMOS loaded the StrongARM outputs differently in
+  the two held states and moved the threshold by 0.7 to 1.5 mV towards the opposite
+  of the last decision. Balancing capacitors (1 um PMOS) leave +-0.3 mV.
+- **Latch at mid-rail after the operating point.** It biased the ff_cold offset by
+  1.9 mV. The bench starts every run with Q low by ``.ic``, because ``.nodeset`` did
+  not hold.
+- **Kickback onto the reference taps.** Each decision stepped a 1 pF tap by 12 mV,
+  and eight comparators share a tap pair. Cross-coupled cancellation devices on each
+  input bring the step to about 5 mV and the threshold shift to under 0.1 mV.
+- **Decision time at the ss corners, unmet.** At 1 mV overdrive the decision takes
+  0.78 ns at ss_cold and 0.70 ns at ss_hot (``comparator`` bench, 40 samples), against
+  the 0.5 ns budget of the plan. The latch alone regenerates with about 60 ps; the
+  set-reset latch and the ready gate add about 200 ps. Output buffers, an equaliser
+  in place of the precharge, and other device sizes were tried and were slower. Ready
+  gating keeps the late decision out of C1, so the cost is amplification time.
+
+Converter run time
+------------------
+
+- **CPU time of the converter bench.** The whole converter holds about a thousand
+  PSP devices, and ngspice spends about 12 us a device on each Newton iteration. With
+  a 0.1 ns print step a 200 ns stretch took 232 s; a 1 ns print step cut the accepted
+  points by 40 %. Looser tolerances (``reltol`` of 3e-3, trapezoidal integration)
+  gained under 20 % and were not taken.
+
 Correction logic and measurement code
 -------------------------------------
 
