@@ -40,9 +40,9 @@ XW12 clkd 0 cparasitic c=5f
 
 * POWER-UP
 * The run starts from zero with the supplies applied, not from an operating point. At
-* ss_cold the operating-point search fails in every mode that ngspice offers (the
-* reference nodes go to NaN), while the power-up converges at every corner. RST_N
-* stays low for the first microsecond, which covers the bias start-up.
+* ss_cold the operating-point search failed in gmin stepping, source stepping and the
+* transient operating point (the reference nodes went to NaN), while the power-up
+* converged. RST_N stays low for the first microsecond, which covers the bias start-up.
 .tran 1n 6.68u uic
 .control
 set num_threads=1
