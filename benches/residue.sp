@@ -26,7 +26,10 @@ XIB4 ib4 0 cap_cmim w=5u l=5u
 XD1 q1 d1h vdd 0 sg13g2_buf_1
 XD2 q2 d1l vdd 0 sg13g2_buf_1
 
-.tran 1n {1.4u + 35*period}
+* POWER-UP
+* As in the converter bench, the run starts from zero with the supplies applied,
+* because the operating-point search fails at ss_cold.
+.tran 1n {1.4u + 35*period} uic
 .control
 set num_threads=1
 save vinp vinn xs1.se xs2.se r1p r1n d1h d1l vdd vrefp vrefn
