@@ -98,6 +98,13 @@ Converter run time
   points by 40 %. Looser tolerances (``reltol`` of 3e-3, trapezoidal integration)
   gained under 20 % and were not taken.
 
+- **Operating point at ss_cold.** The converter and residue benches failed their
+  operating point at ss_cold: gmin stepping, source stepping and the transient
+  operating point all failed, with the reference nodes at NaN, and a longer
+  pseudo-transient (``optran``) failed the same way. The switched-capacitor nodes
+  have no DC path while both phases are low. Both benches now power up from zero
+  (``uic``) with RST_N low for the first microsecond, which converged at ss_cold.
+
 Correction logic and measurement code
 -------------------------------------
 
