@@ -21,5 +21,7 @@ converter: rtl
 check: rtl
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "SWITCH ON-RESISTANCE AT SS_COLD (printed, no row)"
+	signoff sim signoff/eldra.toml switch_ron --corner ss_cold
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
