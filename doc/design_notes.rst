@@ -96,7 +96,13 @@ Converter run time
   PSP devices, and ngspice spends about 12 us a device on each Newton iteration. With
   a 0.1 ns print step a 200 ns stretch took 232 s; a 1 ns print step cut the accepted
   points by 40 %. Looser tolerances (``reltol`` of 3e-3, trapezoidal integration)
-  gained under 20 % and were not taken.
+  gained under 20 % and were not taken. The 16-conversion timing run at tt, with the
+  0.1 ns print step and sharing the machine with other runs, had not finished after
+  35 minutes of CPU time and was stopped, so the estimate came from the 200 ns
+  profile instead. A whole converter run takes more than 40 minutes of CPU time at
+  ss_cold (a run stopped at its 45-minute limit), well past the 30 minutes that the
+  plan allows it. The bench limit is 90 minutes so that the rows are judged at all;
+  the run time itself stays a miss of the plan's CPU budget.
 
 - **Operating point at ss_cold.** The converter and residue benches failed their
   operating point at ss_cold: gmin stepping, source stepping and the transient
