@@ -1,5 +1,9 @@
 // Packs the correction logic's ports into the one input and one output vector that d_cosim takes.
-`timescale 1ps/1ps
+`timescale 1ns/1ns
+// ngspice rejects an analog step now and then after Icarus has moved on, and the
+// shim reports any step back longer than one Icarus tick as an error. A 1 ns tick
+// covers those steps (under 10 ps seen, never above the 1 ns maximum step), and the
+// logic has no delays of its own to lose.
 
 // ivlng maps the first node of an XSPICE vector to the most significant bit of the port.
 // The ranges ascend so that bit k is the k-th node of the instance.

@@ -39,7 +39,46 @@ Two choices differ from a textbook pipelined ADC, both because of the 1.2 V supp
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from schematic simulations (no layout is drawn yet) in the
+`signoff run` of `.ci/run` on a clean clone, worst over the corners tt, ss_cold,
+ss_hot and ff_cold unless a row names fewer. Mismatch rows use fixed seeds.
+
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+CONVERTER_ROWS
+| Stage-1 residue error | at most 10 mV | 9.96 mV | ss_cold | met |
+| Stage-1 residue error, ten mismatch samples | at most 10 mV | 11.2 mV (two samples over) | tt | not met |
+| Stage-1 residue error at 40 MS/s (stretch) | at most 10 mV | 126 mV | ss_cold | not met |
+| OTA loop gain at DC | at least 50 dB | 54.1 dB | ss_hot | met |
+| OTA loop phase margin | at least 60 deg | 65.2 deg | ss_hot | met |
+| CMFB loop phase margin | at least 45 deg | 74.6 deg | ss_cold | met |
+| Bias settling after the supply ramp | at most 2 us | 0.111 us | ss_hot | met |
+| Comparator offset, 40 samples | sigma at most 20 mV | 7.03 mV | ss_hot | met |
+| SNDR, SFDR, model agreement (model) | see the specification | model not built | | open |
+| Input-referred noise and its self-test | see the specification | estimate not built | | open |
+| Correction logic bench, reset test and flow | see the specification | not built | | open |
+
+Figures that carry no row, from the same run:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| OTA loop unity-gain frequency (MHz) | 88.7 | 67.7 | 67.2 | 113.6 |
+| Feedback factor at 10 MHz | 0.311 | 0.331 | 0.325 | 0.293 |
+| OTA supply current (uA) | 453 | 304 | 382 | 549 |
+| Comparator decision at 1 mV overdrive, worst of 40 (ns) | 0.42 | 0.79 | 0.72 | 0.27 |
+| On-chip VREFP - VREFN in the residue bench (V) | 0.4992 | 0.4993 | 0.4993 | 0.4991 |
+| Bias current to each OTA (uA) | 9.84 | 6.34 | 9.43 | 10.66 |
+
+The switch sweep (`switch_ron`, printed by `make check`) gives at most 989 ohm for the
+input gates and 1685 ohm for the flip, zero-short and reset gates over 0.35 to 0.85 V
+at ss_cold.
+
+Design targets of the plan that are missed, none of them a row of the specification:
+the comparator decides in 0.79 ns at ss_cold against 0.5 ns, the OTA's open-loop gain
+at ss_hot is 67.4 dB against 68 dB and its GBW 173 MHz against 190 MHz (from the
+`ota_loop` bench), and a whole converter run takes well over the 30 minutes of CPU
+time planned for it. `doc/design_notes.rst` has the causes.
+
 
 ## Using it
 
@@ -48,7 +87,7 @@ The project needs the machine's ngspice 45, Icarus Verilog, the IHP SG13G2 kit u
 specification; only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means
 that everything that failed is listed, with its reason, in `signoff/pending`.
 
-Run the whole converter at the typical corner (about an hour on one core):
+Run the whole converter at the typical corner (more than an hour on one core):
 
     make converter
 
