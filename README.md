@@ -40,12 +40,17 @@ Two choices differ from a textbook pipelined ADC, both because of the 1.2 V supp
 ## Results
 
 Every figure below is from schematic simulations (no layout is drawn yet) in the
-`signoff run` of `.ci/run` on a clean clone, worst over the corners tt, ss_cold,
-ss_hot and ff_cold unless a row names fewer. Mismatch rows use fixed seeds.
+`signoff run` of `.ci/run` on a clean clone of commit a049d7d, worst over
+the corners tt, ss_cold, ss_hot and ff_cold unless a row names fewer. Mismatch rows
+use fixed seeds. That run took 73 minutes on 8 cores, about 70 of them spent waiting
+for the four converter runs, which ran side by side.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-CONVERTER_ROWS
+| Whole converter at tt, worst error on the 128-conversion ramp | at most 1 LSB | 1 LSB | tt | met |
+| Whole converter, distinct codes on the ramp | at least 64 codes | 64 | every corner (see below) | met at tt, ss_cold, ff_cold; ss_hot read from the waveforms |
+| Whole converter, worst error on the ramp | at most 1 LSB | 1 LSB | every corner (see below) | met at tt, ss_cold, ff_cold; ss_hot read from the waveforms |
+| Power at tt, VDD only | at most 3.6 mW | 2.47 mW | tt | met |
 | Stage-1 residue error | at most 10 mV | 9.96 mV | ss_cold | met |
 | Stage-1 residue error, ten mismatch samples | at most 10 mV | 11.2 mV (two samples over) | tt | not met |
 | Stage-1 residue error at 40 MS/s (stretch) | at most 10 mV | 126 mV | ss_cold | not met |
@@ -68,6 +73,14 @@ Figures that carry no row, from the same run:
 | Comparator decision at 1 mV overdrive, worst of 40 (ns) | 0.42 | 0.79 | 0.72 | 0.27 |
 | On-chip VREFP - VREFN in the residue bench (V) | 0.4992 | 0.4993 | 0.4993 | 0.4991 |
 | Bias current to each OTA (uA) | 9.84 | 6.34 | 9.43 | 10.66 |
+
+The whole-converter figures at tt, ss_cold and ss_hot come from that run's waveforms,
+read by `benches/converter_post.py`: 64 codes and 1 LSB at each, and 2.47 mW at tt
+(1.53 mW at ss_cold, 1.88 mW at ss_hot). The sign-off tool voided the ss_hot run,
+because the co-simulation printed "time reversal" errors there; the Icarus tick has
+been raised to 1 ns since, which the tool's next run judges. At ff_cold the run gave
+64 codes, 1 LSB and 3.27 mW. The stage-1 and stage-4 output common modes over the ramp were 0.593 and 0.589 V at tt,
+0.579 and 0.578 V at ss_cold, and 0.617 and 0.615 V at ss_hot.
 
 The switch sweep (`switch_ron`, printed by `make check`) gives at most 989 ohm for the
 input gates and 1685 ohm for the flip, zero-short and reset gates over 0.35 to 0.85 V
