@@ -83,11 +83,13 @@ says so, and its rows stand in ``signoff/pending``.
    * - R8
      - The converter run's CPU time was budgeted only at its cheap end.
      - serious
-     - The converter starts from the operating point, each run must finish
-       within 30 minutes (45 as the hard limit), and the converter's fault
-       aims at function_typical alone.
-     - Per-run times in ``build/signoff/eldra/report.json`` and the timed CI
-       run.
+     - The plan had the converter start from the operating point and finish
+       within 30 minutes. The operating point fails at ss_cold, so the bench
+       powers up from zero, and a run takes about 70 minutes beside the other
+       benches (1 ns print step already taken). The bench limit is 105 minutes,
+       so this budget is not met. The planted fault aims at a short bench.
+     - Per-run times in ``build/signoff/eldra/report.json``; the clean-clone
+       CI run took 73 minutes in all.
    * - R9
      - At 40 MS/s the amplification window leaves 2.2 time constants.
      - minor
