@@ -60,6 +60,18 @@ OTA
   A floating node had made the operating point fall back to a transient one, which
   the bench's servo check now catches.
 
+Stage residue
+-------------
+
+- **Residue with mismatch, unmet (attempt 1 of 3).** In the clean-clone CI run the
+  worst of ten fixed-seed samples at tt is 11.2 mV (sample 4), with sample 6 at
+  10.7 mV and the rest from 4.3 to 9.4 mV, against 10 mV; without mismatch the
+  stage reaches 4.4 mV at tt and 9.96 mV at ss_cold. The spread follows the OTA's
+  input offset (0.81 mV sigma from 30 ``ota_loop`` samples), which the stage's
+  1/beta of about 3 carries to the output. The first cut uses a 32 um2 input pair and
+  192 um2 fold sinks. The levers left are offset storage in the OTA or larger C1 and
+  C2; neither has been tried yet.
+
 Comparator
 ----------
 
