@@ -62,8 +62,6 @@ def at(wave, name, instants):
     return np.interp(instants, wave["time"], wave[name])
 
 
-
-
 def read_run(wave_file, columns):
     """The named waveform file of the run that signoff points SIGNOFF_DIR at."""
     folder = os.environ.get("SIGNOFF_DIR")
