@@ -9,7 +9,7 @@
 * RAMP
 * Reset for 1 us, ten settling periods, then 128 conversions from -0.51 V to +0.51 V
 * differential, slightly past full scale so that both end codes are reached.
-.param period=40n tramp0=1.4u tramp1={1.4u + 128*40n} vfs=0.51 vcm=0.6
+.param period=40n nonoverlap=1n tramp0=1.4u tramp1={1.4u + 128*40n} vfs=0.51 vcm=0.6
 
 .include $ROOT/benches/include/sources.inc
 

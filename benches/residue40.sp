@@ -3,7 +3,7 @@
 .include $ROOT/cells/mdac_core.spice
 .include $ROOT/cells/mdac_stage.spice
 
-.param period=25n
+.param period=25n nonoverlap=1.5n
 .include $ROOT/benches/include/sources.inc
 
 * INPUTS

@@ -1,10 +1,23 @@
 """Writes residue_inputs.inc, the held input levels of the residue benches."""
 from pathlib import Path
 
-# Outermost first, alternating in sign, with both sides of +-125 mV and +-250 mV
-MAGNITUDES = [0.5, 0.46, 0.42, 0.38, 0.34, 0.3, 0.26, 0.251, 0.249, 0.22, 0.18, 0.14,
-              0.126, 0.124, 0.1, 0.06, 0.02]
-LEVELS = [sign * magnitude for magnitude in MAGNITUDES for sign in (-1, 1)]
+VREF = 0.5
+
+# MEASURED LEVELS
+# Full scale, both sides of +-125 mV and +-250 mV, and a few levels between
+MEASURED = [0.5, -0.5, 0.251, -0.251, 0.249, -0.249, 0.126, -0.126, 0.124, -0.124,
+            0.38, -0.38, 0.18, -0.18, 0.06, -0.06, 0.02]
+
+
+def residue(level):
+    k = 1 if level > VREF / 4 else -1 if level < -VREF / 4 else 0
+    return 2 * level - k * VREF
+
+
+# Each measured level follows the input whose residue is the opposite full scale, so
+# that the stage amplifies its largest step into every measured residue.
+LEVELS = [level for measured in MEASURED
+          for level in (-VREF if residue(measured) > 0 else VREF, measured)]
 
 
 def deck_text():
