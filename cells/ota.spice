@@ -77,6 +77,13 @@ XSBPP RTP CKS_B IB VDD sg13_lv_pmos w=1u l=0.15u ng=1 as=0.34p ad=0.34p ps=2.68u
 XSBNN RTN CKS IB VSS sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSBNP RTN CKS_B IB VDD sg13_lv_pmos w=1u l=0.15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* FIRST-STAGE CLEAR
+* The first-stage outputs are shorted in every sampling phase, with the outputs shorted
+* by the network, so that each amplification starts with no differential charge on the
+* Miller capacitors. Without it the stage remembered a third of its previous residue.
+XCLN D1P CKS D1N VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; near 0.5 V only the NMOS conducts
+XCLP D1P CKS_B D1N VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * RESET
 * The first-stage outputs are also shorted. With the outputs clamped while the
 * network amplifies, the first stage would otherwise rail and push its current
