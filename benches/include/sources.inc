@@ -9,7 +9,8 @@ RRN srcn vrefn 50
 * CLOCKS
 * 200 ps edges and a gap of nonoverlap between one phase's fall and the other's rise,
 * at the rate and gap set by the including deck
-.param phase={period/2 - nonoverlap - 0.4n}
+.param gap={nonoverlap}
+.param phase={period/2 - gap - 0.4n}
 VPH1 ph1s 0 pulse(0 {vdd} 0.5n 0.2n 0.2n {phase} {period})
 RPH1 ph1s phi1 50
 VPH2 ph2s 0 pulse(0 {vdd} {period/2 + 0.5n} 0.2n 0.2n {phase} {period})
