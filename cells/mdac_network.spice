@@ -50,13 +50,4 @@ XZP B1P SZ_B B1N VDD sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.1u p
 XON OUTP S OUTN VSS sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 XOP OUTP S_B OUTN VDD sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 
-* WIRE LOADS
-XWXP XP VSS cparasitic c=5f
-XWXN XN VSS cparasitic c=5f
-XWB1P B1P VSS cparasitic c=3f
-XWB2P B2P VSS cparasitic c=3f
-XWB1N B1N VSS cparasitic c=3f
-XWB2N B2N VSS cparasitic c=3f
-XWOP OUTP VSS cparasitic c=10f
-XWON OUTN VSS cparasitic c=10f
 .ends mdac_network

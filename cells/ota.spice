@@ -98,19 +98,4 @@ XROPP OUTP RSTA_B VCMO VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8
 XRONN OUTN RSTA VCMO VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRONP OUTN RSTA_B VCMO VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* WIRE LOADS
-XWFP FP VSS cparasitic c=3f
-XWFN FN VSS cparasitic c=3f
-XWD1P D1P VSS cparasitic c=3f
-XWD1N D1N VSS cparasitic c=3f
-XWOUTP OUTP VSS cparasitic c=5f
-XWOUTN OUTN VSS cparasitic c=5f
-XWVC VC VSS cparasitic c=5f
-XWTAIL TAIL VSS cparasitic c=5f
-XWCMG CMG VSS cparasitic c=2f
-XWIB IB VSS cparasitic c=5f
-XWVBN VBN VSS cparasitic c=2f
-XWVCN VCN VSS cparasitic c=2f
-XWVCP VCP VSS cparasitic c=2f
-XWVBPL VBPL VSS cparasitic c=2f
 .ends ota
