@@ -2,13 +2,22 @@ RTL_BUILD = build/rtl
 COSIM = $(RTL_BUILD)/eldra_correction_cosim.vvp
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl test converter check
+.PHONY: rtl test converter check layout
 
 rtl: $(COSIM)
 
 $(COSIM): rtl/eldra_correction.sv benches/cosim/eldra_correction_cosim.sv
 	mkdir -p $(RTL_BUILD)
 	iverilog -g2012 -Wall -Wno-timescale -s eldra_correction_cosim -o $@ $^
+
+# The drawn MDAC core
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/mdac_core.gds
+
+build/gds/mdac_core.gds: layout/mdac_core.py cells/mdac_core.spice cells/ota.spice cells/mdac_network.spice
+	klayout -zz -r layout/mdac_core.py
 
 test:
 	python3 -m pytest -q tests

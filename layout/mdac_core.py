@@ -1,0 +1,507 @@
+# Draws the MDAC core (switch network, OTA and CMFB) with the SG13G2 PCells.
+# Run from the project's root: klayout -zz -r layout/mdac_core.py
+import os
+import re
+
+import pya
+
+ROOT = os.getcwd()
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+STDCELL_GDS = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+OUTPUT = os.path.join(ROOT, "build/gds/mdac_core.gds")
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL3_TEXT = (30, 25)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+NWELL = (31, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+VIA3 = (49, 0)
+VIA4 = (66, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+
+# RULES IN UM
+VIA = 0.19
+ENDCAP = 0.05
+WIRE = 0.2
+GRID = 0.005
+PITCH = 0.5                 # tracks and spines
+DEVICE_GAP = 1.2
+TAP_SPACING = 10.0          # latch-up asks for a tie within 20 um
+ROW_GAP = 1.5
+CHANNEL_MARGIN = 1.2
+
+
+# NETLIST
+def read_subcircuits(paths):
+    subcircuits = {}
+    for path in paths:
+        lines = []
+        with open(path) as handle:
+            for raw in handle:
+                line = raw.split(";")[0].rstrip()
+                if line.startswith("+") and lines:
+                    lines[-1] += " " + line[1:]
+                else:
+                    lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            key = words[0].lower()
+            if key == ".subckt":
+                current = {"ports": words[2:], "devices": []}
+                subcircuits[words[1]] = current
+            elif key == ".ends":
+                current = None
+            elif current is not None and key[0] == "x":
+                params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+                nodes = [w for w in words[1:] if "=" not in w]
+                current["devices"].append({"name": words[0], "nets": nodes[:-1],
+                                           "model": nodes[-1], "params": params})
+    return subcircuits
+
+
+def flatten(subcircuits, top):
+    devices = {}
+    for instance in subcircuits[top]["devices"]:
+        child = subcircuits[instance["model"]]
+        mapping = dict(zip(child["ports"], instance["nets"]))
+        for device in child["devices"]:
+            nets = [mapping.get(net, instance["name"] + "." + net) for net in device["nets"]]
+            devices[device["name"]] = dict(device, nets=nets)
+    return devices
+
+
+def microns(value):
+    match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", value)
+    scale = {"": 1e6, "u": 1.0, "n": 1e-3, "m": 1e3}[match.group(2).lower()[:1]]
+    return float(match.group(1)) * scale
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def um(value):
+    return "%gu" % round(value, 4)
+
+
+# DRAWING
+class Canvas:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("mdac_core")
+        self.layers = {}
+
+    def layer(self, spec):
+        if spec not in self.layers:
+            self.layers[spec] = self.layout.layer(spec[0], spec[1])
+        return self.layers[spec]
+
+    def box(self, spec, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
+        self.top.shapes(self.layer(spec)).insert(
+            pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, spec, x, y, size):
+        self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def text(self, spec, name, x, y):
+        self.top.shapes(self.layer(spec)).insert(pya.DText(name, pya.DTrans(x, y)))
+
+    def pcell(self, name, params):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise SystemExit("PCell %s could not be made" % name)
+        return cell
+
+    def shapes_of(self, cell, spec):
+        index = self.layout.find_layer(spec[0], spec[1])
+        if index is None:
+            return []
+        boxes = {}
+        for shape in cell.shapes(index).each():
+            if shape.is_box():
+                box = shape.dbox
+                boxes[(box.left, box.bottom, box.right, box.top)] = box
+        return sorted(boxes.values(), key=lambda b: (b.left, b.bottom))
+
+    def place(self, cell, x, y):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+    # A terminal leaves on Metal2 (up) or on Metal4 (down to the channel below)
+    def via1(self, x, y):
+        self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        self.square(VIA1, x, y, VIA)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, VIA)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, VIA)
+
+    def vertical(self, spec, x, y0, y1):
+        low, high = min(y0, y1), max(y0, y1)
+        self.box(spec, x - WIRE / 2, low - 0.145, x + WIRE / 2, high + 0.145)
+
+
+class Terminal:
+    def __init__(self, net, x, y, layer):
+        self.net, self.x, self.y, self.layer = net, x, y, layer
+
+
+class Placed:
+    """One drawn device: its extent and its terminals in top-cell microns."""
+
+    def __init__(self, name, kind, box, terminals, active=None):
+        self.name, self.kind, self.box, self.terminals = name, kind, box, terminals
+        self.active = active
+
+
+# DEVICE BUILDERS
+def build_mos(canvas, name, device, fingers_of, part):
+    """A MOS PCell with its gate strap and contact. Part splits a device into equal PCells."""
+    params = device["params"]
+    ng = int(params.get("ng", "1"))
+    width = microns(params["w"]) * fingers_of / ng
+    length = microns(params["l"])
+    kind = "pmos" if "pmos" in device["model"] else "nmos"
+    cell = canvas.pcell(kind, {"model": device["model"], "w": um(width), "l": um(length),
+                               "ng": str(fingers_of)})
+    drain, gate, source, bulk = device["nets"]
+    finger = width / fingers_of
+
+    strips = [b for b in canvas.shapes_of(cell, METAL1) if abs(b.height() - finger) < 1e-4]
+    strips = sorted({round(b.left, 4): b for b in strips}.values(), key=lambda b: b.left)
+    gates = sorted({round(b.left, 4): b for b in canvas.shapes_of(cell, GATPOLY)}.values(),
+                   key=lambda b: b.left)
+    if len(strips) != fingers_of + 1 or len(gates) != fingers_of:
+        raise SystemExit("%s: PCell drew %d strips and %d gates for %d fingers"
+                         % (name, len(strips), len(gates), fingers_of))
+    return cell, kind, strips, gates, (drain, gate, source, bulk), finger
+
+
+def draw_mos(canvas, name, device, x, y, fingers_of, part=0):
+    cell, kind, strips, gates, nets, finger = build_mos(canvas, name, device, fingers_of, part)
+    drain, gate, source, bulk = nets
+    local = cell.dbbox()
+    last = strips[-1].center().x
+    gate_x = last + 0.53
+    poly_top = max(g.top for g in gates)
+    strap_bottom = poly_top - 0.06
+    contact_y = strap_bottom + 0.19
+    right = max(local.right, gate_x + 0.2)
+    dx, dy = snap(x - local.left), snap(y - local.bottom)
+    canvas.place(cell, dx, dy)
+
+    # Gate strap and contact
+    canvas.box(GATPOLY, gates[0].left + dx, strap_bottom + dy, gate_x + 0.15 + dx, strap_bottom + 0.38 + dy)
+    canvas.square(CONT, gate_x + dx, contact_y + dy, 0.16)
+    canvas.square(METAL1, gate_x + dx, contact_y + dy, 0.31)
+    canvas.square(VIA1, gate_x + dx, contact_y + dy, VIA)
+
+    terminals = [Terminal(gate, gate_x + dx, contact_y + dy, METAL2)]
+    for index, strip in enumerate(strips):
+        net = source if index % 2 == 0 else drain
+        sx, sy = strip.center().x + dx, finger / 2 + dy
+        canvas.via1(sx, sy)
+        terminals.append(Terminal(net, sx, sy, METAL2))
+    box = pya.DBox(x, y, right - local.left + x, max(local.top, contact_y + 0.2) - local.bottom + y)
+    active = [b.moved(dx, dy) for b in canvas.shapes_of(cell, ACTIV)]
+    return Placed(name, kind, box, terminals, active), bulk
+
+
+def draw_tap(canvas, kind, net, x, y):
+    if kind == "ntap1":
+        return draw_well_tap(canvas, net, x, y)
+    cell = canvas.pcell(kind, {"w": "1u", "l": "1u"})
+    local = cell.dbbox()
+    dx, dy = snap(x - local.left), snap(y - local.bottom)
+    canvas.place(cell, dx, dy)
+    cx, cy = 0.5 + dx, 0.5 + dy
+    canvas.via1(cx, cy)
+    box = pya.DBox(x, y, x + local.width(), y + local.height())
+    return Placed(kind, kind, box, [Terminal(net, cx, cy, METAL2)],
+                  [pya.DBox(dx, dy, dx + 1.0, dy + 1.0)])
+
+
+def draw_well_tap(canvas, net, x, y):
+    """An NWell tie drawn by hand: the ntap1 PCell brings nBuLay, which breaks NBL.a next
+    to the buried layer that the deck derives from a narrow well."""
+    x, y = snap(x + 0.31), snap(y + 0.31)
+    canvas.box(ACTIV, x, y, x + 1.0, y + 1.0)
+    for cx in (0.33, 0.67):
+        for cy in (0.33, 0.67):
+            canvas.square(CONT, x + cx, y + cy, 0.16)
+    canvas.box(METAL1, x + 0.08, y + 0.08, x + 0.92, y + 0.92)
+    canvas.square(VIA1, x + 0.5, y + 0.5, VIA)
+    box = pya.DBox(x - 0.31, y - 0.31, x + 1.31, y + 1.31)
+    return Placed("ntap", "ntap1", box, [Terminal(net, x + 0.5, y + 0.5, METAL2)],
+                  [pya.DBox(x, y, x + 1.0, y + 1.0)])
+
+
+def draw_resistor(canvas, name, device, x, y):
+    params = device["params"]
+    width, length = microns(params["w"]), microns(params["l"])
+    kind = device["model"]
+    # The long rhigh is folded into four legs. Its PCell takes the length of one leg, and
+    # the extractor counts about 2.36 w more for each bend, which is taken off the legs.
+    bends = 3 if length > 100 else 0
+    leg = snap((length - 2.36 * width * bends) / (bends + 1))
+    cell = canvas.pcell(kind, {"w": um(width), "l": um(leg), "b": str(bends)})
+    local = cell.dbbox()
+    dx, dy = snap(x - local.left), snap(y - local.bottom)
+    canvas.place(cell, dx, dy)
+    pins = canvas.shapes_of(cell, (8, 2))
+    terminals = []
+    # The two Metal2 drops must not share an x, and a straight resistor has both pins centred
+    for pin, net, side in zip(pins, device["nets"][:2], (-1, 1)):
+        px = pin.center().x + dx + side * max(0.0, min(0.3, pin.width() / 2 - 0.2))
+        py = pin.center().y + dy
+        canvas.via1(px, py)
+        terminals.append(Terminal(net, px, py, METAL2))
+    box = pya.DBox(x, y, x + local.width(), y + local.height())
+    return Placed(name, kind, box, terminals)
+
+
+def draw_capacitor(canvas, name, device, x, y):
+    params = device["params"]
+    cell = canvas.pcell("cmim", {"w": params["w"], "l": params["l"]})
+    mim = canvas.shapes_of(cell, (36, 0))[0]
+    local = cell.dbbox()
+    island_bottom = mim.bottom - 2.8
+    dx, dy = snap(x - local.left), snap(y - island_bottom)
+    canvas.place(cell, dx, dy)
+    top, bottom = device["nets"][:2]
+    left, base = mim.left + dx, mim.bottom + dy
+    centre = mim.center().x + dx
+
+    # Top plate leaves on TopMetal1 to a Metal5 island below the bottom plate
+    canvas.box(TOPMETAL1, centre - 0.82, base - 2.8 + 0.47, centre + 0.82, base + 0.5)
+    canvas.box(METAL5, centre - 0.6, base - 2.8, centre + 0.6, base - 1.2)
+    canvas.square(TOPVIA1, centre, base - 1.7, 0.42)
+    canvas.square(VIA4, centre, base - 2.5, VIA)
+    canvas.square(METAL4, centre, base - 2.5, 0.29)
+
+    # Bottom plate through Via4 in the Metal5 margin
+    canvas.square(VIA4, left - 0.3, base - 0.3, VIA)
+    canvas.square(METAL4, left - 0.3, base - 0.3, 0.29)
+    terminals = [Terminal(top, centre, base - 2.5, METAL4),
+                 Terminal(bottom, left - 0.3, base - 0.3, METAL4)]
+    box = pya.DBox(x, y, x + local.width(), local.top + dy)
+    return Placed(name, "cmim", box, terminals)
+
+
+def draw_inverter(canvas, device, x, y):
+    library = pya.Layout()
+    library.read(STDCELL_GDS)
+    source = library.cell("sg13g2_inv_1")
+    cell = canvas.layout.create_cell("sg13g2_inv_1")
+    cell.copy_tree(source)
+    dx, dy = snap(x + 1.0), snap(y + 0.3)
+    canvas.place(cell, dx, dy)
+    out, inp, vdd, vss = device["nets"]
+
+    # Rails are lengthened so that their vias clear the A and Y pins
+    canvas.box(METAL1, dx - 0.8, dy - 0.22, dx, dy + 0.22)
+    canvas.box(METAL1, dx + 1.44, dy + 3.56, dx + 2.24, dy + 4.0)
+    points = [(vss, -0.5, 0.0), (inp, 0.47, 1.685), (out, 0.97, 1.0), (vdd, 1.94, 3.78)]
+    terminals = []
+    for net, px, py in points:
+        canvas.via1(px + dx, py + dy)
+        terminals.append(Terminal(net, px + dx, py + dy, METAL2))
+    box = pya.DBox(x, y, x + 3.5, y + 4.8)
+    return Placed(device["name"], "stdcell", box, terminals)
+
+
+# FLOOR PLAN
+# Rows from the bottom. "NAME/k" draws one k-th of a device; each half of the pair and of
+# the CMFB sense and refresh capacitors sits mirrored about the row's centre.
+NETWORK_ROWS = [
+    ("nmos", ["XTPP", "XIN1P", "XIN2P", "XFNP", "XRNP", "XZN", "XON", "XRNN", "XFNN", "XIN2N",
+              "XIN1N", "XTPN"]),
+    ("pmos", ["XIP1P", "XIP2P", "XFPP", "XRPP", "XZP", "XOP", "XRPN", "XFPN", "XIP2N", "XIP1N"]),
+    ("cap", ["XC1P", "XC2P", "XC2N", "XC1N"]),
+]
+OTA_ROWS = [
+    ("nmos", ["XMSP", "XMCP", "XM2P", "XMBL", "XMND", "XMCD", "XMNL", "XMNP", "XM2N", "XMCN",
+              "XMSN"]),
+    ("nmos", ["XSAPN", "XSCPN", "XSMPN", "XSBPN", "XCLN", "XRDN", "XRCN", "XROPN", "XRONN",
+              "XSBNN", "XSMNN", "XSCNN", "XSANN", "XIR"]),
+    ("pmos", ["XMQP", "XMPP", "XM3P", "XMB", "XMBN", "XMBC", "XMPD", "XMQD", "XMT", "XM3N",
+              "XMPN", "XMQN"]),
+    ("pmos", ["XSAPP", "XSCPP", "XSMPP", "XSBPP", "XCLP", "XRDP", "XRCP", "XROPP", "XRONP",
+              "XSBNP", "XSMNP", "XSCNP", "XSANP"]),
+    ("pmos", ["XM1P/2", "XM1N/2", "XM1N/2", "XM1P/2"]),
+    ("res", ["XRSP", "XRZP", "XRZN", "XRSN"]),
+    ("cap", ["XCSP", "XCCP", "XCMP", "XCRP", "XCRN", "XCMN", "XCCN", "XCSN"]),
+]
+BIAS_ROOM = {"XMBL", "XMND", "XMCD", "XMNL", "XMNP", "XMB", "XMBN", "XMBC", "XMPD", "XMQD"}
+INTERNAL_LABELS = {"XP": "XP", "XN": "XN", "XOTA.VC": "VC"}
+
+
+def well_of(device):
+    return device["nets"][3]
+
+
+def draw_row(canvas, devices, kind, names, y):
+    placed = []
+    wells = {}
+    x = 0.0
+    last_tap = 0.0
+    if kind in ("nmos", "res"):
+        placed.append(draw_tap(canvas, "ptap1", "VSS", x, y))
+        x = placed[-1].box.right + DEVICE_GAP
+    for entry in names:
+        name, _, parts = entry.partition("/")
+        device = devices[name]
+        if name in BIAS_ROOM:
+            x += 2.0
+        if kind in ("nmos", "pmos") and x - last_tap > TAP_SPACING:
+            tap_kind = "ptap1" if kind == "nmos" else "ntap1"
+            tap_net = "VSS" if kind == "nmos" else well_of(device)
+            placed.append(draw_tap(canvas, tap_kind, tap_net, x, y))
+            last_tap = x
+            x = placed[-1].box.right + DEVICE_GAP
+        if kind in ("nmos", "pmos") and device["model"].startswith("sg13_"):
+            ng = int(device["params"].get("ng", "1"))
+            share = ng // int(parts) if parts else ng
+            item, bulk = draw_mos(canvas, name, device, x, y, share)
+            if kind == "pmos":
+                wells.setdefault(bulk, []).append(item)
+        elif device["model"] == "sg13g2_inv_1":
+            x += 1.0
+            item = draw_inverter(canvas, device, x, y)
+        elif kind == "res":
+            item = draw_resistor(canvas, name, device, x, y)
+        else:
+            item = draw_capacitor(canvas, name, device, x, y)
+        placed.append(item)
+        x = item.box.right + DEVICE_GAP
+        if name in BIAS_ROOM:
+            x += 2.0
+    if kind == "nmos" or kind == "res":
+        placed.append(draw_tap(canvas, "ptap1", "VSS", x, y))
+
+    # One well for each bulk net in a PMOS row, with a tap at each end
+    if kind == "pmos":
+        if len(wells) != 1:
+            raise SystemExit("a PMOS row must hold one bulk net, not %s" % sorted(wells))
+        bulk = list(wells)[0]
+        first = draw_tap(canvas, "ntap1", bulk, -2.0, y)
+        last = draw_tap(canvas, "ntap1", bulk, x, y)
+        placed = [first] + placed + [last]
+        active = [b for item in placed for b in (item.active or [])]
+        left = min(b.left for b in active) - 0.31
+        right = max(b.right for b in active) + 0.31
+        bottom = min(b.bottom for b in active) - 0.31
+        top = max(b.top for b in active) + 0.31
+        canvas.box(NWELL, left, bottom, right, top)
+    return placed
+
+
+def main():
+    cells = os.path.join(ROOT, "cells")
+    subcircuits = read_subcircuits([os.path.join(cells, f) for f in
+                                    ("mdac_core.spice", "ota.spice", "mdac_network.spice")])
+    ports = subcircuits["mdac_core"]["ports"]
+    devices = flatten(subcircuits, "mdac_core")
+    wanted = {entry.split("/")[0] for _, names in NETWORK_ROWS + OTA_ROWS for entry in names}
+    missing = sorted(set(devices) - wanted - {n for n in devices if devices[n]["model"] == "cparasitic"})
+    if missing:
+        raise SystemExit("devices with no place in the floor plan: %s" % " ".join(missing))
+
+    canvas = Canvas()
+    plan = NETWORK_ROWS + OTA_ROWS
+    rows = []
+    y = 0.0
+    for index, (kind, names) in enumerate(plan):
+        placed = draw_row(canvas, devices, kind, names, y)
+        rows.append((kind, placed))
+        top = max(item.box.top for item in placed)
+        if kind == "cap":
+            y = top + ROW_GAP
+            continue
+        served = list(names) + (plan[index + 1][1] if index + 1 < len(plan) and plan[index + 1][0] == "cap" else [])
+        nets = {net for entry in served for net in devices[entry.split("/")[0]]["nets"]}
+        y = top + ROW_GAP + (len(nets) + 2) * PITCH + 2 * CHANNEL_MARGIN + ROW_GAP
+
+    # CHANNELS
+    # Each non-capacitor row sends its terminals up on Metal2 to a channel of Metal3 tracks
+    # above it, and a capacitor row sends its own down on Metal4 into the channel below.
+    channels = []
+    for index, (kind, placed) in enumerate(rows):
+        if kind == "cap":
+            continue
+        terminals = [t for item in placed for t in item.terminals]
+        if index + 1 < len(rows) and rows[index + 1][0] == "cap":
+            terminals += [t for item in rows[index + 1][1] for t in item.terminals]
+        top = max(item.box.top for item in placed)
+        order = []
+        for terminal in sorted(terminals, key=lambda t: t.x):
+            if terminal.net not in order:
+                order.append(terminal.net)
+        tracks = {net: top + ROW_GAP + CHANNEL_MARGIN + PITCH * i for i, net in enumerate(order)}
+        channels.append((terminals, tracks))
+
+    right_edge = max(item.box.right for _, placed in rows for item in placed) + 3.0
+    spanning = {}
+    for terminals, tracks in channels:
+        for net in tracks:
+            spanning[net] = spanning.get(net, 0) + 1
+    spine_nets = sorted(net for net, count in spanning.items() if count > 1)
+    spines = {net: right_edge + PITCH * i for i, net in enumerate(spine_nets)}
+
+    labelled = {}
+    for terminals, tracks in channels:
+        for net, track_y in tracks.items():
+            xs = [t.x for t in terminals if t.net == net]
+            if net in spines:
+                xs.append(spines[net])
+                canvas.via3(spines[net], track_y)
+            low, high = min(xs), max(xs)
+            if high - low < 1.0:
+                high = low + 1.0
+            canvas.box(METAL3, low - 0.145, track_y - WIRE / 2, high + 0.145, track_y + WIRE / 2)
+            labelled.setdefault(net, (low, track_y))
+        for terminal in terminals:
+            track_y = tracks[terminal.net]
+            if terminal.layer == METAL2:
+                canvas.vertical(METAL2, terminal.x, terminal.y, track_y)
+                canvas.via2(terminal.x, track_y)
+            else:
+                canvas.vertical(METAL4, terminal.x, terminal.y, track_y)
+                canvas.via3(terminal.x, track_y)
+
+    # SPINES
+    for net, x in spines.items():
+        ys = [tracks[net] for _, tracks in channels if net in tracks]
+        canvas.vertical(METAL4, x, min(ys), max(ys))
+
+    # LABELS
+    for net in ports:
+        if net not in labelled:
+            raise SystemExit("port %s has no wire" % net)
+    for net, (x, y) in labelled.items():
+        name = net if net in ports else INTERNAL_LABELS.get(net)
+        if name:
+            canvas.text(METAL3_TEXT, name, x, y)
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    canvas.layout.write(OUTPUT)
+    print("wrote %s, %d devices" % (OUTPUT, len(devices)))
+
+
+main()
