@@ -2,7 +2,7 @@ RTL_BUILD = build/rtl
 COSIM = $(RTL_BUILD)/eldra_correction_cosim.vvp
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl test converter check layout
+.PHONY: rtl test converter check layout extract
 
 rtl: $(COSIM)
 
@@ -18,6 +18,13 @@ layout: build/gds/mdac_core.gds
 
 build/gds/mdac_core.gds: layout/mdac_core.py cells/mdac_core.spice cells/ota.spice cells/mdac_network.spice
 	klayout -zz -r layout/mdac_core.py
+
+# Magic's flat netlist, then its fingers merged into one instance a device
+extract: build/extracted/mdac_core_merged.spice
+
+build/extracted/mdac_core_merged.spice: build/gds/mdac_core.gds layout/merge_fingers.py signoff/mdac_core.toml
+	signoff extract -D merged= signoff/mdac_core.toml mdac_core
+	python3 layout/merge_fingers.py build/extracted/mdac_core.spice -o $@
 
 test:
 	python3 -m pytest -q tests
