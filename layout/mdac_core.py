@@ -33,7 +33,8 @@ VIA = 0.19
 ENDCAP = 0.05
 WIRE = 0.2
 GRID = 0.005
-PITCH = 0.5                 # tracks and spines
+TRACK_PITCH = 1.0
+SPINE_PITCH = 2.0
 DEVICE_GAP = 1.2
 TAP_SPACING = 10.0          # latch-up asks for a tie within 20 um
 ROW_GAP = 1.5
@@ -436,7 +437,7 @@ def main():
             continue
         served = list(names) + (plan[index + 1][1] if index + 1 < len(plan) and plan[index + 1][0] == "cap" else [])
         nets = {net for entry in served for net in devices[entry.split("/")[0]]["nets"]}
-        y = top + ROW_GAP + (len(nets) + 2) * PITCH + 2 * CHANNEL_MARGIN + ROW_GAP
+        y = top + ROW_GAP + (len(nets) + 2) * TRACK_PITCH + 2 * CHANNEL_MARGIN + ROW_GAP
 
     # CHANNELS
     # Each non-capacitor row sends its terminals up on Metal2 to a channel of Metal3 tracks
@@ -453,7 +454,7 @@ def main():
         for terminal in sorted(terminals, key=lambda t: t.x):
             if terminal.net not in order:
                 order.append(terminal.net)
-        tracks = {net: top + ROW_GAP + CHANNEL_MARGIN + PITCH * i for i, net in enumerate(order)}
+        tracks = {net: top + ROW_GAP + CHANNEL_MARGIN + TRACK_PITCH * i for i, net in enumerate(order)}
         channels.append((terminals, tracks))
 
     right_edge = max(item.box.right for _, placed in rows for item in placed) + 3.0
@@ -462,7 +463,7 @@ def main():
         for net in tracks:
             spanning[net] = spanning.get(net, 0) + 1
     spine_nets = sorted(net for net, count in spanning.items() if count > 1)
-    spines = {net: right_edge + PITCH * i for i, net in enumerate(spine_nets)}
+    spines = {net: right_edge + SPINE_PITCH * i for i, net in enumerate(spine_nets)}
 
     labelled = {}
     for terminals, tracks in channels:
