@@ -117,6 +117,7 @@ class Canvas:
             pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
     def square(self, spec, x, y, size):
+        x, y = snap(x), snap(y)
         self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def text(self, spec, name, x, y):
@@ -144,6 +145,7 @@ class Canvas:
 
     # A terminal leaves on Metal2 (up) or on Metal4 (down to the channel below)
     def via1(self, x, y):
+        x, y = snap(x), snap(y)
         self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
         self.square(VIA1, x, y, VIA)
 
@@ -154,6 +156,7 @@ class Canvas:
         self.square(VIA3, x, y, VIA)
 
     def vertical(self, spec, x, y0, y1):
+        x, y0, y1 = snap(x), snap(y0), snap(y1)
         low, high = min(y0, y1), max(y0, y1)
         self.box(spec, x - WIRE / 2, low - 0.145, x + WIRE / 2, high + 0.145)
 
@@ -216,7 +219,7 @@ def draw_mos(canvas, name, device, x, y, fingers_of, part=0):
     terminals = [Terminal(gate, gate_x + dx, contact_y + dy, METAL2)]
     for index, strip in enumerate(strips):
         net = source if index % 2 == 0 else drain
-        sx, sy = strip.center().x + dx, finger / 2 + dy
+        sx, sy = snap(strip.center().x + dx), snap(finger / 2 + dy)
         canvas.via1(sx, sy)
         terminals.append(Terminal(net, sx, sy, METAL2))
     box = pya.DBox(x, y, right - local.left + x, max(local.top, contact_y + 0.2) - local.bottom + y)
