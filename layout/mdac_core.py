@@ -140,8 +140,9 @@ class Canvas:
                 boxes[(box.left, box.bottom, box.right, box.top)] = box
         return sorted(boxes.values(), key=lambda b: (b.left, b.bottom))
 
-    def place(self, cell, x, y):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+    def place(self, cell, x, y, mirror=False):
+        rotation = pya.DTrans.M0 if mirror else pya.DTrans.R0
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, snap(x), snap(y))))
 
     # A terminal leaves on Metal2 (up) or on Metal4 (down to the channel below)
     def via1(self, x, y):
@@ -266,14 +267,16 @@ def draw_resistor(canvas, name, device, x, y):
     leg = snap((length - 2.36 * width * bends) / (bends + 1))
     cell = canvas.pcell(kind, {"w": um(width), "l": um(leg), "b": str(bends)})
     local = cell.dbbox()
-    dx, dy = snap(x - local.left), snap(y - local.bottom)
-    canvas.place(cell, dx, dy)
+
+    # Drawn upside down, so that the first pin and both pins of a folded one face the channel
+    dx, dy = snap(x - local.left), snap(y + local.top)
+    canvas.place(cell, dx, dy, mirror=True)
     pins = canvas.shapes_of(cell, (8, 2))
     terminals = []
     # The two Metal2 drops must not share an x, and a straight resistor has both pins centred
     for pin, net, side in zip(pins, device["nets"][:2], (-1, 1)):
         px = pin.center().x + dx + side * max(0.0, min(0.3, pin.width() / 2 - 0.2))
-        py = pin.center().y + dy
+        py = dy - pin.center().y
         canvas.via1(px, py)
         terminals.append(Terminal(net, px, py, METAL2))
     box = pya.DBox(x, y, x + local.width(), y + local.height())
@@ -331,26 +334,28 @@ def draw_inverter(canvas, device, x, y):
 
 
 # FLOOR PLAN
-# Rows from the bottom. "NAME/k" draws one k-th of a device; each half of the pair and of
-# the CMFB sense and refresh capacitors sits mirrored about the row's centre.
+# Rows from the bottom, each split by "|" about the mirror axis, where the spines run.
+# "NAME/k" draws one k-th of a device. The pair, the CMFB capacitors and C1/C2 sit
+# mirrored about the axis, so each pair of them shares one centroid.
 NETWORK_ROWS = [
-    ("nmos", ["XTPP", "XIN1P", "XIN2P", "XFNP", "XRNP", "XZN", "XON", "XRNN", "XFNN", "XIN2N",
-              "XIN1N", "XTPN"]),
-    ("pmos", ["XIP1P", "XIP2P", "XFPP", "XRPP", "XZP", "XOP", "XRPN", "XFPN", "XIP2N", "XIP1N"]),
-    ("cap", ["XC1P", "XC2P", "XC2N", "XC1N"]),
+    ("nmos", ["XTPP", "XIN1P", "XIN2P", "XRNP", "XFNP", "XON", "|",
+              "XZN", "XFNN", "XRNN", "XIN2N", "XIN1N", "XTPN"]),
+    ("pmos", ["XIP1P", "XIP2P", "XRPP", "XFPP", "XOP", "|",
+              "XZP", "XFPN", "XRPN", "XIP2N", "XIP1N"]),
+    ("cap", ["XC1P", "XC2P", "|", "XC2N", "XC1N"]),
 ]
 OTA_ROWS = [
-    ("nmos", ["XMSP", "XMCP", "XM2P", "XMBL", "XMND", "XMCD", "XMNL", "XMNP", "XM2N", "XMCN",
-              "XMSN"]),
-    ("nmos", ["XSAPN", "XSCPN", "XSMPN", "XSBPN", "XCLN", "XRDN", "XRCN", "XROPN", "XRONN",
-              "XSBNN", "XSMNN", "XSCNN", "XSANN", "XIR"]),
-    ("pmos", ["XMQP", "XMPP", "XM3P", "XMB", "XMBN", "XMBC", "XMPD", "XMQD", "XMT", "XM3N",
-              "XMPN", "XMQN"]),
-    ("pmos", ["XSAPP", "XSCPP", "XSMPP", "XSBPP", "XCLP", "XRDP", "XRCP", "XROPP", "XRONP",
-              "XSBNP", "XSMNP", "XSCNP", "XSANP"]),
-    ("pmos", ["XM1P/2", "XM1N/2", "XM1N/2", "XM1P/2"]),
-    ("res", ["XRSP", "XRZP", "XRZN", "XRSN"]),
-    ("cap", ["XCSP", "XCCP", "XCMP", "XCRP", "XCRN", "XCMN", "XCCN", "XCSN"]),
+    ("pmos", ["XM1P/2", "XM1N/2", "|", "XM1N/2", "XM1P/2"]),
+    ("pmos", ["XMQP", "XMPP", "XM3P", "XMB", "XMBN", "XMBC", "|",
+              "XMPD", "XMQD", "XMT", "XM3N", "XMPN", "XMQN"]),
+    ("nmos", ["XMSP", "XMCP", "XM2P", "XMBL", "XMND", "|",
+              "XMCD", "XMNL", "XMNP", "XM2N", "XMCN", "XMSN"]),
+    ("nmos", ["XSAPN", "XSCPN", "XSMPN", "XSBPN", "XCLN", "XRDN", "XROPN", "|",
+              "XRCN", "XIR", "XRONN", "XSBNN", "XSMNN", "XSCNN", "XSANN"]),
+    ("pmos", ["XSAPP", "XSCPP", "XSMPP", "XSBPP", "XCLP", "XRDP", "XROPP", "|",
+              "XRCP", "XRONP", "XSBNP", "XSMNP", "XSCNP", "XSANP"]),
+    ("res", ["XRSP", "XRZP", "|", "XRZN", "XRSN"]),
+    ("cap", ["XCSP", "XCCP", "XCMP", "XCRP", "|", "XCRN", "XCMN", "XCCN", "XCSN"]),
 ]
 BIAS_ROOM = {"XMBL", "XMND", "XMCD", "XMNL", "XMNP", "XMB", "XMBN", "XMBC", "XMPD", "XMQD"}
 INTERNAL_LABELS = {"XP": "XP", "XN": "XN", "XOTA.VC": "VC"}
@@ -360,13 +365,19 @@ def well_of(device):
     return device["nets"][3]
 
 
-def draw_row(canvas, devices, kind, names, y):
+def device_of(devices, entry):
+    return devices[entry.split("/")[0]]
+
+
+def draw_group(canvas, devices, kind, names, x, y):
+    """Draws one side of a row from x to the right, with a tie at each end and one at
+    least every TAP_SPACING."""
     placed = []
-    wells = {}
-    x = 0.0
-    last_tap = 0.0
-    if kind in ("nmos", "res"):
-        placed.append(draw_tap(canvas, "ptap1", "VSS", x, y))
+    tap_kind = {"nmos": "ptap1", "res": "ptap1", "pmos": "ntap1"}.get(kind)
+    tap_net = "VSS" if kind != "pmos" else well_of(device_of(devices, names[0]))
+    last_tap = x
+    if tap_kind:
+        placed.append(draw_tap(canvas, tap_kind, tap_net, x, y))
         x = placed[-1].box.right + DEVICE_GAP
     for entry in names:
         name, _, parts = entry.partition("/")
@@ -374,8 +385,6 @@ def draw_row(canvas, devices, kind, names, y):
         if name in BIAS_ROOM:
             x += 2.0
         if kind in ("nmos", "pmos") and x - last_tap > TAP_SPACING:
-            tap_kind = "ptap1" if kind == "nmos" else "ntap1"
-            tap_net = "VSS" if kind == "nmos" else well_of(device)
             placed.append(draw_tap(canvas, tap_kind, tap_net, x, y))
             last_tap = x
             x = placed[-1].box.right + DEVICE_GAP
@@ -383,8 +392,8 @@ def draw_row(canvas, devices, kind, names, y):
             ng = int(device["params"].get("ng", "1"))
             share = ng // int(parts) if parts else ng
             item, bulk = draw_mos(canvas, name, device, x, y, share)
-            if kind == "pmos":
-                wells.setdefault(bulk, []).append(item)
+            if kind == "pmos" and bulk != tap_net:
+                raise SystemExit("%s: a PMOS row holds one well, on %s" % (name, tap_net))
         elif device["model"] == "sg13g2_inv_1":
             x += 1.0
             item = draw_inverter(canvas, device, x, y)
@@ -396,24 +405,52 @@ def draw_row(canvas, devices, kind, names, y):
         x = item.box.right + DEVICE_GAP
         if name in BIAS_ROOM:
             x += 2.0
-    if kind == "nmos" or kind == "res":
-        placed.append(draw_tap(canvas, "ptap1", "VSS", x, y))
-
-    # One well for each bulk net in a PMOS row, with a tap at each end
-    if kind == "pmos":
-        if len(wells) != 1:
-            raise SystemExit("a PMOS row must hold one bulk net, not %s" % sorted(wells))
-        bulk = list(wells)[0]
-        first = draw_tap(canvas, "ntap1", bulk, -2.0, y)
-        last = draw_tap(canvas, "ntap1", bulk, x, y)
-        placed = [first] + placed + [last]
-        active = [b for item in placed for b in (item.active or [])]
-        left = min(b.left for b in active) - 0.31
-        right = max(b.right for b in active) + 0.31
-        bottom = min(b.bottom for b in active) - 0.31
-        top = max(b.top for b in active) + 0.31
-        canvas.box(NWELL, left, bottom, right, top)
+    if tap_kind:
+        placed.append(draw_tap(canvas, tap_kind, tap_net, x, y))
     return placed
+
+
+def draw_row(canvas, devices, kind, names, y, corridor):
+    split = names.index("|")
+    left, right = names[:split], names[split + 1:]
+
+    # The left side is drawn once aside to find its width, then against the corridor
+    scratch = Canvas()
+    trial = draw_group(scratch, devices, kind, left, 0.0, 0.0)
+    width = max(item.box.right for item in trial)
+    placed = draw_group(canvas, devices, kind, left, snap(-corridor / 2 - width), y)
+    placed += draw_group(canvas, devices, kind, right, snap(corridor / 2), y)
+
+    # One well under the whole PMOS row, across the corridor
+    if kind == "pmos":
+        active = [b for item in placed for b in (item.active or [])]
+        canvas.box(NWELL, min(b.left for b in active) - 0.31, min(b.bottom for b in active) - 0.31,
+                   max(b.right for b in active) + 0.31, max(b.top for b in active) + 0.31)
+    return placed
+
+
+def channel_nets(devices, plan, index):
+    """The nets on the channel above a row: its own terminals and, below a capacitor row,
+    the capacitors' plates."""
+    kind, names = plan[index]
+    served = [(kind, names)]
+    if index + 1 < len(plan) and plan[index + 1][0] == "cap":
+        served.append(plan[index + 1])
+    nets = set()
+    for row_kind, row_names in served:
+        for entry in row_names:
+            if entry == "|":
+                continue
+            device = device_of(devices, entry)
+            if row_kind in ("nmos", "pmos") and device["model"].startswith("sg13_"):
+                nets.update(device["nets"])
+            elif row_kind == "res":
+                nets.update(device["nets"][:2])
+            else:
+                nets.update(device["nets"])
+        if row_kind in ("nmos", "res"):
+            nets.add("VSS")
+    return nets
 
 
 def main():
@@ -427,20 +464,27 @@ def main():
     if missing:
         raise SystemExit("devices with no place in the floor plan: %s" % " ".join(missing))
 
-    canvas = Canvas()
     plan = NETWORK_ROWS + OTA_ROWS
+    channels_of = {}
+    for index, (kind, _) in enumerate(plan):
+        if kind != "cap":
+            for net in channel_nets(devices, plan, index):
+                channels_of.setdefault(net, set()).add(index)
+    spine_nets = [net for net, rows_in in channels_of.items() if len(rows_in) > 1]
+    corridor = snap((len(spine_nets) + 1) * SPINE_PITCH + 4.0)
+
+    canvas = Canvas()
     rows = []
     y = 0.0
     for index, (kind, names) in enumerate(plan):
-        placed = draw_row(canvas, devices, kind, names, y)
+        placed = draw_row(canvas, devices, kind, names, y, corridor)
         rows.append((kind, placed))
         top = max(item.box.top for item in placed)
         if kind == "cap":
             y = top + ROW_GAP
             continue
-        served = list(names) + (plan[index + 1][1] if index + 1 < len(plan) and plan[index + 1][0] == "cap" else [])
-        nets = {net for entry in served for net in devices[entry.split("/")[0]]["nets"]}
-        y = top + ROW_GAP + (len(nets) + 2) * TRACK_PITCH + 2 * CHANNEL_MARGIN + ROW_GAP
+        tracks = len(channel_nets(devices, plan, index))
+        y = top + ROW_GAP + (tracks - 1) * TRACK_PITCH + 2 * CHANNEL_MARGIN + ROW_GAP
 
     # CHANNELS
     # Each non-capacitor row sends its terminals up on Metal2 to a channel of Metal3 tracks
@@ -460,13 +504,16 @@ def main():
         tracks = {net: top + ROW_GAP + CHANNEL_MARGIN + TRACK_PITCH * i for i, net in enumerate(order)}
         channels.append((terminals, tracks))
 
-    right_edge = max(item.box.right for _, placed in rows for item in placed) + 3.0
-    spanning = {}
-    for terminals, tracks in channels:
-        for net in tracks:
-            spanning[net] = spanning.get(net, 0) + 1
-    spine_nets = sorted(net for net, count in spanning.items() if count > 1)
-    spines = {net: right_edge + SPINE_PITCH * i for i, net in enumerate(spine_nets)}
+    # SPINES
+    # Spines run up the corridor in the order of their nets' mean x, so that each side's
+    # nets stay on its own half
+    mean_x = {}
+    for net in spine_nets:
+        xs = [t.x for terminals, _ in channels for t in terminals if t.net == net]
+        mean_x[net] = sum(xs) / len(xs)
+    ordered = sorted(spine_nets, key=lambda net: mean_x[net])
+    first = -corridor / 2 + 2.0 + SPINE_PITCH / 2
+    spines = {net: snap(first + SPINE_PITCH * i) for i, net in enumerate(ordered)}
 
     labelled = {}
     for terminals, tracks in channels:
@@ -489,7 +536,6 @@ def main():
                 canvas.vertical(METAL4, terminal.x, terminal.y, track_y)
                 canvas.via3(terminal.x, track_y)
 
-    # SPINES
     for net, x in spines.items():
         ys = [tracks[net] for _, tracks in channels if net in tracks]
         canvas.vertical(METAL4, x, min(ys), max(ys))
