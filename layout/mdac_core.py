@@ -336,7 +336,8 @@ def draw_inverter(canvas, device, x, y):
 # FLOOR PLAN
 # Rows from the bottom, each split by "|" about the mirror axis, where the spines run.
 # "NAME/k" draws one k-th of a device. The pair, the CMFB capacitors and C1/C2 sit
-# mirrored about the axis, so each pair of them shares one centroid.
+# mirrored about the axis, so each pair of them shares one centroid. The bleed XMBL
+# sits with the sense resistors and capacitors to keep its gate node CMG short.
 NETWORK_ROWS = [
     ("nmos", ["XTPP", "XIN1P", "XIN2P", "XRNP", "XFNP", "XON", "|",
               "XZN", "XFNN", "XRNN", "XIN2N", "XIN1N", "XTPN"]),
@@ -348,13 +349,13 @@ OTA_ROWS = [
     ("pmos", ["XM1P/2", "XM1N/2", "|", "XM1N/2", "XM1P/2"]),
     ("pmos", ["XMQP", "XMPP", "XM3P", "XMB", "XMBN", "XMBC", "|",
               "XMPD", "XMQD", "XMT", "XM3N", "XMPN", "XMQN"]),
-    ("nmos", ["XMSP", "XMCP", "XM2P", "XMBL", "XMND", "|",
+    ("nmos", ["XMSP", "XMCP", "XM2P", "XMND", "|",
               "XMCD", "XMNL", "XMNP", "XM2N", "XMCN", "XMSN"]),
     ("nmos", ["XSAPN", "XSCPN", "XSMPN", "XSBPN", "XCLN", "XRDN", "XROPN", "|",
               "XRCN", "XIR", "XRONN", "XSBNN", "XSMNN", "XSCNN", "XSANN"]),
     ("pmos", ["XSAPP", "XSCPP", "XSMPP", "XSBPP", "XCLP", "XRDP", "XROPP", "|",
               "XRCP", "XRONP", "XSBNP", "XSMNP", "XSCNP", "XSANP"]),
-    ("res", ["XRSP", "XRZP", "|", "XRZN", "XRSN"]),
+    ("res", ["XRSP", "XRZP", "XMBL", "|", "XRZN", "XRSN"]),
     ("cap", ["XCSP", "XCCP", "XCMP", "XCRP", "|", "XCRN", "XCMN", "XCCN", "XCSN"]),
 ]
 BIAS_ROOM = {"XMBL", "XMND", "XMCD", "XMNL", "XMNP", "XMB", "XMBN", "XMBC", "XMPD", "XMQD"}
@@ -388,7 +389,7 @@ def draw_group(canvas, devices, kind, names, x, y):
             placed.append(draw_tap(canvas, tap_kind, tap_net, x, y))
             last_tap = x
             x = placed[-1].box.right + DEVICE_GAP
-        if kind in ("nmos", "pmos") and device["model"].startswith("sg13_"):
+        if device["model"].startswith("sg13_"):
             ng = int(device["params"].get("ng", "1"))
             share = ng // int(parts) if parts else ng
             item, bulk = draw_mos(canvas, name, device, x, y, share)
@@ -442,7 +443,7 @@ def channel_nets(devices, plan, index):
             if entry == "|":
                 continue
             device = device_of(devices, entry)
-            if row_kind in ("nmos", "pmos") and device["model"].startswith("sg13_"):
+            if device["model"].startswith("sg13_"):
                 nets.update(device["nets"])
             elif row_kind == "res":
                 nets.update(device["nets"][:2])
