@@ -207,8 +207,12 @@ def draw_mos(canvas, name, device, x, y, fingers_of, part=0):
     poly_top = max(g.top for g in gates)
     strap_bottom = poly_top - 0.06
     contact_y = strap_bottom + 0.19
-    right = max(local.right, gate_x + 0.2)
-    dx, dy = snap(x - local.left), snap(y - local.bottom)
+    # Wide multi-finger devices join their drains and sources on Metal2 straps over the
+    # fingers and leave on one wire each, which keeps the drain clear of the source wires
+    strapped = fingers_of >= 2 and finger >= 1.0
+    lead = 0.7 if strapped else 0.0
+    right = max(local.right, gate_x + 0.2) + lead
+    dx, dy = snap(x + lead - local.left), snap(y - local.bottom)
     canvas.place(cell, dx, dy)
 
     # Gate strap and contact
@@ -218,11 +222,25 @@ def draw_mos(canvas, name, device, x, y, fingers_of, part=0):
     canvas.square(VIA1, gate_x + dx, contact_y + dy, VIA)
 
     terminals = [Terminal(gate, gate_x + dx, contact_y + dy, METAL2)]
-    for index, strip in enumerate(strips):
-        net = source if index % 2 == 0 else drain
-        sx, sy = snap(strip.center().x + dx), snap(finger / 2 + dy)
-        canvas.via1(sx, sy)
-        terminals.append(Terminal(net, sx, sy, METAL2))
+    centres = [snap(strip.center().x + dx) for strip in strips]
+    if strapped:
+        source_y, drain_y = snap(0.25 + dy), snap(finger - 0.25 + dy)
+        sources, drains = centres[0::2], centres[1::2]
+        for sx in sources:
+            canvas.via1(sx, source_y)
+        for sx in drains:
+            canvas.via1(sx, drain_y)
+        exit_x = snap(sources[0] - 0.6)
+        canvas.box(METAL2, exit_x - WIRE / 2, source_y - WIRE / 2, sources[-1] + 0.145, source_y + WIRE / 2)
+        canvas.box(METAL2, drains[0] - 0.145, drain_y - WIRE / 2, drains[-1] + 0.145, drain_y + WIRE / 2)
+        terminals.append(Terminal(source, exit_x, source_y, METAL2))
+        terminals.append(Terminal(drain, drains[len(drains) // 2], drain_y, METAL2))
+    else:
+        for index, sx in enumerate(centres):
+            net = source if index % 2 == 0 else drain
+            sy = snap(finger / 2 + dy)
+            canvas.via1(sx, sy)
+            terminals.append(Terminal(net, sx, sy, METAL2))
     box = pya.DBox(x, y, right - local.left + x, max(local.top, contact_y + 0.2) - local.bottom + y)
     active = [b.moved(dx, dy) for b in canvas.shapes_of(cell, ACTIV)]
     return Placed(name, kind, box, terminals, active), bulk
@@ -337,7 +355,8 @@ def draw_inverter(canvas, device, x, y):
 # Rows from the bottom, each split by "|" about the mirror axis, where the spines run.
 # "NAME/k" draws one k-th of a device. The pair, the CMFB capacitors and C1/C2 sit
 # mirrored about the axis, so each pair of them shares one centroid. The bleed XMBL
-# sits with the sense resistors and capacitors to keep its gate node CMG short.
+# sits with the sense resistors and capacitors to keep its gate node CMG short, and the
+# first-stage clear and reset switches sit in the core rows to keep D1P and D1N short.
 NETWORK_ROWS = [
     ("nmos", ["XTPP", "XIN1P", "XIN2P", "XRNP", "XFNP", "XON", "|",
               "XZN", "XFNN", "XRNN", "XIN2N", "XIN1N", "XTPN"]),
@@ -347,16 +366,16 @@ NETWORK_ROWS = [
 ]
 OTA_ROWS = [
     ("pmos", ["XM1P/2", "XM1N/2", "|", "XM1N/2", "XM1P/2"]),
-    ("pmos", ["XMQP", "XMPP", "XM3P", "XMB", "XMBN", "XMBC", "|",
-              "XMPD", "XMQD", "XMT", "XM3N", "XMPN", "XMQN"]),
-    ("nmos", ["XMSP", "XMCP", "XM2P", "XMND", "|",
-              "XMCD", "XMNL", "XMNP", "XM2N", "XMCN", "XMSN"]),
-    ("nmos", ["XSAPN", "XSCPN", "XSMPN", "XSBPN", "XCLN", "XRDN", "XROPN", "|",
-              "XRCN", "XIR", "XRONN", "XSBNN", "XSMNN", "XSCNN", "XSANN"]),
-    ("pmos", ["XSAPP", "XSCPP", "XSMPP", "XSBPP", "XCLP", "XRDP", "XROPP", "|",
-              "XRCP", "XRONP", "XSBNP", "XSMNP", "XSCNP", "XSANP"]),
+    ("pmos", ["XMQP", "XMPP", "XM3P", "XMB", "XMBN", "XMBC", "XCLP", "|",
+              "XRDP", "XMPD", "XMQD", "XMT", "XM3N", "XMPN", "XMQN"]),
+    ("nmos", ["XMSP", "XMCP", "XM2P", "XMND", "XCLN", "|",
+              "XRDN", "XMCD", "XMNL", "XMNP", "XM2N", "XMCN", "XMSN"]),
     ("res", ["XRSP", "XRZP", "XMBL", "|", "XRZN", "XRSN"]),
     ("cap", ["XCSP", "XCCP", "XCMP", "XCRP", "|", "XCRN", "XCMN", "XCCN", "XCSN"]),
+    ("nmos", ["XSAPN", "XSCPN", "XSMPN", "XSBPN", "XROPN", "|",
+              "XRCN", "XIR", "XRONN", "XSBNN", "XSMNN", "XSCNN", "XSANN"]),
+    ("pmos", ["XSAPP", "XSCPP", "XSMPP", "XSBPP", "XROPP", "|",
+              "XRCP", "XRONP", "XSBNP", "XSMNP", "XSCNP", "XSANP"]),
 ]
 BIAS_ROOM = {"XMBL", "XMND", "XMCD", "XMNL", "XMNP", "XMB", "XMBN", "XMBC", "XMPD", "XMQD"}
 INTERNAL_LABELS = {"XP": "XP", "XN": "XN", "XOTA.VC": "VC"}
