@@ -141,6 +141,11 @@ if dc_gain < -999 or ota_gain < -999 or tmag1k < 0 or amag1k < 0 or tmag10m < 0 
   echo "Error: a differential loop measure did not run"
   quit 1
 end
+* The phase is continuous from 100 Hz, so a loop that gains phase before crossover
+* can read above zero; it is taken back into one turn below zero.
+while ph_ugf > 0
+  let ph_ugf = ph_ugf - 360
+end
 let pm = 180 + ph_ugf
 let beta = tmag10m/amag10m
 let beta_dc = tmag1k/amag1k
@@ -181,6 +186,9 @@ meas ac cm_ph find tcph when tcdb=0 fall=1
 if cm_gain < -999 or cm_ugf < 0 or cm_ph > 999
   echo "Error: a common-mode loop measure did not run"
   quit 1
+end
+while cm_ph > 0
+  let cm_ph = cm_ph - 360
 end
 let cm_pm = 180 + cm_ph
 let cm_ugf_mhz = cm_ugf/1e6

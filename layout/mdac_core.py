@@ -370,8 +370,8 @@ OTA_ROWS = [
               "XRDP", "XMPD", "XMQD", "XMT", "XM3N", "XMPN", "XMQN"]),
     ("nmos", ["XMSP", "XMCP", "XM2P", "XMND", "XCLN", "|",
               "XRDN", "XMCD", "XMNL", "XMNP", "XM2N", "XMCN", "XMSN"]),
-    ("res", ["XRSP", "XRZP", "XMBL", "|", "XRZN", "XRSN"]),
-    ("cap", ["XCSP", "XCCP", "XCMP", "XCRP", "|", "XCRN", "XCMN", "XCCN", "XCSN"]),
+    ("res", ["XRZP", "XMBL", "XRSP", "|", "XRSN", "XRZN"]),
+    ("cap", ["XCCP", "XCMP", "XCRP", "XCSP", "|", "XCSN", "XCRN", "XCMN", "XCCN"]),
     ("nmos", ["XSAPN", "XSCPN", "XSMPN", "XSBPN", "XROPN", "|",
               "XRCN", "XIR", "XRONN", "XSBNN", "XSMNN", "XSCNN", "XSANN"]),
     ("pmos", ["XSAPP", "XSCPP", "XSMPP", "XSBPP", "XROPP", "|",
@@ -491,7 +491,7 @@ def main():
             for net in channel_nets(devices, plan, index):
                 channels_of.setdefault(net, set()).add(index)
     spine_nets = [net for net, rows_in in channels_of.items() if len(rows_in) > 1]
-    corridor = snap((len(spine_nets) + 1) * SPINE_PITCH + 4.0)
+    corridor = snap((len(spine_nets) + 1) * SPINE_PITCH / 2 + 4.0)
 
     canvas = Canvas()
     rows = []
@@ -532,8 +532,10 @@ def main():
         xs = [t.x for terminals, _ in channels for t in terminals if t.net == net]
         mean_x[net] = sum(xs) / len(xs)
     ordered = sorted(spine_nets, key=lambda net: mean_x[net])
+    # Spines alternate between Metal4 and Metal5, so that each layer keeps the full pitch
     first = -corridor / 2 + 2.0 + SPINE_PITCH / 2
-    spines = {net: snap(first + SPINE_PITCH * i) for i, net in enumerate(ordered)}
+    spines = {net: snap(first + SPINE_PITCH / 2 * i) for i, net in enumerate(ordered)}
+    spine_layer = {net: METAL4 if i % 2 == 0 else METAL5 for i, net in enumerate(ordered)}
 
     labelled = {}
     for terminals, tracks in channels:
@@ -542,6 +544,9 @@ def main():
             if net in spines:
                 xs.append(spines[net])
                 canvas.via3(spines[net], track_y)
+                if spine_layer[net] == METAL5:
+                    canvas.square(METAL4, spines[net], track_y, 0.39)
+                    canvas.square(VIA4, spines[net], track_y, VIA)
             low, high = min(xs), max(xs)
             if high - low < 1.0:
                 high = low + 1.0
@@ -558,7 +563,7 @@ def main():
 
     for net, x in spines.items():
         ys = [tracks[net] for _, tracks in channels if net in tracks]
-        canvas.vertical(METAL4, x, min(ys), max(ys))
+        canvas.vertical(spine_layer[net], x, min(ys), max(ys))
 
     # LABELS
     for net in ports:
