@@ -1,5 +1,6 @@
 # Draws the MDAC core (switch network, OTA and CMFB) with the SG13G2 PCells.
 # Run from the project's root: klayout -zz -r layout/mdac_core.py
+import math
 import os
 import re
 
@@ -36,9 +37,14 @@ GRID = 0.005
 TRACK_PITCH = 1.0
 SPINE_PITCH = 2.0
 DEVICE_GAP = 1.2
+MAX_LEG = 40.0              # longest straight resistor leg
 TAP_SPACING = 10.0          # latch-up asks for a tie within 20 um
 ROW_GAP = 1.5
 CHANNEL_MARGIN = 1.2
+
+
+class LayoutError(Exception):
+    """Stops the run. KLayout exits with 0 on SystemExit, so that is never raised."""
 
 
 # NETLIST
@@ -126,7 +132,7 @@ class Canvas:
     def pcell(self, name, params):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
-            raise SystemExit("PCell %s could not be made" % name)
+            raise LayoutError("PCell %s could not be made" % name)
         return cell
 
     def shapes_of(self, cell, spec):
@@ -193,7 +199,7 @@ def build_mos(canvas, name, device, fingers_of, part):
     gates = sorted({round(b.left, 4): b for b in canvas.shapes_of(cell, GATPOLY)}.values(),
                    key=lambda b: b.left)
     if len(strips) != fingers_of + 1 or len(gates) != fingers_of:
-        raise SystemExit("%s: PCell drew %d strips and %d gates for %d fingers"
+        raise LayoutError("%s: PCell drew %d strips and %d gates for %d fingers"
                          % (name, len(strips), len(gates), fingers_of))
     return cell, kind, strips, gates, (drain, gate, source, bulk), finger
 
@@ -279,9 +285,12 @@ def draw_resistor(canvas, name, device, x, y):
     params = device["params"]
     width, length = microns(params["w"]), microns(params["l"])
     kind = device["model"]
-    # The long rhigh is folded into four legs. Its PCell takes the length of one leg, and
-    # the extractor counts about 2.36 w more for each bend, which is taken off the legs.
-    bends = 3 if length > 100 else 0
+    # A long resistor is folded into an even number of legs, so that both pins face the
+    # channel. Its PCell takes the length of one leg, and the extractor counts about
+    # 2.36 w more for each bend, which is taken off the legs.
+    legs = math.ceil(length / MAX_LEG)
+    legs += legs % 2 if legs > 1 else 0
+    bends = legs - 1
     leg = snap((length - 2.36 * width * bends) / (bends + 1))
     cell = canvas.pcell(kind, {"w": um(width), "l": um(leg), "b": str(bends)})
     local = cell.dbbox()
@@ -362,7 +371,7 @@ NETWORK_ROWS = [
               "XZN", "XFNN", "XRNN", "XIN2N", "XIN1N", "XTPN"]),
     ("pmos", ["XIP1P", "XIP2P", "XRPP", "XFPP", "XOP", "|",
               "XZP", "XFPN", "XRPN", "XIP2N", "XIP1N"]),
-    ("cap", ["XC1P", "XC2P", "|", "XC2N", "XC1N"]),
+    ("cap", ["DUMMY:XC1P", "XC1P", "XC2P", "|", "XC2N", "XC1N", "DUMMY:XC1N"]),
 ]
 OTA_ROWS = [
     ("pmos", ["XM1P/2", "XM1N/2", "|", "XM1N/2", "XM1P/2"]),
@@ -370,14 +379,15 @@ OTA_ROWS = [
               "XRDP", "XMPD", "XMQD", "XMT", "XM3N", "XMPN", "XMQN"]),
     ("nmos", ["XMSP", "XMCP", "XM2P", "XMND", "XCLN", "|",
               "XRDN", "XMCD", "XMNL", "XMNP", "XM2N", "XMCN", "XMSN"]),
-    ("res", ["XRZP", "XMBL", "XRSP", "|", "XRSN", "XRZN"]),
+    ("res", ["XRCD", "XRZP", "XMBL", "XRSP", "|", "XRSN", "XRZN", "XRQD"]),
     ("cap", ["XCCP", "XCMP", "XCRP", "XCSP", "|", "XCSN", "XCRN", "XCMN", "XCCN"]),
     ("nmos", ["XSAPN", "XSCPN", "XSMPN", "XSBPN", "XROPN", "|",
               "XRCN", "XIR", "XRONN", "XSBNN", "XSMNN", "XSCNN", "XSANN"]),
     ("pmos", ["XSAPP", "XSCPP", "XSMPP", "XSBPP", "XROPP", "|",
               "XRCP", "XRONP", "XSBNP", "XSMNP", "XSCNP", "XSANP"]),
 ]
-BIAS_ROOM = {"XMBL", "XMND", "XMCD", "XMNL", "XMNP", "XMB", "XMBN", "XMBC", "XMPD", "XMQD"}
+BIAS_ROOM = {"XMBL", "XMND", "XMCD", "XMNL", "XMNP", "XMB", "XMBN", "XMBC", "XMPD", "XMQD",
+             "XRCD", "XRQD"}
 INTERNAL_LABELS = {"XP": "XP", "XN": "XN", "XOTA.VC": "VC"}
 
 
@@ -386,7 +396,12 @@ def well_of(device):
 
 
 def device_of(devices, entry):
-    return devices[entry.split("/")[0]]
+    """"DUMMY:NAME" is a copy of NAME with every terminal on VSS."""
+    name = entry.split("/")[0]
+    if name.startswith("DUMMY:"):
+        model = devices[name[len("DUMMY:"):]]
+        return dict(model, name=name, nets=["VSS"] * len(model["nets"]))
+    return devices[name]
 
 
 def draw_group(canvas, devices, kind, names, x, y):
@@ -401,7 +416,7 @@ def draw_group(canvas, devices, kind, names, x, y):
         x = placed[-1].box.right + DEVICE_GAP
     for entry in names:
         name, _, parts = entry.partition("/")
-        device = devices[name]
+        device = device_of(devices, entry)
         if name in BIAS_ROOM:
             x += 2.0
         if kind in ("nmos", "pmos") and x - last_tap > TAP_SPACING:
@@ -413,7 +428,7 @@ def draw_group(canvas, devices, kind, names, x, y):
             share = ng // int(parts) if parts else ng
             item, bulk = draw_mos(canvas, name, device, x, y, share)
             if kind == "pmos" and bulk != tap_net:
-                raise SystemExit("%s: a PMOS row holds one well, on %s" % (name, tap_net))
+                raise LayoutError("%s: a PMOS row holds one well, on %s" % (name, tap_net))
         elif device["model"] == "sg13g2_inv_1":
             x += 1.0
             item = draw_inverter(canvas, device, x, y)
@@ -482,7 +497,7 @@ def main():
     wanted = {entry.split("/")[0] for _, names in NETWORK_ROWS + OTA_ROWS for entry in names}
     missing = sorted(set(devices) - wanted - {n for n in devices if devices[n]["model"] == "cparasitic"})
     if missing:
-        raise SystemExit("devices with no place in the floor plan: %s" % " ".join(missing))
+        raise LayoutError("devices with no place in the floor plan: %s" % " ".join(missing))
 
     plan = NETWORK_ROWS + OTA_ROWS
     channels_of = {}
@@ -568,7 +583,7 @@ def main():
     # LABELS
     for net in ports:
         if net not in labelled:
-            raise SystemExit("port %s has no wire" % net)
+            raise LayoutError("port %s has no wire" % net)
     for net, (x, y) in labelled.items():
         name = net if net in ports else INTERNAL_LABELS.get(net)
         if name:
