@@ -34,7 +34,7 @@ converter: rtl
 	signoff sim signoff/eldra.toml converter --corner tt
 
 # Tests, then every sign-off configuration, then what is still open
-check: rtl
+check: rtl extract
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "SWITCH ON-RESISTANCE AT SS_COLD (printed, no row)"

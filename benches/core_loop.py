@@ -247,6 +247,19 @@ def subcircuit_names(lines):
     return {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt")}
 
 
+def instantiates(lines, parent, instance):
+    scope = None
+    for line in lines:
+        words = line.lower().split()
+        if words and words[0] == ".subckt":
+            scope = words[1]
+        elif words and words[0] == ".ends":
+            scope = None
+        elif scope == parent and words and words[0] == instance:
+            return True
+    return False
+
+
 def is_mos(words):
     nodes = [w for w in words[1:] if "=" not in w]
     return len(nodes) == 5 and MOS.match(nodes[-1]) is not None
@@ -272,7 +285,7 @@ def break_loops(text):
     cut = {"pair": 0, "vc": 0}
     output = []
     scope = None
-    hierarchical = "ota" in subcircuit_names(lines)
+    hierarchical = instantiates(lines, "mdac_core", "xota")
     for line in lines:
         words = line.split()
         lowered = [w.lower() for w in words]
