@@ -281,18 +281,28 @@ def draw_well_tap(canvas, net, x, y):
                   [pya.DBox(x, y, x + 1.0, y + 1.0)])
 
 
-def draw_resistor(canvas, name, device, x, y):
+def resistor_cell(canvas, device):
+    """A long resistor is folded into an even number of legs, so that both pins face the
+    channel. Each bend counts 2 w + 0.18 um in the extracted length that LVS compares, but
+    only 1.08 (w - 0.04 um) + 0.18 um in the kit model, so bends are limited to keep both
+    within 1% of the schematic, and the legs are cut to sit between the two."""
     params = device["params"]
     width, length = microns(params["w"]), microns(params["l"])
-    kind = device["model"]
-    # A long resistor is folded into an even number of legs, so that both pins face the
-    # channel. Its PCell takes the length of one leg, and the extractor counts about
-    # 2.36 w more for each bend, which is taken off the legs.
+    lvs_bend = 2 * width + 0.18
+    model_bend = 2 / 1.85 * (width - 0.04) + 0.18
     legs = math.ceil(length / MAX_LEG)
     legs += legs % 2 if legs > 1 else 0
+    while legs > 1 and (legs - 1) * (lvs_bend - model_bend) > 0.018 * length:
+        legs -= 2
+    legs = max(legs, 1)
     bends = legs - 1
-    leg = snap((length - 2.36 * width * bends) / (bends + 1))
-    cell = canvas.pcell(kind, {"w": um(width), "l": um(leg), "b": str(bends)})
+    leg = snap((length - bends * (lvs_bend + model_bend) / 2) / legs)
+    return canvas.pcell(device["model"], {"w": um(width), "l": um(leg), "b": str(bends)})
+
+
+def draw_resistor(canvas, name, device, x, y):
+    kind = device["model"]
+    cell = resistor_cell(canvas, device)
     local = cell.dbbox()
 
     # Drawn upside down, so that the first pin and both pins of a folded one face the channel
@@ -404,15 +414,16 @@ def device_of(devices, entry):
     return devices[name]
 
 
-def draw_group(canvas, devices, kind, names, x, y):
+def draw_group(canvas, devices, kind, names, x, y, lift=0.0):
     """Draws one side of a row from x to the right, with a tie at each end and one at
-    least every TAP_SPACING."""
+    least every TAP_SPACING. Transistors in a resistor row are lifted by lift to sit
+    under the channel."""
     placed = []
     tap_kind = {"nmos": "ptap1", "res": "ptap1", "pmos": "ntap1"}.get(kind)
     tap_net = "VSS" if kind != "pmos" else well_of(device_of(devices, names[0]))
     last_tap = x
     if tap_kind:
-        placed.append(draw_tap(canvas, tap_kind, tap_net, x, y))
+        placed.append(draw_tap(canvas, tap_kind, tap_net, x, y + lift))
         x = placed[-1].box.right + DEVICE_GAP
     for entry in names:
         name, _, parts = entry.partition("/")
@@ -420,13 +431,13 @@ def draw_group(canvas, devices, kind, names, x, y):
         if name in BIAS_ROOM:
             x += 2.0
         if kind in ("nmos", "pmos") and x - last_tap > TAP_SPACING:
-            placed.append(draw_tap(canvas, tap_kind, tap_net, x, y))
+            placed.append(draw_tap(canvas, tap_kind, tap_net, x, y + lift))
             last_tap = x
             x = placed[-1].box.right + DEVICE_GAP
         if device["model"].startswith("sg13_"):
             ng = int(device["params"].get("ng", "1"))
             share = ng // int(parts) if parts else ng
-            item, bulk = draw_mos(canvas, name, device, x, y, share)
+            item, bulk = draw_mos(canvas, name, device, x, y + lift, share)
             if kind == "pmos" and bulk != tap_net:
                 raise LayoutError("%s: a PMOS row holds one well, on %s" % (name, tap_net))
         elif device["model"] == "sg13g2_inv_1":
@@ -441,7 +452,7 @@ def draw_group(canvas, devices, kind, names, x, y):
         if name in BIAS_ROOM:
             x += 2.0
     if tap_kind:
-        placed.append(draw_tap(canvas, tap_kind, tap_net, x, y))
+        placed.append(draw_tap(canvas, tap_kind, tap_net, x, y + lift))
     return placed
 
 
@@ -449,12 +460,20 @@ def draw_row(canvas, devices, kind, names, y, corridor):
     split = names.index("|")
     left, right = names[:split], names[split + 1:]
 
-    # The left side is drawn once aside to find its width, then against the corridor
+    # Transistors in a resistor row are lifted to the height of its tallest resistor
     scratch = Canvas()
-    trial = draw_group(scratch, devices, kind, left, 0.0, 0.0)
+    lift = 0.0
+    if kind == "res":
+        entries = [device_of(devices, entry) for entry in left + right]
+        tallest = max(resistor_cell(scratch, d).dbbox().height() for d in entries
+                      if not d["model"].startswith("sg13_"))
+        lift = snap(tallest - 4.0)
+
+    # The left side is drawn once aside to find its width, then against the corridor
+    trial = draw_group(scratch, devices, kind, left, 0.0, 0.0, lift)
     width = max(item.box.right for item in trial)
-    placed = draw_group(canvas, devices, kind, left, snap(-corridor / 2 - width), y)
-    placed += draw_group(canvas, devices, kind, right, snap(corridor / 2), y)
+    placed = draw_group(canvas, devices, kind, left, snap(-corridor / 2 - width), y, lift)
+    placed += draw_group(canvas, devices, kind, right, snap(corridor / 2), y, lift)
 
     # One well under the whole PMOS row, across the corridor
     if kind == "pmos":
