@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Loop gain of the MDAC core in its amplify configuration, loaded by the next stage."""
 import math
 import os
 import re

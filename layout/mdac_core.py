@@ -1,5 +1,3 @@
-# Draws the MDAC core (switch network, OTA and CMFB) with the SG13G2 PCells.
-# Run from the project's root: klayout -zz -r layout/mdac_core.py
 import math
 import os
 import re
@@ -31,7 +29,6 @@ TOPMETAL1 = (126, 0)
 
 # RULES IN UM
 VIA = 0.19
-ENDCAP = 0.05
 WIRE = 0.2
 GRID = 0.005
 TRACK_PITCH = 1.0
@@ -182,12 +179,17 @@ class Placed:
 
 
 # DEVICE BUILDERS
-def build_mos(canvas, name, device, fingers_of, part):
-    """A MOS PCell with its gate strap and contact. Part splits a device into equal PCells."""
+def build_mos(canvas, name, device, fingers_of):
+    """A MOS PCell of fingers_of of the device's fingers, with its strips and gates read back."""
     params = device["params"]
     ng = int(params.get("ng", "1"))
     width = microns(params["w"]) * fingers_of / ng
     length = microns(params["l"])
+
+    # The PCell leaves the contacts out of a finger under 0.3 um off the 10 nm grid
+    finger_nm = width / fingers_of * 1000
+    if finger_nm < 300 and abs(finger_nm - round(finger_nm / 10) * 10) > 1e-3:
+        raise LayoutError("%s: a %.4g um finger would be drawn without contacts" % (name, finger_nm / 1000))
     kind = "pmos" if "pmos" in device["model"] else "nmos"
     cell = canvas.pcell(kind, {"model": device["model"], "w": um(width), "l": um(length),
                                "ng": str(fingers_of)})
@@ -204,8 +206,8 @@ def build_mos(canvas, name, device, fingers_of, part):
     return cell, kind, strips, gates, (drain, gate, source, bulk), finger
 
 
-def draw_mos(canvas, name, device, x, y, fingers_of, part=0):
-    cell, kind, strips, gates, nets, finger = build_mos(canvas, name, device, fingers_of, part)
+def draw_mos(canvas, name, device, x, y, fingers_of):
+    cell, kind, strips, gates, nets, finger = build_mos(canvas, name, device, fingers_of)
     drain, gate, source, bulk = nets
     local = cell.dbbox()
     last = strips[-1].center().x
