@@ -2,7 +2,7 @@ RTL_BUILD = build/rtl
 COSIM = $(RTL_BUILD)/eldra_correction_cosim.vvp
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl test converter check layout extract
+.PHONY: rtl test converter check layout extract crossings
 
 rtl: $(COSIM)
 
@@ -33,11 +33,26 @@ test:
 converter: rtl
 	signoff sim signoff/eldra.toml converter --corner tt
 
-# Tests, then every sign-off configuration, then what is still open
+# Each block's shortest bench at the process and passive crossings, outside CI
+CROSSINGS = ss_bcs_cold,ss_bcs_hot,ff_wcs_hot,ff_wcs_cold
+crossings: rtl extract
+	signoff sim crossings/eldra_crossings.toml ota_loop startup residue --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/blocks
+	signoff sim crossings/eldra_crossings.toml comparator --corner $(CROSSINGS) --samples 1 -j 4 --out build/crossings/comparator
+
+# Tests, then both sign-off configurations side by side, then what is still open
 check: rtl extract
 	python3 -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/check
+	pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "SIGN-OFF RUN OF $$config"; cat build/check/$$(basename $$config .toml).log; done; \
+	echo $$status > build/check/status
 	@echo "SWITCH ON-RESISTANCE AT SS_COLD (printed, no row)"
 	signoff sim signoff/eldra.toml switch_ron --corner ss_cold
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
+	@echo "VERDICTS"
+	@for config in $(CONFIGS); do printf '%s: ' $$config; tail -n 1 build/check/$$(basename $$config .toml).log; done
+	@exit $$(cat build/check/status)

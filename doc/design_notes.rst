@@ -55,6 +55,31 @@ OTA
   first-stage outputs, and the CMFB sense and refresh capacitors are equal. At
   ss_cold VCMO still sags by about 60 mV during reset, and the output common mode
   settles about seven periods after release.
+- **Memory of the previous residue.** The output reset cleared the OTA outputs in the
+  sampling phase, but the first-stage outputs and the Miller capacitors kept their
+  charge, so each amplification started from the previous residue. A transmission
+  gate now shorts the first-stage outputs in every sampling phase. With only that
+  change the ``residue`` bench (schematic, every measured input preceded by the
+  opposite full-scale residue) went from 9.96 to 0.96 mV at ss_cold and from 4.4 to
+  0.29 mV at tt.
+- **Cascodes in triode at ff_hot.** An operating-point table of the OTA in
+  ``ota_loop`` showed the NMOS fold cascodes with 34 mV across them at ff_hot and
+  30 mV short of saturation at ss_hot. The first-stage output sits at the second
+  stage's gate voltage, which falls at hot and fast corners (0.36 V at ff_hot), while
+  the fold nodes rose to 0.33 V, set by a strongly inverted 1.1/6 um diode whose
+  voltage grew with the bias current. The fold levels now come from replica devices
+  at the cascodes' current density standing on rppd resistors (23 kohm below, 28 kohm
+  above), so each fold node sits at the bias current times a resistance and follows
+  the saturation voltage of the constant-gm mirrors. The sinks and their mirror
+  references are twice as wide. Loop gain at ff_hot went from 36.5 to 53.5 dB, and
+  every OTA device keeps at least 24 mV beyond its saturation voltage at all five
+  corners.
+- **Phase margin after the headroom fix.** A second stage narrowed to lift the
+  first-stage output lost gm, and the margin fell to 54 deg at ff_hot. A Miller
+  capacitor of 0.39 pF restored it but made the stage slew-limited: 13.2 mV at
+  ss_cold, with the error in proportion to the output. The second stage now carries
+  six times the bleed current through a 12 um device, its loads are eighteen units,
+  and Cc is 0.32 pF. Margins are 68 to 82 deg on the schematic.
 - **Loop-gain bench.** 1e9 H loop-break inductors caused "timestep too small" in the
   transient that follows the AC runs at ff_cold; the bench lowers them to 1 H first.
   A floating node had made the operating point fall back to a transient one, which
@@ -63,6 +88,11 @@ OTA
 Stage residue
 -------------
 
+- **Residue with mismatch, attempt 2: met.** With the first-stage clear the
+  deterministic error at tt fell from 4.4 to 1.0 mV, and the ten fixed-seed samples at
+  tt and 1.5 ns (schematic) range from 1.1 to 5.7 mV. Neither a larger pair nor larger
+  capacitors were needed. The same ten seeds at ss_cold, which no row asks for, reach
+  9.1 mV.
 - **Residue with mismatch, unmet (attempt 1 of 3).** In the clean-clone CI run the
   worst of ten fixed-seed samples at tt is 11.2 mV (sample 4), with sample 6 at
   10.7 mV and the rest from 4.3 to 9.4 mV, against 10 mV; without mismatch the

@@ -104,3 +104,128 @@ says so, and its rows stand in ``signoff/pending``.
        reset gates of at most 2 kohm over 0.35 to 0.85 V.
      - ``switch_ron`` (printed at every corner) and ``ota_loop`` at ss_cold
        with the real flip switch.
+
+Review of the first transistor cut
+----------------------------------
+
+The landed schematic of the first cut was then run one bench at one corner at a
+time, with input tables and clock sources changed in scratch copies, and the revised
+plan was read again by one reviewer. Two of the cases below (S1, S2) were also
+raised from the plan alone, before any simulation, and are the same faults as R12
+and R13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At ff, 85 C and 1.08 V the OTA loop gain fell to 36.5 dB and the residue
+       error rose to 19.3 mV. The fold cascodes sat in triode (34 mV across
+       them), because the first-stage output falls with the second stage's
+       threshold while the fold nodes rise with the bias current.
+     - blocking
+     - Corner ff_hot locked. The fold levels now come from replica devices at
+       the cascodes' current density standing on rppd resistors, so the fold
+       nodes sit at the bias current times 23 kohm and follow the sinks'
+       saturation voltage. Sinks and cascodes are twice as wide, and the second
+       stage carries six times the bleed.
+     - Every row at ff_hot; ``ota_loop`` at five corners.
+   * - R12
+     - The stage remembered its previous residue: 9.8 mV after a 1 V step at
+       ss_cold, under 0.3 mV without it. The output reset cleared the outputs
+       but not the first-stage outputs and the Miller capacitors.
+     - blocking
+     - A transmission gate shorts the first-stage outputs in every sampling
+       phase, beside the output short of the network. The residue table
+       precedes every measured input by the input whose residue is the
+       opposite full scale.
+     - ``residue`` and ``residue_mismatch``; ``model_agreement`` once the model
+       exists.
+   * - R13
+     - The clock interface had no maximum non-overlap. At 3 ns the ss_cold
+       residue error was 16.9 mV.
+     - serious
+     - Non-overlap specified as 1.0 to 1.5 ns. Every deck takes it from the
+       parameter ``nonoverlap``; the residue row is judged at both ends and the
+       mismatch row at 1.5 ns.
+     - ``residue`` at 1.0 and 1.5 ns at every corner.
+   * - R14
+     - Two nanoseconds less of amplification cost 7 mV at ss_cold, a tail
+       slower than the loop.
+     - serious
+     - The tail was the memory of R12 and slewing from the previous state. With
+       the first-stage clear the 1.5 ns end costs about 1.2 mV at ss_cold.
+       A larger Miller capacitor (0.39 pF) made the tail slew-limited again and
+       was not taken.
+     - ``residue`` at 1.5 ns.
+   * - R15
+     - CI time is set by the converter bench, and a fifth corner, the drawn
+       core and its configuration add to it.
+     - serious
+     - Both configurations run side by side; KLU in the transient decks; CI
+       timed on a clean clone at the end of every change.
+     - The measured CI time in the design notes.
+   * - R16
+     - The ten-sample residue row missed at 11.2 mV, 4.4 mV of which was
+       deterministic.
+     - serious
+     - The deterministic errors were removed first (R12). No larger pair or
+       capacitors were needed.
+     - ``residue_mismatch``.
+   * - R17
+     - A fault on a converter row cannot finish inside CI.
+     - blocking
+     - No fault aims at a converter row. The bias fault stays on ``startup``
+       and the layout fault is caught by LVS.
+     - The faults check of both configurations and the measured CI time.
+   * - R18
+     - Magic extracts one device a finger, which would make the converter 1.74
+       times as many instances.
+     - blocking
+     - ``layout/merge_fingers.py`` merges parallel fingers of equal length
+       into one instance with summed widths and junction areas, and the core's
+       ``extracted`` key points at that netlist.
+     - ``tests/test_merge_fingers.py``; the timed extracted converter run.
+   * - R19
+     - The other benches must fit on the cores that the converter runs leave.
+     - serious
+     - KLU in the transient decks and the merged extraction. The bench-time
+       table in the design notes is read from ``report.json``.
+     - The bench-time table.
+   * - R20
+     - Input offset storage needs the OTA inputs at VCMO, which leaves the
+       PMOS tail no headroom at 1.08 V.
+     - serious
+     - Not used. The mismatch row is met without it.
+     - ``residue_mismatch``.
+   * - R21
+     - A layout fault that rewires a net removes the names the loop break
+       looks for, and a small capacitor error moves the margin by under a
+       degree.
+     - minor
+     - XP, XN and the CMFB node VC are labelled in the top cell. The planted
+       layout fault draws a flip switch to the other output, which LVS
+       catches.
+     - The faults check of ``signoff/mdac_core.toml``.
+   * - R22
+     - The co-simulated correction logic doubled the converter's CPU time.
+     - serious
+     - See the design notes for the arrangement taken and its timed pair.
+     - A timed pair of short converter runs in the bench-time table.
+   * - S1
+     - No bench made the amplifier swing from one full-scale residue to the
+       opposite one, so slow slewing passed every row (R12 from the plan).
+     - blocking
+     - As R12.
+     - ``residue``.
+   * - S2
+     - With no maximum non-overlap, a platform that supplies 5 ns leaves too
+       little amplification time (R13 from the plan).
+     - serious
+     - As R13.
+     - ``residue`` at 1.0 and 1.5 ns.
