@@ -46,6 +46,13 @@ XW12 clkd 0 cparasitic c=5f
 .tran 1n 6.68u uic
 .control
 set num_threads=1
+
+* TIME STEP
+* With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for every device,
+* which nearly doubled the CPU time. xtrtol keeps the analog blocks on the time-step control
+* of every other transistor bench.
+set xtrtol=7
+
 save vinp vinn xadc.xs1.se clkd dvalid dout0 dout1 dout2 dout3 dout4 dout5 vdd vdd#branch vrefp vrefn xadc.r1p xadc.r1n xadc.r4p xadc.r4n
 run
 
