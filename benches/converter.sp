@@ -23,7 +23,7 @@ XADC vdd vddd 0 vinp vinn vrefp vrefn phi1 phi2 rst_n d1h d1l d2h d2l d3h d3l d4
 
 * CORRECTION LOGIC
 * The RTL runs in Icarus; 5 fF a line stands in for the wiring and input pins of the
-* synthesised logic.
+* synthesised logic. DOUT0 to DOUT5 and DVALID are event nodes, written to a VCD file below.
 XCOR clkd rst_n d1h d1l d2h d2l d3h d3l d4h d4l t0 t1 t2 dout0 dout1 dout2 dout3 dout4 dout5 dvalid correction_cosim
 XW1 d1h 0 cparasitic c=5f
 XW2 d1l 0 cparasitic c=5f
@@ -53,7 +53,7 @@ set num_threads=1
 * of every other transistor bench.
 set xtrtol=7
 
-save vinp vinn xadc.xs1.se clkd dvalid dout0 dout1 dout2 dout3 dout4 dout5 vdd vdd#branch vrefp vrefn xadc.r1p xadc.r1n xadc.r4p xadc.r4n
+save vinp vinn xadc.xs1.se clkd vdd vdd#branch vrefp vrefn xadc.r1p xadc.r1n xadc.r4p xadc.r4n
 run
 
 * WAVEFORMS FOR THE CODE CHECK
@@ -61,7 +61,8 @@ let p1e = v(xadc.xs1.se)
 let ivdd = -i(VDD)
 set wr_singlescale
 set wr_vecnames
-wrdata converter_wave.txt vinp vinn p1e clkd dvalid dout0 dout1 dout2 dout3 dout4 dout5 ivdd vdd
+wrdata converter_wave.txt vinp vinn p1e clkd ivdd vdd
+eprvcd xcor.clkd_d dout0 dout1 dout2 dout3 dout4 dout5 dvalid > converter_dout.vcd
 
 * REFERENCE AND COMMON MODES OVER THE RAMP
 let vrefd = v(vrefp) - v(vrefn)

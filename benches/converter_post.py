@@ -3,11 +3,13 @@ import sys
 
 import numpy as np
 
-from waves import WaveError, at, falling_crossings, read_run
+from waves import WaveError, at, falling_crossings, read_run, read_vcd, run_file, state_at
 
 WAVE_FILE = "converter_wave.txt"
-COLUMNS = ("time", "vinp", "vinn", "p1e", "clkd", "dvalid",
-           "dout0", "dout1", "dout2", "dout3", "dout4", "dout5", "ivdd", "vdd")
+COLUMNS = ("time", "vinp", "vinn", "p1e", "clkd", "ivdd", "vdd")
+EVENT_FILE = "converter_dout.vcd"
+EVENT_CLOCK = "xcor.clkd_d"  # the co-simulation's own copy of CLKD
+OUTPUTS = ("dout0", "dout1", "dout2", "dout3", "dout4", "dout5", "dvalid")
 SHOWN_CONVERSIONS = 8
 
 
@@ -24,7 +26,7 @@ def arguments(argv):
             or args.full_scale <= 0 or args.bits < 1:
         parser.error("conversions and bits must be positive, period and full scale above zero, latency not negative")
     if args.bits > 6:
-        parser.error("the wave file holds dout0 to dout5 only")
+        parser.error("the event file holds dout0 to dout5 only")
     return args
 
 
@@ -40,7 +42,7 @@ def mean_power(wave, start, stop):
     return energy / (stop - start)
 
 
-def evaluate(wave, args):
+def evaluate(wave, events, args):
     period = args.period_ns * 1e-9
     start = args.ramp_start_ns * 1e-9
     stop = start + args.conversions * period
@@ -68,14 +70,24 @@ def evaluate(wave, args):
         first = late[0]
         raise WaveError(f"conversion {first} has no clkd fall within a quarter period of "
                         f"{targets[first] * 1e9:.3f} ns ({len(late)} such conversions)")
-    threshold = at(wave, "vdd", reads) / 2
-    if invalid := np.nonzero(at(wave, "dvalid", reads) <= threshold)[0].tolist():
+
+    # OUTPUT EVENTS AT THE SAME INSTANTS
+    if events[EVENT_CLOCK][0][-1] <= reads[-1]:
+        raise WaveError(f"the output events end at {events[EVENT_CLOCK][0][-1] * 1e9:.3f} ns, "
+                        f"before the last read at {reads[-1] * 1e9:.3f} ns")
+    states = {name: state_at(events[name], reads) for name in OUTPUTS}
+    for name in OUTPUTS:
+        if unknown := np.nonzero(~np.isin(states[name], ["0", "1"]))[0].tolist():
+            first = unknown[0]
+            raise WaveError(f"{name} is {states[name][first]} at {reads[first] * 1e9:.3f} ns, "
+                            f"the read of conversion {first} ({len(unknown)} such conversions)")
+    if invalid := np.nonzero(states["dvalid"] == "0")[0].tolist():
         first = invalid[0]
         raise WaveError(f"dvalid is low at {reads[first] * 1e9:.3f} ns, the read of conversion {first} "
                         f"({len(invalid)} such conversions)")
     output = np.zeros(len(reads), dtype=int)
     for bit in range(args.bits):
-        output += (at(wave, f"dout{bit}", reads) > threshold).astype(int) << bit
+        output += (states[f"dout{bit}"] == "1").astype(int) << bit
 
     return {
         "samples": samples, "vd": vd, "ideal": ideal, "output": output,
@@ -88,7 +100,9 @@ def evaluate(wave, args):
 def main(argv=None):
     args = arguments(argv)
     try:
-        result = evaluate(read_run(WAVE_FILE, COLUMNS), args)
+        wave = read_run(WAVE_FILE, COLUMNS)
+        events = read_vcd(run_file(EVENT_FILE), (EVENT_CLOCK, *OUTPUTS))
+        result = evaluate(wave, events, args)
     except WaveError as error:
         print(f"converter_post: {error}", file=sys.stderr)
         return 1

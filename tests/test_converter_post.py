@@ -21,8 +21,8 @@ ARGS = ["--ramp-start-ns", "200", "--conversions", str(CONVERSIONS), "--period-n
         "--latency-periods", str(LATENCY), "--full-scale", "1.0", "--bits", str(BITS)]
 
 # Written in this order, which differs from the order the script asks for.
-FILE_COLUMNS = ["time", "ivdd", "v(dout5)", "dout4", "dout3", "dout2", "dout1", "dout0",
-                "v(clkd)", "dvalid", "vdd", "v(p1e)", "vinn", "vinp"]
+FILE_COLUMNS = ["time", "ivdd", "v(clkd)", "vdd", "v(p1e)", "vinn", "vinp"]
+EVENT_NAMES = ["dvalid", "dout5", "dout4", "dout3", "dout2", "dout1", "dout0", "xcor.clkd_d"]
 
 
 def sample_instant(index):
@@ -65,7 +65,7 @@ def supply_current():
     return steps(changes, 20e-3, 0.1e-9)
 
 
-def write_wave(folder, errors=None, swap_inputs=False, dvalid_gap=None, drop_p1e_fall=None):
+def write_wave(folder, errors=None, swap_inputs=False, dvalid_gap=None, drop_p1e_fall=None, unknown_at=None):
     """A converter run as ngspice wrdata writes it, with output codes off by errors[index]."""
     errors = errors or {}
     signals = {}
@@ -79,19 +79,22 @@ def write_wave(folder, errors=None, swap_inputs=False, dvalid_gap=None, drop_p1e
 
     codes = {index: int(np.clip(ideal(index) + errors.get(index, 0), 0, 2 ** BITS - 1))
              for index in range(-4, CONVERSIONS + 4)}
-    changes = {bit: [] for bit in range(BITS)}
+    events = {name: [] for name in EVENT_NAMES}
     for index, code in codes.items():
         when = sample_instant(index) + 2.5 * PERIOD + 3e-9
         for bit in range(BITS):
-            changes[bit].append((when, VDD * (code >> bit & 1)))
-    for bit in range(BITS):
-        signals[f"dout{bit}"] = steps(changes[bit], 0.0, 0.05e-9)
-
-    valid = [(sample_instant(-2) + 2.5 * PERIOD + 1e-9, VDD)]
+            events[f"dout{bit}"].append((when, str(code >> bit & 1)))
+    events["dvalid"].append((sample_instant(-2) + 2.5 * PERIOD + 1e-9, "1"))
     if dvalid_gap is not None:
         read = sample_instant(dvalid_gap) + LATENCY * PERIOD
-        valid += [(read - 5e-9, 0.0), (read + 5e-9, VDD)]
-    signals["dvalid"] = steps(valid, 0.0, 0.05e-9)
+        events["dvalid"] += [(read - 5e-9, "0"), (read + 5e-9, "1")]
+    if unknown_at is not None:
+        read = sample_instant(unknown_at) + LATENCY * PERIOD
+        events["dout2"] += [(read - 5e-9, "x"), (read + 5e-9, "1")]
+    for index in range(-4, CONVERSIONS + 4):
+        fall = sample_instant(index) + 0.4e-9 + 10e-12
+        events["xcor.clkd_d"] += [(fall - PERIOD / 2 + 1e-9, "1"), (fall, "0")]
+    write_vcd(folder / "converter_dout.vcd", events)
     signals["ivdd"] = supply_current()
 
     end = sample_instant(CONVERSIONS + 3)
@@ -109,6 +112,24 @@ def write_wave(folder, errors=None, swap_inputs=False, dvalid_gap=None, drop_p1e
     lines = [" ".join(f"{name:<15}" for name in FILE_COLUMNS)]
     lines += [" ".join(f"{value:.8e}" for value in row) for row in table]
     path = folder / "converter_wave.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_vcd(path, events):
+    """Value changes as ngspice eprvcd writes them: femtosecond stamps, the initial values unstamped."""
+    codes = {name: chr(ord("!") + place) for place, name in enumerate(events)}
+    lines = ["$date today $end", "$version ngspice 45 $end", "$timescale 1 fs $end"]
+    lines += [f"$var wire 1 {codes[name]} {name} $end" for name in events]
+    lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{codes[name]}" for name in events] + ["$end"]
+    changes = sorted((round(when * 1e15), state + codes[name])
+                     for name, history in events.items() for when, state in history)
+    stamp = None
+    for when, change in changes:
+        if when != stamp:
+            lines.append(f"#{when}")
+            stamp = when
+        lines.append(change)
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -148,6 +169,18 @@ def test_shifted_output(tmp_path, shift):
     assert figures["codes_seen"] == 64 - abs(shift)
 
 
+def test_reversed_bit_order(tmp_path):
+    write_wave(tmp_path)
+    path = tmp_path / "converter_dout.vcd"
+    text = path.read_text()
+    for bit in range(BITS):
+        text = text.replace(f" dout{bit} $end", f" bit{BITS - 1 - bit} $end")
+    path.write_text(text.replace(" bit", " dout"))
+    done, figures = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["max_error_lsb"] >= 31
+
+
 def test_swapped_inputs(tmp_path):
     figures = figures_of(tmp_path, swap_inputs=True)
     assert figures["max_error_lsb"] == 63
@@ -179,7 +212,7 @@ def test_first_conversions_are_shown(tmp_path):
 
 
 # FAILURES
-@pytest.mark.parametrize("column", ["v(p1e)", "v(clkd)", "dvalid", "dout3", "ivdd"])
+@pytest.mark.parametrize("column", ["v(p1e)", "v(clkd)", "ivdd"])
 def test_missing_column(tmp_path, column):
     path = write_wave(tmp_path)
     lines = path.read_text().splitlines()
@@ -206,6 +239,43 @@ def test_garbled_line(tmp_path, garble):
 
 def test_missing_file(tmp_path):
     assert_fails(tmp_path, "cannot read")
+
+
+# FAILURES OF THE EVENT FILE
+def test_missing_event_file(tmp_path):
+    write_wave(tmp_path)
+    (tmp_path / "converter_dout.vcd").unlink()
+    assert_fails(tmp_path, "cannot read .*converter_dout.vcd")
+
+
+@pytest.mark.parametrize("name", ["dvalid", "dout3", "xcor.clkd_d"])
+def test_missing_event_signal(tmp_path, name):
+    write_wave(tmp_path)
+    path = tmp_path / "converter_dout.vcd"
+    path.write_text(path.read_text().replace(f" {name} $end", " other $end"))
+    assert_fails(tmp_path, f"no signal {re.escape(name)}")
+
+
+def test_garbled_event_file(tmp_path):
+    write_wave(tmp_path)
+    path = tmp_path / "converter_dout.vcd"
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = "#12x4"
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(tmp_path, "not a number")
+
+
+def test_event_file_cut_short(tmp_path):
+    write_wave(tmp_path)
+    path = tmp_path / "converter_dout.vcd"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) * 3 // 4]) + "\n")
+    assert_fails(tmp_path, "output events end at")
+
+
+def test_unknown_output_at_a_read(tmp_path):
+    write_wave(tmp_path, unknown_at=40)
+    assert_fails(tmp_path, "dout2 is x at")
 
 
 def test_dvalid_low_at_a_read(tmp_path):

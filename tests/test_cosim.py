@@ -2,11 +2,16 @@ import re
 import subprocess
 from pathlib import Path
 
+import sys
+
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "cosim_codes.sp"
+
+sys.path.insert(0, str(ROOT / "benches"))
+from waves import read_vcd, state_at  # noqa: E402
 
 VDDD = 1.2
 PERIOD = 40e-9
@@ -15,6 +20,7 @@ RESET_RELEASE = 90e-9
 FIRST_SAMPLE = 80.1e-9
 CODES = [0, 32, 63, 25, 37, 21]
 OUTPUTS = ["dout0", "dout1", "dout2", "dout3", "dout4", "dout5", "dvalid"]
+OUTPUT_DELAY = 4e-9
 
 
 def flatten(path):
@@ -67,11 +73,13 @@ def wave(tmp_path_factory):
     lines = (folder / "cosim_wave.txt").read_text().split("\n")
     names = lines[0].split()
     data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    return {name: data[:, place] for place, name in enumerate(names)}
+    wave = {name: data[:, place] for place, name in enumerate(names)}
+    wave["events"] = read_vcd(folder / "cosim_out.vcd", ["xcorrection.clkd_d", *OUTPUTS])
+    return wave
 
 
-def level_at(wave, name, instant):
-    return float(np.interp(instant, wave["time"], wave[name]))
+def state(wave, name, instant):
+    return str(state_at(wave["events"][name], [instant])[0])
 
 
 def reads(wave):
@@ -86,36 +94,41 @@ def reads(wave):
 def test_codes(wave):
     found = []
     for instant in reads(wave):
-        bits = [level_at(wave, f"dout{bit}", instant) > VDDD / 2 for bit in range(6)]
-        found.append(sum(bit << place for place, bit in enumerate(bits)))
+        found.append(sum(int(state(wave, f"dout{bit}", instant)) << bit for bit in range(6)))
     assert found == CODES
 
 
-def test_levels_are_logic(wave):
+def test_outputs_are_known(wave):
     for instant in reads(wave):
         for name in OUTPUTS:
-            level = level_at(wave, name, instant)
-            assert min(abs(level), abs(level - VDDD)) < 0.01, (name, instant, level)
+            assert state(wave, name, instant) in ("0", "1"), (name, instant)
+
+
+def test_events_cover_the_run(wave):
+    clock_changes = wave["events"]["xcorrection.clkd_d"][0]
+    assert clock_changes[-1] > reads(wave)[-1]
 
 
 def test_dvalid(wave):
     for instant in reads(wave):
-        assert level_at(wave, "dvalid", instant) > VDDD / 2
+        assert state(wave, "dvalid", instant) == "1"
     first_read = reads(wave)[0]
     for earlier in (1, 2):
-        assert level_at(wave, "dvalid", first_read - earlier * PERIOD) < VDDD / 2
+        assert state(wave, "dvalid", first_read - earlier * PERIOD) == "0"
 
     # The third CLKD rise after reset release registers the first whole sample.
     clock_rises = rises(wave["time"], wave["clkd"], VDDD / 2)
     third = clock_rises[clock_rises > RESET_RELEASE][2]
-    valid_rises = rises(wave["time"], wave["dvalid"], VDDD / 2)
+    times, states = wave["events"]["dvalid"]
+    valid_rises = times[1:][(states[:-1] != "1") & (states[1:] == "1")]
     assert len(valid_rises) == 1
-    assert third < valid_rises[0] < third + 1e-9
+    # Icarus runs on a 1 ns tick, so the change may come up to a tick either side.
+    assert third + OUTPUT_DELAY - 1e-9 < valid_rises[0] < third + OUTPUT_DELAY + 2e-9
 
 
 def test_reset(wave):
-    during = wave["time"] < RESET_RELEASE
     clock_edges = rises(wave["time"], wave["clkd"], VDDD / 2)
     assert np.count_nonzero(clock_edges < RESET_RELEASE) >= 2
     for name in OUTPUTS:
-        assert np.max(np.abs(wave[name][during])) < 0.01, name
+        times, states = wave["events"][name]
+        assert np.all(states[times < RESET_RELEASE] == "0"), name

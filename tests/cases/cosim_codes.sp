@@ -33,7 +33,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 440n
-wrdata cosim_wave.txt clkd rst_n dvalid dout0 dout1 dout2 dout3 dout4 dout5
+wrdata cosim_wave.txt clkd rst_n
+eprvcd xcorrection.clkd_d dout0 dout1 dout2 dout3 dout4 dout5 dvalid > cosim_out.vcd
 .endc
 
 .end
