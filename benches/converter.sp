@@ -48,9 +48,10 @@ XW12 clkd 0 cparasitic c=5f
 set num_threads=1
 
 * TIME STEP
-* With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for every device,
-* which nearly doubled the CPU time. xtrtol keeps the analog blocks on the time-step control
-* of every other transistor bench.
+* With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for every device.
+* That nearly doubled the CPU time, and at tt the run now stops at 63 ns with a time step
+* too small at vrefp. xtrtol keeps the analog blocks on the time-step control of every other
+* transistor bench.
 set xtrtol=7
 
 save vinp vinn xadc.xs1.se clkd vdd vdd#branch vrefp vrefn xadc.r1p xadc.r1n xadc.r4p xadc.r4n

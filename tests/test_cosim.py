@@ -1,8 +1,7 @@
 import re
 import subprocess
-from pathlib import Path
-
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
