@@ -44,6 +44,7 @@ XW12 clkd 0 cparasitic c=5f
 * transient operating point (the reference nodes went to NaN), while the power-up
 * converged. RST_N stays low for the first microsecond, which covers the bias start-up.
 .tran 1n 6.68u uic
+.options klu
 .control
 set num_threads=1
 
