@@ -30,6 +30,7 @@ XD2 q2 d1l vdd 0 sg13g2_buf_1
 * As in the converter bench, the run starts from zero with the supplies applied,
 * because the operating-point search fails at ss_cold.
 .tran 1n {1.4u + 35*period} uic
+.options klu
 .control
 set num_threads=1
 save vinp vinn xs1.se xs2.se r1p r1n d1h d1l vdd vrefp vrefn
