@@ -38,6 +38,8 @@ MAX_LEG = 40.0              # longest straight resistor leg
 TAP_SPACING = 10.0          # latch-up asks for a tie within 20 um
 ROW_GAP = 1.5
 CHANNEL_MARGIN = 1.2
+TWIST_CLIMB = -0.5
+TWIST_PASS = 1.2
 
 
 class LayoutError(Exception):
@@ -108,6 +110,7 @@ class Canvas:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell("mdac_core")
         self.layers = {}
+        self.mirrored = False      # draws x as -x, for the right half of a row
 
     def layer(self, spec):
         if spec not in self.layers:
@@ -116,6 +119,8 @@ class Canvas:
 
     def box(self, spec, x0, y0, x1, y1):
         x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
+        if self.mirrored:
+            x0, x1 = -x0, -x1
         self.top.shapes(self.layer(spec)).insert(
             pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
@@ -124,6 +129,7 @@ class Canvas:
         self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def text(self, spec, name, x, y):
+        x = -x if self.mirrored else x
         self.top.shapes(self.layer(spec)).insert(pya.DText(name, pya.DTrans(x, y)))
 
     def pcell(self, name, params):
@@ -145,7 +151,10 @@ class Canvas:
 
     def place(self, cell, x, y, mirror=False):
         rotation = pya.DTrans.M0 if mirror else pya.DTrans.R0
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, snap(x), snap(y))))
+        trans = pya.DTrans(rotation, snap(x), snap(y))
+        if self.mirrored:
+            trans = pya.DTrans(pya.DTrans.M90) * trans
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
     # A terminal leaves on Metal2 (up) or on Metal4 (down to the channel below)
     def via1(self, x, y):
@@ -179,11 +188,14 @@ class Placed:
 
 
 # DEVICE BUILDERS
-def build_mos(canvas, name, device, fingers_of):
-    """A MOS PCell of fingers_of of the device's fingers, with its strips and gates read back."""
+def build_mos(canvas, name, device, parts, swap=False):
+    """A MOS PCell of one parts-th of the device, with its strips and gates read back."""
     params = device["params"]
     ng = int(params.get("ng", "1"))
-    width = microns(params["w"]) * fingers_of / ng
+    if ng % parts and parts % ng:
+        raise LayoutError("%s: %d fingers do not split into %d parts" % (name, ng, parts))
+    fingers_of = max(ng // parts, 1)
+    width = microns(params["w"]) / parts
     length = microns(params["l"])
 
     # The PCell leaves the contacts out of a finger under 0.3 um off the 10 nm grid
@@ -194,6 +206,8 @@ def build_mos(canvas, name, device, fingers_of):
     cell = canvas.pcell(kind, {"model": device["model"], "w": um(width), "l": um(length),
                                "ng": str(fingers_of)})
     drain, gate, source, bulk = device["nets"]
+    if swap:
+        drain, source = source, drain
     finger = width / fingers_of
 
     strips = [b for b in canvas.shapes_of(cell, METAL1) if abs(b.height() - finger) < 1e-4]
@@ -203,11 +217,11 @@ def build_mos(canvas, name, device, fingers_of):
     if len(strips) != fingers_of + 1 or len(gates) != fingers_of:
         raise LayoutError("%s: PCell drew %d strips and %d gates for %d fingers"
                          % (name, len(strips), len(gates), fingers_of))
-    return cell, kind, strips, gates, (drain, gate, source, bulk), finger
+    return cell, kind, strips, gates, (drain, gate, source, bulk), finger, fingers_of
 
 
-def draw_mos(canvas, name, device, x, y, fingers_of):
-    cell, kind, strips, gates, nets, finger = build_mos(canvas, name, device, fingers_of)
+def draw_mos(canvas, name, device, x, y, parts, swap=False):
+    cell, kind, strips, gates, nets, finger, fingers_of = build_mos(canvas, name, device, parts, swap)
     drain, gate, source, bulk = nets
     local = cell.dbbox()
     last = strips[-1].center().x
@@ -374,24 +388,26 @@ def draw_inverter(canvas, device, x, y):
 
 # FLOOR PLAN
 # Rows from the bottom, each split by "|" about the mirror axis, where the spines run.
-# "NAME/k" draws one k-th of a device. The pair, the CMFB capacitors and C1/C2 sit
-# mirrored about the axis, so each pair of them shares one centroid. The bleed XMBL
-# sits with the sense resistors and capacitors to keep its gate node CMG short, and the
-# first-stage clear and reset switches sit in the core rows to keep D1P and D1N short.
+# The right half of every row is the mirror image of the left, device for device, up
+# to the bias devices at its inner end. "NAME/k" draws one k-th of a device, and a
+# switch between a pair of nets is split across the axis, its right half with source
+# and drain exchanged. The input pair is drawn ABBA on each side, so that it keeps one
+# centroid and mirrors XP onto XN. The bleed XMBL sits next to the sense resistors to
+# keep its gate node CMG short.
 NETWORK_ROWS = [
-    ("nmos", ["XTPP", "XIN1P", "XIN2P", "XRNP", "XFNP", "XON", "|",
-              "XZN", "XFNN", "XRNN", "XIN2N", "XIN1N", "XTPN"]),
-    ("pmos", ["XIP1P", "XIP2P", "XRPP", "XFPP", "XOP", "|",
-              "XZP", "XFPN", "XRPN", "XIP2N", "XIP1N"]),
+    ("nmos", ["XTPP", "XIN1P", "XIN2P", "XRNP", "XFNP", "XON/2", "XZN/2", "|",
+              "XZN/2", "XON/2", "XFNN", "XRNN", "XIN2N", "XIN1N", "XTPN"]),
+    ("pmos", ["XIP1P", "XIP2P", "XRPP", "XFPP", "XOP/2", "XZP/2", "|",
+              "XZP/2", "XOP/2", "XFPN", "XRPN", "XIP2N", "XIP1N"]),
     ("cap", ["DUMMY:XC1P", "XC1P", "XC2P", "|", "XC2N", "XC1N", "DUMMY:XC1N"]),
 ]
 OTA_ROWS = [
-    ("pmos", ["XM1P/2", "XM1N/2", "|", "XM1N/2", "XM1P/2"]),
-    ("pmos", ["XMQP", "XMPP", "XM3P", "XMB", "XMBN", "XMBC", "XCLP", "|",
-              "XRDP", "XMPD", "XMQD", "XMT", "XM3N", "XMPN", "XMQN"]),
-    ("nmos", ["XMSP", "XMCP", "XM2P", "XMND", "XCLN", "|",
-              "XRDN", "XMCD", "XMNL", "XMNP", "XM2N", "XMCN", "XMSN"]),
-    ("res", ["XRCD", "XRZP", "XMBL", "XRSP", "|", "XRSN", "XRZN", "XRQD"]),
+    ("pmos", ["XM1P/4", "XM1N/4", "XM1N/4", "XM1P/4", "|", "XM1N/4", "XM1P/4", "XM1P/4", "XM1N/4"]),
+    ("pmos", ["XMQP", "XMPP", "XM3P", "XCLP/2", "XRDP/2", "XMB", "XMBN", "XMBC", "|",
+              "XMPD", "XMQD", "XMT", "XRDP/2", "XCLP/2", "XM3N", "XMPN", "XMQN"]),
+    ("nmos", ["XMSP", "XMCP", "XM2P", "XCLN/2", "XRDN/2", "XMND", "|",
+              "XMNP", "XMNL", "XMCD", "XRDN/2", "XCLN/2", "XM2N", "XMCN", "XMSN"]),
+    ("res", ["XRZP", "XRSP", "XMBL", "XRCD", "|", "XRQD", "XRSN", "XRZN"]),
     ("cap", ["XCCP", "XCMP", "XCRP", "XCSP", "|", "XCSN", "XCRN", "XCMN", "XCCN"]),
     ("nmos", ["XSAPN", "XSCPN", "XSMPN", "XSBPN", "XROPN", "|",
               "XRCN", "XIR", "XRONN", "XSBNN", "XSMNN", "XSCNN", "XSANN"]),
@@ -401,6 +417,34 @@ OTA_ROWS = [
 BIAS_ROOM = {"XMBL", "XMND", "XMCD", "XMNL", "XMNP", "XMB", "XMBN", "XMBC", "XMPD", "XMQD",
              "XRCD", "XRQD"}
 INTERNAL_LABELS = {"XP": "XP", "XN": "XN", "XOTA.VC": "VC"}
+
+# NET CLASSES
+MIRRORED_NETS = [("XP", "XN"), ("VIP", "VIN"), ("OUTP", "OUTN"), ("SP", "SN"), ("SP_B", "SN_B"),
+                 ("XNET.B1P", "XNET.B1N"), ("XNET.B2P", "XNET.B2N"), ("XOTA.FP", "XOTA.FN"),
+                 ("XOTA.QP", "XOTA.QN"), ("XOTA.D1P", "XOTA.D1N"), ("XOTA.ZP", "XOTA.ZN"),
+                 ("XOTA.RBP", "XOTA.RBN"), ("XOTA.RTP", "XOTA.RTN")]
+MIRROR = dict(MIRRORED_NETS + [(n, p) for p, n in MIRRORED_NETS])
+CLOCKS = {"SE", "S", "S_B", "A", "A_B", "SP", "SP_B", "SN", "SN_B", "SZ", "SZ_B", "RSTA",
+          "XOTA.RSTA_B"}
+QUIET = {"VSS", "VDD", "VCMI", "VCMO", "IB", "VREFP", "VREFN", "XOTA.VBN", "XOTA.VCN",
+         "XOTA.VCP", "XOTA.VBPL", "XOTA.SCN", "XOTA.SCP"}
+SENSITIVE = {"XP", "XN", "VIP", "VIN", "XNET.B1P", "XNET.B1N", "XNET.B2P", "XNET.B2N",
+             "XOTA.D1P", "XOTA.D1N", "XOTA.FP", "XOTA.FN", "XOTA.ZP", "XOTA.ZN"}
+
+
+def mirror(net):
+    return MIRROR.get(net, net)
+
+
+def rank(net):
+    """Clocks take the tracks nearest the devices and the summing and first-stage nodes
+    the farthest, with the quiet nets between them, so that no clock track runs beside
+    a sensitive one."""
+    if net in CLOCKS:
+        return 0
+    if net in QUIET:
+        return 1
+    return 3 if net in SENSITIVE else 2
 
 
 def well_of(device):
@@ -416,13 +460,30 @@ def device_of(devices, entry):
     return devices[name]
 
 
-def draw_group(canvas, devices, kind, names, x, y, lift=0.0):
-    """Draws one side of a row from x to the right, with a tie at each end and one at
-    least every TAP_SPACING. Transistors in a resistor row are lifted by lift to sit
-    under the channel."""
+def halves(names):
+    """The left half from the outer end in, and the right half from the outer end in."""
+    split = names.index("|")
+    return names[:split], names[split + 1:][::-1]
+
+
+def reflect(item):
+    box = item.box
+    item.box = pya.DBox(-box.right, box.bottom, -box.left, box.top)
+    for terminal in item.terminals:
+        terminal.x = -terminal.x
+    if item.active:
+        item.active = [pya.DBox(-b.right, b.bottom, -b.left, b.top) for b in item.active]
+    return item
+
+
+def draw_group(canvas, devices, kind, names, x, y, lift=0.0, right=False):
+    """Draws one half of a row from its outer end x towards the axis, with a tie at each
+    end and one at least every TAP_SPACING. The right half is drawn as the left and
+    reflected. Transistors in a resistor row are lifted by lift to sit under the channel."""
     placed = []
     tap_kind = {"nmos": "ptap1", "res": "ptap1", "pmos": "ntap1"}.get(kind)
     tap_net = "VSS" if kind != "pmos" else well_of(device_of(devices, names[0]))
+    canvas.mirrored = right
     last_tap = x
     if tap_kind:
         placed.append(draw_tap(canvas, tap_kind, tap_net, x, y + lift))
@@ -437,9 +498,9 @@ def draw_group(canvas, devices, kind, names, x, y, lift=0.0):
             last_tap = x
             x = placed[-1].box.right + DEVICE_GAP
         if device["model"].startswith("sg13_"):
-            ng = int(device["params"].get("ng", "1"))
-            share = ng // int(parts) if parts else ng
-            item, bulk = draw_mos(canvas, name, device, x, y + lift, share)
+            drain, source = device["nets"][0], device["nets"][2]
+            swap = right and drain != source and mirror(drain) == source
+            item, bulk = draw_mos(canvas, name, device, x, y + lift, int(parts or 1), swap)
             if kind == "pmos" and bulk != tap_net:
                 raise LayoutError("%s: a PMOS row holds one well, on %s" % (name, tap_net))
         elif device["model"] == "sg13g2_inv_1":
@@ -455,12 +516,12 @@ def draw_group(canvas, devices, kind, names, x, y, lift=0.0):
             x += 2.0
     if tap_kind:
         placed.append(draw_tap(canvas, tap_kind, tap_net, x, y + lift))
-    return placed
+    canvas.mirrored = False
+    return [reflect(item) for item in placed] if right else placed
 
 
 def draw_row(canvas, devices, kind, names, y, corridor):
-    split = names.index("|")
-    left, right = names[:split], names[split + 1:]
+    left, right = halves(names)
 
     # Transistors in a resistor row are lifted to the height of its tallest resistor
     scratch = Canvas()
@@ -471,11 +532,14 @@ def draw_row(canvas, devices, kind, names, y, corridor):
                       if not d["model"].startswith("sg13_"))
         lift = snap(tallest - 4.0)
 
-    # The left side is drawn once aside to find its width, then against the corridor
-    trial = draw_group(scratch, devices, kind, left, 0.0, 0.0, lift)
-    width = max(item.box.right for item in trial)
-    placed = draw_group(canvas, devices, kind, left, snap(-corridor / 2 - width), y, lift)
-    placed += draw_group(canvas, devices, kind, right, snap(corridor / 2), y, lift)
+    # Both halves start at the same distance from the axis, set by the wider one
+    width = 0.0
+    for half in (left, right):
+        trial = draw_group(scratch, devices, kind, half, 0.0, 0.0, lift)
+        width = max(width, max(item.box.right for item in trial))
+    start = snap(-corridor / 2 - width)
+    placed = draw_group(canvas, devices, kind, left, start, y, lift)
+    placed += draw_group(canvas, devices, kind, right, start, y, lift, right=True)
 
     # One well under the whole PMOS row, across the corridor
     if kind == "pmos":
@@ -485,28 +549,88 @@ def draw_row(canvas, devices, kind, names, y, corridor):
     return placed
 
 
-def channel_nets(devices, plan, index):
-    """The nets on the channel above a row: its own terminals and, below a capacitor row,
-    the capacitors' plates."""
+def entry_nets(devices, kind, entry):
+    device = device_of(devices, entry)
+    if device["model"].startswith("sg13_"):
+        return set(device["nets"])
+    if kind == "res":
+        return set(device["nets"][:2])
+    return set(device["nets"])
+
+
+def channel_sides(devices, plan, index):
+    """The nets on the channel above a row, each with the halves it is reached from: the
+    row's own terminals and, below a capacitor row, the capacitors' plates."""
     kind, names = plan[index]
     served = [(kind, names)]
     if index + 1 < len(plan) and plan[index + 1][0] == "cap":
         served.append(plan[index + 1])
-    nets = set()
+    sides = {}
     for row_kind, row_names in served:
-        for entry in row_names:
-            if entry == "|":
-                continue
-            device = device_of(devices, entry)
-            if device["model"].startswith("sg13_"):
-                nets.update(device["nets"])
-            elif row_kind == "res":
-                nets.update(device["nets"][:2])
-            else:
-                nets.update(device["nets"])
-        if row_kind in ("nmos", "res"):
-            nets.add("VSS")
-    return nets
+        for side, half in zip("LR", halves(row_names)):
+            for entry in half:
+                for net in entry_nets(devices, row_kind, entry):
+                    sides.setdefault(net, set()).add(side)
+            if row_kind in ("nmos", "res"):
+                sides.setdefault("VSS", set()).add(side)
+    return sides
+
+
+def channel_levels(sides, left_of):
+    """Tracks of a channel from the bottom, each as the nets it carries on the left and
+    on the right half. A net reached from one half only shares its track with its mirror
+    image on the other. A pair reached from both halves takes two tracks and changes
+    places at the axis, so that each net sees what its mirror image sees."""
+    levels = []
+    for net in sorted(sides):
+        partner = mirror(net)
+        group = [(net, net)]
+        if partner != net and partner in sides:
+            first, second = (net, partner) if left_of[net] else (partner, net)
+            if sides[first] == {"L"} and sides[second] == {"R"}:
+                group = [(first, second)] if net == first else []
+            elif sides[first] == sides[second] == {"L", "R"}:
+                group = [(first, second), (second, first)] if net == first else []
+        if group:
+            levels.append((rank(net), net, group))
+    return [level for _, _, group in sorted(levels) for level in group]
+
+
+def spine_slots(spine_nets, left_of):
+    """Spine positions in half pitches from the axis. Nets with no mirror image fill the
+    middle, clocks innermost and quiet nets outermost; mirrored pairs sit at equal
+    distances on either side, the sensitive ones farthest out."""
+    paired = {net for net in spine_nets if mirror(net) != net and mirror(net) in spine_nets}
+    middle = sorted((net for net in spine_nets if net not in paired),
+                    key=lambda net: ({0: 0, 2: 1, 3: 2, 1: 3}[rank(net)], net))
+    slots = {}
+    for i, net in enumerate(middle):
+        slots[net] = (i + 1) // 2 * (1 if i % 2 else -1)
+    reach = max([abs(slot) for slot in slots.values()] + [0])
+    pairs = sorted({(net, mirror(net)) for net in paired if left_of[net]},
+                   key=lambda pair: (rank(pair[0]), pair[0]))
+    for left, right in pairs:
+        reach += 1
+        slots[left], slots[right] = -reach, reach
+    return slots, reach
+
+
+def sides_of_pairs(all_sides):
+    """Which net of each mirrored pair keeps to the left half: the one seen there alone,
+    else the first of MIRRORED_NETS."""
+    left_of = {}
+    for first, second in MIRRORED_NETS:
+        alone = set()
+        for sides in all_sides:
+            for net, side in ((first, "L"), (first, "R"), (second, "L"), (second, "R")):
+                if sides.get(net) == {side}:
+                    alone.add((net, side))
+        if alone & {(first, "R"), (second, "L")}:
+            if alone & {(first, "L"), (second, "R")}:
+                raise LayoutError("%s and %s each reach both halves alone" % (first, second))
+            first, second = second, first
+        left_of[first], left_of[second] = True, False
+    return left_of
 
 
 def main():
@@ -521,13 +645,17 @@ def main():
         raise LayoutError("devices with no place in the floor plan: %s" % " ".join(missing))
 
     plan = NETWORK_ROWS + OTA_ROWS
+    sides_of = {index: channel_sides(devices, plan, index)
+                for index, (kind, _) in enumerate(plan) if kind != "cap"}
+    left_of = sides_of_pairs(sides_of.values())
+    levels_of = {index: channel_levels(sides, left_of) for index, sides in sides_of.items()}
     channels_of = {}
-    for index, (kind, _) in enumerate(plan):
-        if kind != "cap":
-            for net in channel_nets(devices, plan, index):
-                channels_of.setdefault(net, set()).add(index)
-    spine_nets = [net for net, rows_in in channels_of.items() if len(rows_in) > 1]
-    corridor = snap((len(spine_nets) + 1) * SPINE_PITCH / 2 + 4.0)
+    for index, sides in sides_of.items():
+        for net in sides:
+            channels_of.setdefault(net, set()).add(index)
+    spine_nets = {net for net, rows_in in channels_of.items() if len(rows_in) > 1}
+    slots, reach = spine_slots(spine_nets, left_of)
+    corridor = snap((2 * reach + 2) * SPINE_PITCH / 2 + 4.0)
 
     canvas = Canvas()
     rows = []
@@ -539,8 +667,7 @@ def main():
         if kind == "cap":
             y = top + ROW_GAP
             continue
-        tracks = len(channel_nets(devices, plan, index))
-        y = top + ROW_GAP + (tracks - 1) * TRACK_PITCH + 2 * CHANNEL_MARGIN + ROW_GAP
+        y = top + ROW_GAP + (len(levels_of[index]) - 1) * TRACK_PITCH + 2 * CHANNEL_MARGIN + ROW_GAP
 
     # CHANNELS
     # Each non-capacitor row sends its terminals up on Metal2 to a channel of Metal3 tracks
@@ -553,43 +680,75 @@ def main():
         if index + 1 < len(rows) and rows[index + 1][0] == "cap":
             terminals += [t for item in rows[index + 1][1] for t in item.terminals]
         top = max(item.box.top for item in placed)
-        order = []
-        for terminal in sorted(terminals, key=lambda t: t.x):
-            if terminal.net not in order:
-                order.append(terminal.net)
-        tracks = {net: top + ROW_GAP + CHANNEL_MARGIN + TRACK_PITCH * i for i, net in enumerate(order)}
-        channels.append((terminals, tracks))
+        tracks = {}
+        for level, (left, right) in enumerate(levels_of[index]):
+            track_y = top + ROW_GAP + CHANNEL_MARGIN + TRACK_PITCH * level
+            tracks[(left, "L")] = tracks[(right, "R")] = track_y
+        unplanned = {t.net for t in terminals} - {net for net, _ in tracks}
+        if unplanned:
+            raise LayoutError("channel %d has no track for %s" % (index, " ".join(sorted(unplanned))))
+        channels.append((terminals, tracks, levels_of[index]))
 
     # SPINES
-    # Spines run up the corridor in the order of their nets' mean x, so that each side's
-    # nets stay on its own half
-    mean_x = {}
-    for net in spine_nets:
-        xs = [t.x for terminals, _ in channels for t in terminals if t.net == net]
-        mean_x[net] = sum(xs) / len(xs)
-    ordered = sorted(spine_nets, key=lambda net: mean_x[net])
-    # Spines alternate between Metal4 and Metal5, so that each layer keeps the full pitch
-    first = -corridor / 2 + 2.0 + SPINE_PITCH / 2
-    spines = {net: snap(first + SPINE_PITCH / 2 * i) for i, net in enumerate(ordered)}
-    spine_layer = {net: METAL4 if i % 2 == 0 else METAL5 for i, net in enumerate(ordered)}
+    # Spines alternate between Metal4 and Metal5, so that each layer keeps the full pitch,
+    # and a mirrored pair is on one layer
+    spines = {net: snap(slot * SPINE_PITCH / 2) for net, slot in slots.items()}
+    spine_layer = {net: METAL4 if slot % 2 == 0 else METAL5 for net, slot in slots.items()}
 
+    # TRACKS
+    # A twisted pair crosses at the axis: the net that starts low on the left climbs on
+    # Metal4 at TWIST_CLIMB, and its mirror image passes under it on Metal2 between
+    # -TWIST_PASS and TWIST_PASS.
     labelled = {}
-    for terminals, tracks in channels:
-        for net, track_y in tracks.items():
-            xs = [t.x for t in terminals if t.net == net]
-            if net in spines:
-                xs.append(spines[net])
-                canvas.via3(spines[net], track_y)
-                if spine_layer[net] == METAL5:
-                    canvas.square(METAL4, spines[net], track_y, 0.39)
-                    canvas.square(VIA4, spines[net], track_y, VIA)
-            low, high = min(xs), max(xs)
-            if high - low < 1.0:
-                high = low + 1.0
-            canvas.box(METAL3, low - 0.145, track_y - WIRE / 2, high + 0.145, track_y + WIRE / 2)
-            labelled.setdefault(net, (low, track_y))
+    spine_ys = {}
+    for index, (terminals, tracks, levels) in enumerate(channels):
+        twists = [(level, left, right) for level, (left, right) in enumerate(levels[:-1])
+                  if left != right and levels[level + 1] == (right, left)]
+        climbing = {left for _, left, _ in twists}
+        passing = {right for _, _, right in twists}
+        for left, right in levels:
+            spans = []
+            for net, side in ((left, "L"), (right, "R")):
+                if spans and left == right:
+                    break
+                xs = [t.x for t in terminals if t.net == net and (left == right or (t.x < 0) == (side == "L"))]
+                if net in spines and (left == right or (spines[net] < 0) == (side == "L")):
+                    xs.append(spines[net])
+                if net in climbing:
+                    xs.append(TWIST_CLIMB)
+                elif net in passing:
+                    xs.append(TWIST_PASS if side == "R" else -TWIST_PASS)
+                track_y = tracks[(net, side)]
+                if net in spines and min(xs) <= spines[net] <= max(xs):
+                    spine_ys.setdefault(net, []).append(track_y)
+                    canvas.via3(spines[net], track_y)
+                    if spine_layer[net] == METAL5:
+                        canvas.square(METAL4, spines[net], track_y, 0.39)
+                        canvas.square(VIA4, spines[net], track_y, VIA)
+                low, high = min(xs), max(xs)
+                if high - low < 1.0:
+                    if high > 0:
+                        low = high - 1.0
+                    else:
+                        high = low + 1.0
+                spans.append((low, high))
+                canvas.box(METAL3, low - 0.145, track_y - WIRE / 2, high + 0.145, track_y + WIRE / 2)
+                labelled.setdefault(net, (low, track_y))
+            if len(spans) == 2 and spans[0][1] + 0.145 + 0.21 > spans[1][0] - 0.145:
+                raise LayoutError("channel %d: %s and %s meet on their shared track" % (index, left, right))
+
+        for level, left, right in twists:
+            low_y, high_y = tracks[(left, "L")], tracks[(right, "L")]
+            canvas.vertical(METAL4, TWIST_CLIMB, low_y, high_y)
+            canvas.via3(TWIST_CLIMB, low_y)
+            canvas.via3(TWIST_CLIMB, high_y)
+            canvas.via2(-TWIST_PASS, high_y)
+            canvas.vertical(METAL2, -TWIST_PASS, low_y, high_y)
+            canvas.box(METAL2, -TWIST_PASS, low_y - WIRE / 2, TWIST_PASS + 0.145, low_y + WIRE / 2)
+            canvas.via2(TWIST_PASS, low_y)
+
         for terminal in terminals:
-            track_y = tracks[terminal.net]
+            track_y = tracks[(terminal.net, "L" if terminal.x < 0 else "R")]
             if terminal.layer == METAL2:
                 canvas.vertical(METAL2, terminal.x, terminal.y, track_y)
                 canvas.via2(terminal.x, track_y)
@@ -598,8 +757,9 @@ def main():
                 canvas.via3(terminal.x, track_y)
 
     for net, x in spines.items():
-        ys = [tracks[net] for _, tracks in channels if net in tracks]
-        canvas.vertical(spine_layer[net], x, min(ys), max(ys))
+        if len(spine_ys.get(net, [])) < 2:
+            raise LayoutError("the spine of %s meets fewer than two of its tracks" % net)
+        canvas.vertical(spine_layer[net], x, min(spine_ys[net]), max(spine_ys[net]))
 
     # LABELS
     for net in ports:
