@@ -32,14 +32,15 @@ VIA = 0.19
 WIRE = 0.2
 GRID = 0.005
 TRACK_PITCH = 1.0
-SPINE_PITCH = 2.0
+SPINE_STEP = 0.6            # Metal4 and Metal5 spines alternate
 DEVICE_GAP = 1.2
 MAX_LEG = 40.0              # longest straight resistor leg
 TAP_SPACING = 10.0          # latch-up asks for a tie within 20 um
 ROW_GAP = 1.5
 CHANNEL_MARGIN = 1.2
-TWIST_CLIMB = -0.5
+TWIST_CLIMB = 0.0           # the axis, kept free of spines
 TWIST_PASS = 1.2
+AXIS_GAP = 2.2              # keeps drops clear of the twists
 
 
 class LayoutError(Exception):
@@ -389,24 +390,26 @@ def draw_inverter(canvas, device, x, y):
 # FLOOR PLAN
 # Rows from the bottom, each split by "|" about the mirror axis, where the spines run.
 # The right half of every row is the mirror image of the left, device for device, up
-# to the bias devices at its inner end. "NAME/k" draws one k-th of a device, and a
-# switch between a pair of nets is split across the axis, its right half with source
-# and drain exchanged. The input pair is drawn ABBA on each side, so that it keeps one
-# centroid and mirrors XP onto XN. The bleed XMBL sits next to the sense resistors to
-# keep its gate node CMG short.
+# to the bias devices at its inner end. "NAME/k" draws one k-th of a device. A switch
+# between a pair of nets is split across the axis, its right half with source and
+# drain exchanged, and sits in the corridor between "+" and "|", next to the axis, so
+# that the pair crosses over in a short run. The first-stage clear and reset switches
+# are equal in size, so each takes one side whole. The input pair is drawn ABBA on each side,
+# so that it keeps one centroid and mirrors XP onto XN. The bleed XMBL sits next to the
+# sense resistors to keep its gate node CMG short.
 NETWORK_ROWS = [
-    ("nmos", ["XTPP", "XIN1P", "XIN2P", "XRNP", "XFNP", "XON/2", "XZN/2", "|",
-              "XZN/2", "XON/2", "XFNN", "XRNN", "XIN2N", "XIN1N", "XTPN"]),
-    ("pmos", ["XIP1P", "XIP2P", "XRPP", "XFPP", "XOP/2", "XZP/2", "|",
-              "XZP/2", "XOP/2", "XFPN", "XRPN", "XIP2N", "XIP1N"]),
+    ("nmos", ["XTPP", "XIN1P", "XIN2P", "XRNP", "XFNP", "+", "XON/2", "XZN/2", "|",
+              "XZN/2", "XON/2", "+", "XFNN", "XRNN", "XIN2N", "XIN1N", "XTPN"]),
+    ("pmos", ["XIP1P", "XIP2P", "XRPP", "XFPP", "+", "XOP/2", "XZP/2", "|",
+              "XZP/2", "XOP/2", "+", "XFPN", "XRPN", "XIP2N", "XIP1N"]),
     ("cap", ["DUMMY:XC1P", "XC1P", "XC2P", "|", "XC2N", "XC1N", "DUMMY:XC1N"]),
 ]
 OTA_ROWS = [
     ("pmos", ["XM1P/4", "XM1N/4", "XM1N/4", "XM1P/4", "|", "XM1N/4", "XM1P/4", "XM1P/4", "XM1N/4"]),
-    ("pmos", ["XMQP", "XMPP", "XM3P", "XCLP/2", "XRDP/2", "XMB", "XMBN", "XMBC", "|",
-              "XMPD", "XMQD", "XMT", "XRDP/2", "XCLP/2", "XM3N", "XMPN", "XMQN"]),
-    ("nmos", ["XMSP", "XMCP", "XM2P", "XCLN/2", "XRDN/2", "XMND", "|",
-              "XMNP", "XMNL", "XMCD", "XRDN/2", "XCLN/2", "XM2N", "XMCN", "XMSN"]),
+    ("pmos", ["XMQP", "XMPP", "XM3P", "XMB", "XMBN", "XMBC", "+", "XCLP", "|",
+              "XRDP", "+", "XMT", "XMQD", "XMPD", "XM3N", "XMPN", "XMQN"]),
+    ("nmos", ["XMSP", "XMCP", "XM2P", "XMND", "+", "XCLN", "|",
+              "XRDN", "+", "XMCD", "XMNL", "XMNP", "XM2N", "XMCN", "XMSN"]),
     ("res", ["XRZP", "XRSP", "XMBL", "XRCD", "|", "XRQD", "XRSN", "XRZN"]),
     ("cap", ["XCCP", "XCMP", "XCRP", "XCSP", "|", "XCSN", "XCRN", "XCMN", "XCCN"]),
     ("nmos", ["XSAPN", "XSCPN", "XSMPN", "XSBPN", "XROPN", "|",
@@ -428,6 +431,9 @@ CLOCKS = {"SE", "S", "S_B", "A", "A_B", "SP", "SP_B", "SN", "SN_B", "SZ", "SZ_B"
           "XOTA.RSTA_B"}
 QUIET = {"VSS", "VDD", "VCMI", "VCMO", "IB", "VREFP", "VREFN", "XOTA.VBN", "XOTA.VCN",
          "XOTA.VCP", "XOTA.VBPL", "XOTA.SCN", "XOTA.SCP"}
+# Twisted pairs cross next to the spines on and beside the axis, so those are quiet
+AXIS_SPINES = ["VSS", "VDD", "XOTA.VBN"]
+SHIELD = "VSS"
 SENSITIVE = {"XP", "XN", "VIP", "VIN", "XNET.B1P", "XNET.B1N", "XNET.B2P", "XNET.B2N",
              "XOTA.D1P", "XOTA.D1N", "XOTA.FP", "XOTA.FN", "XOTA.ZP", "XOTA.ZN"}
 
@@ -439,11 +445,14 @@ def mirror(net):
 def rank(net):
     """Clocks take the tracks nearest the devices and the summing and first-stage nodes
     the farthest, with the quiet nets between them, so that no clock track runs beside
-    a sensitive one."""
+    a sensitive one. The first-stage outputs go on top, away from OUTP and OUTN, which
+    would otherwise bypass the zero resistors."""
     if net in CLOCKS:
         return 0
     if net in QUIET:
         return 1
+    if net in ("XOTA.D1P", "XOTA.D1N"):
+        return 4
     return 3 if net in SENSITIVE else 2
 
 
@@ -460,10 +469,19 @@ def device_of(devices, entry):
     return devices[name]
 
 
-def halves(names):
-    """The left half from the outer end in, and the right half from the outer end in."""
+def groups(names):
+    """The left half from the outer end in, as the group at the row's side and the group
+    next to the axis, and the right half the same way."""
     split = names.index("|")
-    return names[:split], names[split + 1:][::-1]
+    sides = []
+    for half in (names[:split], names[split + 1:][::-1]):
+        cut = half.index("+") if "+" in half else len(half)
+        sides.append((half[:cut], half[cut + 1:]))
+    return sides
+
+
+def halves(names):
+    return [outer + inner for outer, inner in groups(names)]
 
 
 def reflect(item):
@@ -476,12 +494,12 @@ def reflect(item):
     return item
 
 
-def draw_group(canvas, devices, kind, names, x, y, lift=0.0, right=False):
+def draw_group(canvas, devices, kind, names, x, y, lift=0.0, right=False, ties=True):
     """Draws one half of a row from its outer end x towards the axis, with a tie at each
     end and one at least every TAP_SPACING. The right half is drawn as the left and
     reflected. Transistors in a resistor row are lifted by lift to sit under the channel."""
     placed = []
-    tap_kind = {"nmos": "ptap1", "res": "ptap1", "pmos": "ntap1"}.get(kind)
+    tap_kind = {"nmos": "ptap1", "res": "ptap1", "pmos": "ntap1"}.get(kind) if ties else None
     tap_net = "VSS" if kind != "pmos" else well_of(device_of(devices, names[0]))
     canvas.mirrored = right
     last_tap = x
@@ -493,7 +511,7 @@ def draw_group(canvas, devices, kind, names, x, y, lift=0.0, right=False):
         device = device_of(devices, entry)
         if name in BIAS_ROOM:
             x += 2.0
-        if kind in ("nmos", "pmos") and x - last_tap > TAP_SPACING:
+        if tap_kind and x - last_tap > TAP_SPACING:
             placed.append(draw_tap(canvas, tap_kind, tap_net, x, y + lift))
             last_tap = x
             x = placed[-1].box.right + DEVICE_GAP
@@ -521,7 +539,7 @@ def draw_group(canvas, devices, kind, names, x, y, lift=0.0, right=False):
 
 
 def draw_row(canvas, devices, kind, names, y, corridor):
-    left, right = halves(names)
+    (left, left_inner), (right, right_inner) = groups(names)
 
     # Transistors in a resistor row are lifted to the height of its tallest resistor
     scratch = Canvas()
@@ -532,14 +550,21 @@ def draw_row(canvas, devices, kind, names, y, corridor):
                       if not d["model"].startswith("sg13_"))
         lift = snap(tallest - 4.0)
 
-    # Both halves start at the same distance from the axis, set by the wider one
-    width = 0.0
-    for half in (left, right):
-        trial = draw_group(scratch, devices, kind, half, 0.0, 0.0, lift)
-        width = max(width, max(item.box.right for item in trial))
+    # Both halves start at the same distance from the axis
+    width = max(max(item.box.right for item in draw_group(scratch, devices, kind, half, 0.0, 0.0, lift))
+                for half in (left, right))
     start = snap(-corridor / 2 - width)
     placed = draw_group(canvas, devices, kind, left, start, y, lift)
     placed += draw_group(canvas, devices, kind, right, start, y, lift, right=True)
+
+    # The switches between pairs end AXIS_GAP short of the axis, with no ties of their own
+    if left_inner:
+        trial = draw_group(scratch, devices, kind, left_inner, 0.0, 0.0, lift, ties=False)
+        inner = snap(-AXIS_GAP - max(item.box.right for item in trial))
+        if inner < -corridor / 2 + DEVICE_GAP:
+            raise LayoutError("the switches next to the axis do not fit in the corridor")
+        placed += draw_group(canvas, devices, kind, left_inner, inner, y, lift, ties=False)
+        placed += draw_group(canvas, devices, kind, right_inner, inner, y, lift, right=True, ties=False)
 
     # One well under the whole PMOS row, across the corridor
     if kind == "pmos":
@@ -576,12 +601,13 @@ def channel_sides(devices, plan, index):
     return sides
 
 
-def channel_levels(sides, left_of):
+def channel_levels(sides, left_of, slots):
     """Tracks of a channel from the bottom, each as the nets it carries on the left and
     on the right half. A net reached from one half only shares its track with its mirror
     image on the other. A pair reached from both halves takes two tracks and changes
     places at the axis, so that each net sees what its mirror image sees."""
     levels = []
+    alone = {"L": [], "R": []}
     for net in sorted(sides):
         partner = mirror(net)
         group = [(net, net)]
@@ -591,27 +617,46 @@ def channel_levels(sides, left_of):
                 group = [(first, second)] if net == first else []
             elif sides[first] == sides[second] == {"L", "R"}:
                 group = [(first, second), (second, first)] if net == first else []
-        if group:
+        if group == [(net, net)] and len(sides[net]) == 1:
+            alone[min(sides[net])].append(net)
+        elif group:
             levels.append((rank(net), net, group))
-    return [level for _, _, group in sorted(levels) for level in group]
+
+    # Nets with no mirror image on one half only take the tracks nearest the devices,
+    # where no pair runs beside them. A left and a right one share a track where their
+    # spines keep them apart.
+    order = lambda net: (rank(net), net)
+    lefts = sorted((net for net in alone["L"] if all(slot < 0 for slot in slots.get(net, []))), key=order)
+    rights = sorted((net for net in alone["R"] if all(slot > 0 for slot in slots.get(net, []))), key=order)
+    shared = list(zip(lefts, rights))
+    single = sorted(set(alone["L"] + alone["R"]) - {net for level in shared for net in level}, key=order)
+    bottom = shared + [(net, net) for net in single]
+    return bottom + [level for _, _, group in sorted(levels) for level in group]
 
 
 def spine_slots(spine_nets, left_of):
-    """Spine positions in half pitches from the axis. Nets with no mirror image fill the
-    middle, clocks innermost and quiet nets outermost; mirrored pairs sit at equal
-    distances on either side, the sensitive ones farthest out."""
+    """Spine positions in steps from the axis, which stays free for the twists. Nets
+    with no mirror image fill the middle, AXIS_SPINES nearest the axis, then clocks, with quiet nets outermost; mirrored
+    pairs sit at equal distances on either side, the sensitive ones farthest out and the
+    short ones nearest the shields."""
     paired = {net for net in spine_nets if mirror(net) != net and mirror(net) in spine_nets}
+    order = {net: -len(AXIS_SPINES) + i for i, net in enumerate(AXIS_SPINES)}
     middle = sorted((net for net in spine_nets if net not in paired),
-                    key=lambda net: ({0: 0, 2: 1, 3: 2, 1: 3}[rank(net)], net))
+                    key=lambda net: (order.get(net, {0: 0, 2: 1, 3: 2, 4: 2, 1: 3}[rank(net)]), net))
     slots = {}
     for i, net in enumerate(middle):
-        slots[net] = (i + 1) // 2 * (1 if i % 2 else -1)
-    reach = max([abs(slot) for slot in slots.values()] + [0])
+        slots.setdefault(net, []).append((i // 2 + 1) * (-1 if i % 2 else 1))
+    reach = max([abs(slot) for net_slots in slots.values() for slot in net_slots] + [0])
+
+    # A shield and a free slot keep the unequal middle away from the pairs
+    slots.setdefault(SHIELD, []).extend([-reach - 1, reach + 1])
+    reach += 2
+    span = {net: max(rows_in) - min(rows_in) for net, rows_in in spine_nets.items()}
     pairs = sorted({(net, mirror(net)) for net in paired if left_of[net]},
-                   key=lambda pair: (rank(pair[0]), pair[0]))
+                   key=lambda pair: (rank(pair[0]), span[pair[0]], pair[0]))
     for left, right in pairs:
         reach += 1
-        slots[left], slots[right] = -reach, reach
+        slots[left], slots[right] = [-reach], [reach]
     return slots, reach
 
 
@@ -648,14 +693,14 @@ def main():
     sides_of = {index: channel_sides(devices, plan, index)
                 for index, (kind, _) in enumerate(plan) if kind != "cap"}
     left_of = sides_of_pairs(sides_of.values())
-    levels_of = {index: channel_levels(sides, left_of) for index, sides in sides_of.items()}
     channels_of = {}
     for index, sides in sides_of.items():
         for net in sides:
             channels_of.setdefault(net, set()).add(index)
-    spine_nets = {net for net, rows_in in channels_of.items() if len(rows_in) > 1}
+    spine_nets = {net: rows_in for net, rows_in in channels_of.items() if len(rows_in) > 1}
     slots, reach = spine_slots(spine_nets, left_of)
-    corridor = snap((2 * reach + 2) * SPINE_PITCH / 2 + 4.0)
+    levels_of = {index: channel_levels(sides, left_of, slots) for index, sides in sides_of.items()}
+    corridor = snap((2 * reach + 2) * SPINE_STEP + 4.0)
 
     canvas = Canvas()
     rows = []
@@ -690,10 +735,11 @@ def main():
         channels.append((terminals, tracks, levels_of[index]))
 
     # SPINES
-    # Spines alternate between Metal4 and Metal5, so that each layer keeps the full pitch,
+    # Spines alternate between Metal4 and Metal5, so that each layer keeps twice the step,
     # and a mirrored pair is on one layer
-    spines = {net: snap(slot * SPINE_PITCH / 2) for net, slot in slots.items()}
-    spine_layer = {net: METAL4 if slot % 2 == 0 else METAL5 for net, slot in slots.items()}
+    spines = {net: [snap(slot * SPINE_STEP) for slot in net_slots] for net, net_slots in slots.items()}
+    spine_layer = {snap(slot * SPINE_STEP): METAL4 if slot % 2 == 0 else METAL5
+                   for net_slots in slots.values() for slot in net_slots}
 
     # TRACKS
     # A twisted pair crosses at the axis: the net that starts low on the left climbs on
@@ -712,19 +758,19 @@ def main():
                 if spans and left == right:
                     break
                 xs = [t.x for t in terminals if t.net == net and (left == right or (t.x < 0) == (side == "L"))]
-                if net in spines and (left == right or (spines[net] < 0) == (side == "L")):
-                    xs.append(spines[net])
+                xs += [x for x in spines.get(net, []) if left == right or (x < 0) == (side == "L")]
                 if net in climbing:
                     xs.append(TWIST_CLIMB)
                 elif net in passing:
                     xs.append(TWIST_PASS if side == "R" else -TWIST_PASS)
                 track_y = tracks[(net, side)]
-                if net in spines and min(xs) <= spines[net] <= max(xs):
-                    spine_ys.setdefault(net, []).append(track_y)
-                    canvas.via3(spines[net], track_y)
-                    if spine_layer[net] == METAL5:
-                        canvas.square(METAL4, spines[net], track_y, 0.39)
-                        canvas.square(VIA4, spines[net], track_y, VIA)
+                for x in spines.get(net, []):
+                    if min(xs) <= x <= max(xs):
+                        spine_ys.setdefault(x, []).append(track_y)
+                        canvas.via3(x, track_y)
+                        if spine_layer[x] == METAL5:
+                            canvas.square(METAL4, x, track_y, 0.39)
+                            canvas.square(VIA4, x, track_y, VIA)
                 low, high = min(xs), max(xs)
                 if high - low < 1.0:
                     if high > 0:
@@ -756,10 +802,11 @@ def main():
                 canvas.vertical(METAL4, terminal.x, terminal.y, track_y)
                 canvas.via3(terminal.x, track_y)
 
-    for net, x in spines.items():
-        if len(spine_ys.get(net, [])) < 2:
-            raise LayoutError("the spine of %s meets fewer than two of its tracks" % net)
-        canvas.vertical(spine_layer[net], x, min(spine_ys[net]), max(spine_ys[net]))
+    for net, xs in spines.items():
+        for x in xs:
+            if len(spine_ys.get(x, [])) < 2:
+                raise LayoutError("the spine of %s at %g um meets fewer than two of its tracks" % (net, x))
+            canvas.vertical(spine_layer[x], x, min(spine_ys[x]), max(spine_ys[x]))
 
     # LABELS
     for net in ports:
