@@ -434,6 +434,11 @@ QUIET = {"VSS", "VDD", "VCMI", "VCMO", "IB", "VREFP", "VREFN", "XOTA.VBN", "XOTA
 # Twisted pairs cross next to the spines on and beside the axis, so those are quiet
 AXIS_SPINES = ["VSS", "VDD", "XOTA.VBN"]
 SHIELD = "VSS"
+# Left spines of the pairs from the middle out. XP runs between the plates of C1 and
+# C2, so that it adds equally to both, and away from OUTP, which would add to C2 alone,
+# and from VIP.
+PAIR_SPINES = ["OUTP", "XOTA.RTP", "XOTA.RBP", "XOTA.D1P", "VIP", "XOTA.FP", "XNET.B1P", "XP",
+               "XNET.B2P"]
 SENSITIVE = {"XP", "XN", "VIP", "VIN", "XNET.B1P", "XNET.B1N", "XNET.B2P", "XNET.B2N",
              "XOTA.D1P", "XOTA.D1N", "XOTA.FP", "XOTA.FN", "XOTA.ZP", "XOTA.ZN"}
 
@@ -631,14 +636,20 @@ def channel_levels(sides, left_of, slots):
     shared = list(zip(lefts, rights))
     single = sorted(set(alone["L"] + alone["R"]) - {net for level in shared for net in level}, key=order)
     bottom = shared + [(net, net) for net in single]
-    return bottom + [level for _, _, group in sorted(levels) for level in group]
+    ordered = bottom + [level for _, _, group in sorted(levels) for level in group]
+
+    # The summing nodes run over a shield, not beside a plate of C2, which would add to
+    # C2 alone and lower the stage gain
+    if ("XP", "XN") in ordered and (SHIELD, SHIELD) in ordered:
+        ordered.remove((SHIELD, SHIELD))
+        ordered.insert(ordered.index(("XP", "XN")), (SHIELD, SHIELD))
+    return ordered
 
 
 def spine_slots(spine_nets, left_of):
     """Spine positions in steps from the axis, which stays free for the twists. Nets
     with no mirror image fill the middle, AXIS_SPINES nearest the axis, then clocks, with quiet nets outermost; mirrored
-    pairs sit at equal distances on either side, the sensitive ones farthest out and the
-    short ones nearest the shields."""
+    pairs sit at equal distances on either side in the order of PAIR_SPINES."""
     paired = {net for net in spine_nets if mirror(net) != net and mirror(net) in spine_nets}
     order = {net: -len(AXIS_SPINES) + i for i, net in enumerate(AXIS_SPINES)}
     middle = sorted((net for net in spine_nets if net not in paired),
@@ -651,10 +662,12 @@ def spine_slots(spine_nets, left_of):
     # A shield and a free slot keep the unequal middle away from the pairs
     slots.setdefault(SHIELD, []).extend([-reach - 1, reach + 1])
     reach += 2
-    span = {net: max(rows_in) - min(rows_in) for net, rows_in in spine_nets.items()}
-    pairs = sorted({(net, mirror(net)) for net in paired if left_of[net]},
-                   key=lambda pair: (rank(pair[0]), span[pair[0]], pair[0]))
-    for left, right in pairs:
+    lefts = {net for net in paired if left_of[net]}
+    if lefts != set(PAIR_SPINES):
+        raise LayoutError("PAIR_SPINES lists %s, but the spines of pairs are %s"
+                          % (" ".join(sorted(PAIR_SPINES)), " ".join(sorted(lefts))))
+    for left in PAIR_SPINES:
+        right = mirror(left)
         reach += 1
         slots[left], slots[right] = [-reach], [reach]
     return slots, reach
