@@ -389,14 +389,15 @@ def draw_inverter(canvas, device, x, y):
 
 # FLOOR PLAN
 # Rows from the bottom, each split by "|" about the mirror axis, where the spines run.
-# The right half of every row is the mirror image of the left, device for device, up
-# to the bias devices at its inner end. "NAME/k" draws one k-th of a device. A switch
-# between a pair of nets is split across the axis, its right half with source and
-# drain exchanged, and sits in the corridor between "+" and "|", next to the axis, so
-# that the pair crosses over in a short run. The first-stage clear and reset switches
-# are equal in size, so each takes one side whole. The input pair is drawn ABBA on each side,
-# so that it keeps one centroid and mirrors XP onto XN. The bleed XMBL sits next to the
-# sense resistors to keep its gate node CMG short.
+# The right half of a row is read from its outer end and drawn as the mirror image of
+# the left, so every pair of devices sits mirrored. Bias devices, which have no
+# partner, come last. "NAME/k" draws one k-th of a device. Devices between "+" and "|"
+# sit in the corridor next to the axis. A switch between a pair of nets is split there,
+# its right half with source and drain exchanged, so that the two nets cross over in a
+# short run. The first-stage clear and reset switches are equal in size, so each takes
+# one side whole, which halves the drops of D1P and D1N that run side by side. The
+# input pair is drawn ABBA on each side, which keeps one centroid and mirrors XP onto
+# XN. The bleed XMBL sits next to the sense resistors to keep its gate node CMG short.
 NETWORK_ROWS = [
     ("nmos", ["XTPP", "XIN1P", "XIN2P", "XRNP", "XFNP", "+", "XON/2", "XZN/2", "|",
               "XZN/2", "XON/2", "+", "XFNN", "XRNN", "XIN2N", "XIN1N", "XTPN"]),
@@ -500,9 +501,10 @@ def reflect(item):
 
 
 def draw_group(canvas, devices, kind, names, x, y, lift=0.0, right=False, ties=True):
-    """Draws one half of a row from its outer end x towards the axis, with a tie at each
-    end and one at least every TAP_SPACING. The right half is drawn as the left and
-    reflected. Transistors in a resistor row are lifted by lift to sit under the channel."""
+    """Draws one half of a row from its outer end x towards the axis, with ties, unless
+    ties is False, at each end and at least every TAP_SPACING. The right half is drawn as
+    the left and reflected. Transistors in a resistor row are lifted by lift to sit under
+    the channel."""
     placed = []
     tap_kind = {"nmos": "ptap1", "res": "ptap1", "pmos": "ntap1"}.get(kind) if ties else None
     tap_net = "VSS" if kind != "pmos" else well_of(device_of(devices, names[0]))
@@ -556,20 +558,23 @@ def draw_row(canvas, devices, kind, names, y, corridor):
         lift = snap(tallest - 4.0)
 
     # Both halves start at the same distance from the axis
-    width = max(max(item.box.right for item in draw_group(scratch, devices, kind, half, 0.0, 0.0, lift))
-                for half in (left, right))
+    width = 0.0
+    for half in (left, right):
+        trial = draw_group(scratch, devices, kind, half, 0.0, 0.0, lift)
+        width = max(width, max(item.box.right for item in trial))
     start = snap(-corridor / 2 - width)
     placed = draw_group(canvas, devices, kind, left, start, y, lift)
     placed += draw_group(canvas, devices, kind, right, start, y, lift, right=True)
 
-    # The switches between pairs end AXIS_GAP short of the axis, with no ties of their own
+    # The switches in the corridor end AXIS_GAP short of the axis, with no ties of their own
     if left_inner:
         trial = draw_group(scratch, devices, kind, left_inner, 0.0, 0.0, lift, ties=False)
         inner = snap(-AXIS_GAP - max(item.box.right for item in trial))
         if inner < -corridor / 2 + DEVICE_GAP:
             raise LayoutError("the switches next to the axis do not fit in the corridor")
         placed += draw_group(canvas, devices, kind, left_inner, inner, y, lift, ties=False)
-        placed += draw_group(canvas, devices, kind, right_inner, inner, y, lift, right=True, ties=False)
+        placed += draw_group(canvas, devices, kind, right_inner, inner, y, lift, right=True,
+                             ties=False)
 
     # One well under the whole PMOS row, across the corridor
     if kind == "pmos":
@@ -581,9 +586,7 @@ def draw_row(canvas, devices, kind, names, y, corridor):
 
 def entry_nets(devices, kind, entry):
     device = device_of(devices, entry)
-    if device["model"].startswith("sg13_"):
-        return set(device["nets"])
-    if kind == "res":
+    if kind == "res" and not device["model"].startswith("sg13_"):
         return set(device["nets"][:2])
     return set(device["nets"])
 
@@ -630,13 +633,18 @@ def channel_levels(sides, left_of, slots):
     # Nets with no mirror image on one half only take the tracks nearest the devices,
     # where no pair runs beside them. A left and a right one share a track where their
     # spines keep them apart.
-    order = lambda net: (rank(net), net)
-    lefts = sorted((net for net in alone["L"] if all(slot < 0 for slot in slots.get(net, []))), key=order)
-    rights = sorted((net for net in alone["R"] if all(slot > 0 for slot in slots.get(net, []))), key=order)
+    def order(net):
+        return rank(net), net
+
+    lefts = sorted((net for net in alone["L"] if all(slot < 0 for slot in slots.get(net, []))),
+                   key=order)
+    rights = sorted((net for net in alone["R"] if all(slot > 0 for slot in slots.get(net, []))),
+                    key=order)
     shared = list(zip(lefts, rights))
-    single = sorted(set(alone["L"] + alone["R"]) - {net for level in shared for net in level}, key=order)
-    bottom = shared + [(net, net) for net in single]
-    ordered = bottom + [level for _, _, group in sorted(levels) for level in group]
+    paired = {net for level in shared for net in level}
+    single = sorted(set(alone["L"] + alone["R"]) - paired, key=order)
+    ordered = shared + [(net, net) for net in single]
+    ordered += [level for _, _, group in sorted(levels) for level in group]
 
     # The summing nodes run over a shield, not beside a plate of C2, which would add to
     # C2 alone and lower the stage gain
@@ -648,12 +656,14 @@ def channel_levels(sides, left_of, slots):
 
 def spine_slots(spine_nets, left_of):
     """Spine positions in steps from the axis, which stays free for the twists. Nets
-    with no mirror image fill the middle, AXIS_SPINES nearest the axis, then clocks, with quiet nets outermost; mirrored
-    pairs sit at equal distances on either side in the order of PAIR_SPINES."""
+    with no mirror image fill the middle, AXIS_SPINES nearest the axis, then clocks,
+    with quiet nets outermost. Mirrored pairs sit at equal distances on either side in
+    the order of PAIR_SPINES."""
     paired = {net for net in spine_nets if mirror(net) != net and mirror(net) in spine_nets}
-    order = {net: -len(AXIS_SPINES) + i for i, net in enumerate(AXIS_SPINES)}
+    position = {0: 0, 2: 1, 3: 2, 4: 2, 1: 3}    # of each rank, quiet last
+    position.update({net: -len(AXIS_SPINES) + i for i, net in enumerate(AXIS_SPINES)})
     middle = sorted((net for net in spine_nets if net not in paired),
-                    key=lambda net: (order.get(net, {0: 0, 2: 1, 3: 2, 4: 2, 1: 3}[rank(net)]), net))
+                    key=lambda net: (position.get(net, position[rank(net)]), net))
     slots = {}
     for i, net in enumerate(middle):
         slots.setdefault(net, []).append((i // 2 + 1) * (-1 if i % 2 else 1))
@@ -761,10 +771,10 @@ def main():
     labelled = {}
     spine_ys = {}
     for index, (terminals, tracks, levels) in enumerate(channels):
-        twists = [(level, left, right) for level, (left, right) in enumerate(levels[:-1])
+        twists = [(left, right) for level, (left, right) in enumerate(levels[:-1])
                   if left != right and levels[level + 1] == (right, left)]
-        climbing = {left for _, left, _ in twists}
-        passing = {right for _, _, right in twists}
+        climbing = {left for left, _ in twists}
+        passing = {right for _, right in twists}
         for left, right in levels:
             spans = []
             for net, side in ((left, "L"), (right, "R")):
@@ -796,7 +806,7 @@ def main():
             if len(spans) == 2 and spans[0][1] + 0.145 + 0.21 > spans[1][0] - 0.145:
                 raise LayoutError("channel %d: %s and %s meet on their shared track" % (index, left, right))
 
-        for level, left, right in twists:
+        for left, right in twists:
             low_y, high_y = tracks[(left, "L")], tracks[(right, "L")]
             canvas.vertical(METAL4, TWIST_CLIMB, low_y, high_y)
             canvas.via3(TWIST_CLIMB, low_y)
