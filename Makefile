@@ -2,9 +2,13 @@ RTL_BUILD = build/rtl
 COSIM = $(RTL_BUILD)/eldra_correction_cosim.vvp
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl test converter check layout extract crossings
+.PHONY: deps rtl test converter check layout extract crossings
 
 rtl: $(COSIM)
+
+# Python packages that the post scripts and tests import
+deps:
+	python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy pytest
 
 $(COSIM): rtl/eldra_correction.sv benches/cosim/eldra_correction_cosim.sv
 	mkdir -p $(RTL_BUILD)
@@ -26,21 +30,21 @@ build/extracted/mdac_core_merged.spice: build/gds/mdac_core.gds layout/merge_fin
 	signoff extract -D merged= signoff/mdac_core.toml mdac_core
 	python3 layout/merge_fingers.py build/extracted/mdac_core.spice -o $@
 
-test:
+test: deps
 	python3 -m pytest -q tests
 
 # The whole converter at the typical corner
-converter: rtl
+converter: deps rtl extract
 	signoff sim signoff/eldra.toml converter --corner tt
 
 # Each block's shortest bench at the process and passive crossings, outside CI
 CROSSINGS = ss_bcs_cold,ss_bcs_hot,ff_wcs_hot,ff_wcs_cold
-crossings: rtl extract
+crossings: deps rtl extract
 	signoff sim crossings/eldra_crossings.toml ota_loop startup residue --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/blocks
-	signoff sim crossings/eldra_crossings.toml comparator --corner $(CROSSINGS) --samples 1 -j 4 --out build/crossings/comparator
+	signoff sim crossings/eldra_crossings.toml comparator --corner $(CROSSINGS) --samples 2 -j 4 --out build/crossings/comparator
 
 # Tests, then both sign-off configurations side by side, then what is still open
-check: rtl extract
+check: deps rtl extract
 	python3 -m pytest -q tests
 	mkdir -p build/check
 	pids=""; for config in $(CONFIGS); do \

@@ -146,6 +146,20 @@ Converter run time
   plan allows it. The bench limit is 105 minutes so that the rows are judged at all;
   the run time itself stays a miss of the plan's CPU budget.
 
+- **Co-simulation cost.** With any XSPICE device in the circuit, ngspice lowers the
+  transient truncation tolerance ``trtol`` from 7 to 1 for the whole circuit, and an
+  ``.options trtol`` line does not undo it. That, not the event traffic, doubled the
+  converter's CPU time (636 s against 346 s on the first 1.8 us at tt). With the
+  resized OTA the converter deck even stopped at 63 ns with "timestep too small", and
+  the analog deck alone failed the same way at ``trtol=1``. ``set xtrtol=7`` before
+  ``run`` restores the tolerance. The correction outputs are now left as event nodes,
+  written with ``eprvcd`` and read from the VCD, and the co-simulation delay is 4 ns,
+  so that Icarus never forces an analog step back. On the first 1.8 us at tt the
+  logic now adds 1.8% (296.3 s against 291.1 s of CPU, KLU, side by side).
+- **KLU.** ``.options klu`` in the transient decks cut CPU time by 11.7% on the whole
+  converter run at tt (1111.9 s against 1259.7 s), 8.8% on ``residue`` and 5.3% on
+  ``residue40``, with the same figures. It is kept out of the global options, because
+  it breaks ``.noise``.
 - **Operating point at ss_cold.** The converter and residue benches failed their
   operating point at ss_cold: gmin stepping, source stepping and the transient
   operating point all failed, with the reference nodes at NaN, and a longer

@@ -23,7 +23,15 @@ Two choices differ from a textbook pipelined ADC, both because of the 1.2 V supp
   gates stay under 1 kohm and the flip, short and reset gates under 2 kohm over the
   whole 0.35 to 0.85 V signal range at ss_cold and 1.08 V.
 - A two-stage Miller OTA with a folded-cascode first stage replaces a telescopic
-  cascode, which would not leave the 0.5 V single-ended swing at 1.08 V.
+  cascode, which would not leave the 0.5 V single-ended swing at 1.08 V. Its
+  first-stage outputs are shorted in every sampling phase, so that each amplification
+  starts without the previous residue on the Miller capacitors.
+
+The MDAC core of a stage (OTA, common-mode feedback, switches and capacitors) is
+drawn in KLayout with the kit's PCells, mirrored about its axis, and every converter
+bench simulates its extracted netlist.
+
+![MDAC core layout](doc/mdac_core_layout.png)
 
 ## Interface
 
@@ -33,7 +41,7 @@ Two choices differ from a textbook pipelined ADC, both because of the 1.2 V supp
 | VDDD | supply | correction logic supply |
 | VINP, VINN | input | 1.0 Vpp differential full scale, each side 0.35 to 0.85 V, common mode 0.6 V |
 | VREFP, VREFN | input | 0.85 V and 0.35 V from a 50 ohm source; 20 pF is placed across them on chip |
-| PHI1, PHI2 | input | 25 MHz non-overlapping clock phases, at least 1.0 ns apart |
+| PHI1, PHI2 | input | 25 MHz non-overlapping clock phases, 1.0 to 1.5 ns apart |
 | RST_N | input | active-low reset; held low for 1 us at power-up |
 | DOUT[5:0], DVALID | output | output code, stable at the fall of PHI1 three periods after its sample |
 
@@ -95,28 +103,37 @@ time planned for it. `doc/design_notes.rst` has the causes.
 
 ## Using it
 
-The project needs the machine's ngspice 45, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT` and the sign-off tool `signoff`. `signoff` judges every row of the
-specification; only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means
-that everything that failed is listed, with its reason, in `signoff/pending`.
+The project needs the machine's ngspice 45, Icarus Verilog, KLayout, Magic and
+netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff`.
+`signoff` judges every row of the specification; only its last line SIGNOFF PASS
+means signed off. SIGNOFF OPEN means that everything that failed is listed, with its
+reason, in `signoff/pending`. The make targets install the Python packages they
+import (numpy, pytest) when they are missing.
 
-Run the whole converter at the typical corner (more than an hour on one core):
+Run the whole converter at the typical corner (about 20 minutes on one core):
 
     make converter
 
-Run the tests, then every sign-off configuration, then print the open items:
+Run the tests, then both sign-off configurations side by side, then print the open
+items and both verdicts:
 
     make check
 
-`.ci/run` installs what these need on a fresh machine and runs `make check`.
+`.ci/run` installs what these need on a fresh machine and runs `make check`. Other
+targets: `make layout` draws the MDAC core into `build/gds/mdac_core.gds`, `make
+extract` extracts it and merges its fingers, and `make crossings` runs each block's
+shortest bench at the process and passive crossings (results in
+`doc/crossings.rst`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a block: `ota`, `mdac_network`, `comparator`, `stage_logic`, `clockgen`, `bias`, `refladder`, and the levels above them |
+| `layout/` | the KLayout script of the MDAC core, the finger merge of its extraction, and its plot |
 | `benches/` | ngspice testbenches, their post-processing scripts and the co-simulation harness |
 | `rtl/` | the correction logic |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | pytest tests of the measurement code and the co-simulation, and planted faults |
-| `doc/` | design notes and the design review table |
+| `signoff/` | the two sign-off configurations, the locked limits and the open items |
+| `crossings/` | the configuration of the crossing corners, run outside CI |
+| `tests/` | pytest tests of the measurement code, the finger merge and the co-simulation, and planted faults |
+| `doc/` | design notes, the design review table, the crossing runs and the layout plot |
