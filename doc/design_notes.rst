@@ -131,6 +131,48 @@ Comparator
   in place of the precharge, and other device sizes were tried and were slower. Ready
   gating keeps the late decision out of C1, so the cost is amplification time.
 
+Layout of the MDAC core
+-----------------------
+
+- **Silent script failure.** KLayout's ``-r`` exits with 0 on ``SystemExit``, so a
+  failed drawing left the previous GDS in place. The script raises its own exception,
+  which exits with 1.
+- **DRC.** The ntap1 PCell draws nBuLay, which failed NBL.a beside the buried layer
+  that the deck derives from a narrow well, so the well ties are drawn by hand. Via
+  pads under the minimum area (M1.d, M4.d) were enlarged, odd finger widths put via
+  centres off the 5 nm grid until they were snapped, the two centred pins of a
+  straight rppd shorted through their Metal2 drops until these were offset, ties at
+  the row ends alone failed the latch-up rules (a tie is now placed at least every
+  10 um), and spine pitches of 0.7 to 1.0 um failed where the axis crossing lands on
+  spine vias, so the pitch is 0.6 um.
+- **Bent resistor length.** The bent rhigh of the first-stage sense came out at
+  303.5 um in LVS against 300 um. Each bend adds 2w + 0.18 um to the length that LVS
+  compares but about 1.08(w - 0.04) + 0.18 um in the model, so the bends are limited
+  and the leg length sits between the two.
+- **Wiring capacitance and phase margin.** With the spines at the far edge the
+  wiring reached 3.4 pF and the loop margin fell to 43.8 deg at tt. A spine corridor
+  on the mirror axis, Metal2 drain and source straps, and spines alternating on
+  Metal4 and Metal5 brought the wiring to 1.3 pF, most of the saving on D1P and D1N.
+- **First-stage common-mode loop.** 74 fF of wiring on CMG against the 10 fF bypass
+  capacitors made that loop peak near 3 MHz and the CMFB phase read above zero. The
+  bleed device, the sense resistors and the bypass capacitors now sit at the axis.
+  The loop bench also takes a phase that reads above zero back by one turn, so a
+  wrapped reading cannot pass a margin row.
+- **Asymmetric coupling onto the summing nodes.** The first drawn core gave 17.7 mV
+  of residue error at ss_cold and 1.5 ns (4.4 mV on the schematic), 11.5 mV of it an
+  offset. SE coupled 2.8 fF into XP and 0.9 fF into XN, and S 1.0 fF against
+  0.1 fF, so the end of sampling left about 2 fC more on one top plate. The right
+  half of every row is now the mirror image of the left, mirrored nets run on
+  mirrored tracks, and the summing nodes run over a VSS shield between the plates of
+  C1 and C2. The extracted core then gave 4.53 mV and a 0.05 mV offset.
+- **Wiring on one capacitor only.** A symmetric core still gave 6.6 mV, because
+  XP's wiring to B2P (up to 4.6 fF against 1.4 fF to B1P) added to C2 alone, a 1.6%
+  ratio error. The XP spine now lies between the B1P and B2P spines.
+- **Converter with the asymmetric core.** Before the mirroring, the whole converter
+  at ss_cold read 63 codes and a 2 LSB error, with the output about one LSB high
+  over most of the ramp (the four stages' offsets in the same direction). With the
+  mirrored core the same corner gives 64 codes and 1 LSB.
+
 Converter run time
 ------------------
 
