@@ -17,7 +17,7 @@ XRQD VDD SCP VSS rppd w=1u l=108u ; fold sources at 28 kohm times the bias curre
 * The tail carries the pair and the bleed. The bleed closes the first-stage common
 * mode loop on a common node, so its mismatch adds no offset, and it mirrors XM2P
 * (same 2 um fingers), so the first-stage output sits at the Vgs that gives the
-* second stage four times the bleed current.
+* second stage six times the bleed current.
 XMT TAIL IB VDD VDD sg13_lv_pmos w=36u l=0.5u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u ; 90 uA
 XMBL TAIL CMG VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 28 uA
 XM1P FP INP TAIL TAIL sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 32 um2 for offset, weak inversion

@@ -188,6 +188,59 @@ Converter run time
   plan allows it. The bench limit is 105 minutes so that the rows are judged at all;
   the run time itself stays a miss of the plan's CPU budget.
 
+- **Converter run time, now.** With ``xtrtol`` restored and KLU, a whole converter
+  run with the extracted core took 19 minutes at ff_hot and 22 minutes at ss_cold,
+  each on one core beside other runs, so the bench limit is 45 minutes.
+
+Bench times
+-----------
+
+Read from the clean-clone CI run of commit 8fbac8e (31 minutes in all on 8 cores,
+both configurations side by side). The check times come from each configuration's
+``report.json``; the runs and their minutes come from the start and end times of the
+run folders under ``build/signoff/eldra/spec``, so they are wall-clock minutes of one
+core each, not CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or check
+     - Runs
+     - Minutes, all runs
+     - Longest run (min)
+   * - ``converter``
+     - 5
+     - 103.9
+     - 22.2
+   * - ``residue`` (two non-overlaps at five corners, ten mismatch samples)
+     - 20
+     - 74.5
+     - 4.5
+   * - ``residue40``
+     - 5
+     - 22.3
+     - 4.8
+   * - ``comparator`` (40 samples at five corners)
+     - 200
+     - 39.7
+     - 0.3
+   * - ``ota_loop``
+     - 5
+     - 0.6
+     - 0.1
+   * - ``startup``
+     - 5
+     - 0.1
+     - 0.0
+   * - spec check of ``signoff/eldra.toml`` (report.json)
+     - 
+     - 30.3
+     - 
+   * - every check of ``signoff/mdac_core.toml`` (report.json)
+     - 
+     - 0.9
+     - 
+
 - **Co-simulation cost.** With any XSPICE device in the circuit, ngspice lowers the
   transient truncation tolerance ``trtol`` from 7 to 1 for the whole circuit, and an
   ``.options trtol`` line does not undo it. That, not the event traffic, doubled the

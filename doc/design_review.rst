@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of ELDRA was reviewed once, before any circuit existed, by reviewers who
+The plan of ELDRA was first reviewed before any circuit existed, by reviewers who
 worked concrete cases through it by hand. The table keeps each finding with the
 failing case it was shown on, its severity, the fix taken into the design, and the
 bench or run that now covers it. A finding whose covering bench is not built yet
@@ -48,8 +48,8 @@ says so, and its rows stand in ``signoff/pending``.
      - serious
      - Each reference switch closes only on the amplify phase and both
        comparators' ready outputs. The comparator clock is the inverted local
-       early phase, so it fires after the top plates open. Every bench uses
-       the 1.0 ns non-overlap.
+       early phase, so it fires after the top plates open. The converter bench
+       uses the 1.0 ns minimum non-overlap.
      - ``comparator`` prints the decision time at 1 mV overdrive at every
        corner; ``residue`` holds inputs at +-124 and +-126 mV at both ss
        corners.
@@ -85,11 +85,11 @@ says so, and its rows stand in ``signoff/pending``.
      - serious
      - The plan had the converter start from the operating point and finish
        within 30 minutes. The operating point fails at ss_cold, so the bench
-       powers up from zero, and a run takes about 70 minutes beside the other
-       benches (1 ns print step already taken). The bench limit is 105 minutes,
-       so this budget is not met. The planted fault aims at a short bench.
-     - Per-run times in ``build/signoff/eldra/report.json``; the clean-clone
-       CI run took 73 minutes in all.
+       powers up from zero. With the co-simulation's tolerance restored and KLU
+       (R22) a run takes 19 to 22 minutes beside the other benches, and the
+       bench limit is 45 minutes. The planted faults aim at short benches.
+     - The bench-time table in the design notes; the clean-clone CI run took
+       31 minutes in all.
    * - R9
      - At 40 MS/s the amplification window leaves 2.2 time constants.
      - minor
@@ -167,9 +167,11 @@ and R13.
      - CI time is set by the converter bench, and a fifth corner, the drawn
        core and its configuration add to it.
      - serious
-     - Both configurations run side by side; KLU in the transient decks; CI
-       timed on a clean clone at the end of every change.
-     - The measured CI time in the design notes.
+     - Both configurations run side by side; KLU in the transient decks; the
+       co-simulation's cost removed (R22). CI is timed on a clean clone at the
+       end of every change.
+     - The measured CI time (31 minutes) and the bench-time table in the
+       design notes.
    * - R16
      - The ten-sample residue row missed at 11.2 mV, 4.4 mV of which was
        deterministic.
@@ -215,8 +217,12 @@ and R13.
    * - R22
      - The co-simulated correction logic doubled the converter's CPU time.
      - serious
-     - See the design notes for the arrangement taken and its timed pair.
-     - A timed pair of short converter runs in the bench-time table.
+     - The cost was ngspice lowering ``trtol`` to 1 for the whole circuit once
+       an XSPICE device is present. ``set xtrtol=7`` restores it, the
+       correction outputs stay event nodes read from a VCD, and the
+       co-simulation delay is 4 ns. The logic now adds 1.8% to the analog run.
+     - A timed pair of short converter runs at tt (296.3 s against 291.1 s of
+       CPU), in the design notes.
    * - S1
      - No bench made the amplifier swing from one full-scale residue to the
        opposite one, so slow slewing passed every row (R12 from the plan).

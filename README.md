@@ -47,59 +47,68 @@ bench simulates its extracted netlist.
 
 ## Results
 
-Every figure below is from schematic simulations (no layout is drawn yet) in the
-`signoff run` of `.ci/run` on a clean clone of commit a049d7d, worst over
-the corners tt, ss_cold, ss_hot and ff_cold unless a row names fewer. Mismatch rows
-use fixed seeds. That run took 73 minutes on 8 cores, about 70 of them spent waiting
-for the four converter runs, which ran side by side.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
+commit 8fbac8e, with an empty HOME, at the five locked corners (tt; ss_cold and
+ss_hot at 1.08 V with wcs passives; ff_hot at 1.08 V and 85 C and ff_cold at 1.32 V
+and -20 C, both with bcs passives). Every transistor bench simulates the extracted
+MDAC core (OTA, CMFB, switches and capacitors, capacitance extracted, fingers merged)
+and the schematics of the comparators, stage logic, clock generator, bias and ladder.
+Mismatch rows use fixed seeds. That CI run took 31 minutes on 8 cores and ended
+SIGNOFF OPEN for `signoff/eldra.toml` (every transistor row met, the rows of the
+model, noise estimate and correction-logic benches not built) and SIGNOFF PASS for
+`signoff/mdac_core.toml`.
 
-| Row | Limit | Result | Worst at | Status |
-|---|---|---|---|---|
-| Whole converter at tt, worst error on the 128-conversion ramp | at most 1 LSB | 1 LSB | tt | met |
-| Whole converter, distinct codes on the ramp | at least 64 codes | 64 | every corner (see below) | met at tt, ss_cold, ff_cold; ss_hot read from the waveforms |
-| Whole converter, worst error on the ramp | at most 1 LSB | 1 LSB | every corner (see below) | met at tt, ss_cold, ff_cold; ss_hot read from the waveforms |
-| Power at tt, VDD only | at most 3.6 mW | 2.47 mW | tt | met |
-| Stage-1 residue error | at most 10 mV | 9.96 mV | ss_cold | met |
-| Stage-1 residue error, ten mismatch samples | at most 10 mV | 11.2 mV (two samples over) | tt | not met |
-| Stage-1 residue error at 40 MS/s (stretch) | at most 10 mV | 126 mV | ss_cold | not met |
-| OTA loop gain at DC | at least 50 dB | 54.1 dB | ss_hot | met |
-| OTA loop phase margin | at least 60 deg | 65.2 deg | ss_hot | met |
-| CMFB loop phase margin | at least 45 deg | 74.6 deg | ss_cold | met |
-| Bias settling after the supply ramp | at most 2 us | 0.111 us | ss_hot | met |
-| Comparator offset, 40 samples | sigma at most 20 mV | 7.03 mV | ss_hot | met |
-| SNDR, SFDR, model agreement (model) | see the specification | model not built | | open |
-| Input-referred noise and its self-test | see the specification | estimate not built | | open |
-| Correction logic bench, reset test and flow | see the specification | not built | | open |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Whole converter at tt, worst error on the 128-conversion ramp | at most 1 LSB | 1 | | | | | met |
+| Whole converter, distinct codes on the ramp | at least 64 | 64 | 64 | 64 | 64 | 64 | met |
+| Whole converter, worst error on the ramp (LSB) | at most 1 | 1 | 1 | 1 | 1 | 1 | met |
+| Power at tt, VDD only (mW) | at most 3.6 | 3.29 | | | | | met |
+| Stage-1 residue error at 1.0 ns non-overlap (mV) | at most 10 | 1.45 | 3.68 | 1.79 | 2.38 | 1.80 | met |
+| Stage-1 residue error at 1.5 ns non-overlap (mV) | at most 10 | 1.41 | 4.53 | 1.82 | 2.40 | 1.77 | met |
+| Stage-1 residue error, ten mismatch samples at 1.5 ns (mV) | at most 10 | 5.46 | | | | | met |
+| Stage-1 residue error at 40 MS/s, stretch (mV) | at most 10 | 14.3 | 49.2 | 13.9 | 4.78 | 9.15 | not met |
+| OTA loop gain at DC (dB) | at least 50 | 58.9 | 60.6 | 57.3 | 54.7 | 59.3 | met |
+| OTA loop phase margin (deg) | at least 60 | 74.5 | 78.6 | 71.2 | 64.3 | 75.3 | met |
+| CMFB loop phase margin (deg) | at least 45 | 65.8 | 53.1 | 67.8 | 66.5 | 57.6 | met |
+| Drawn core, OTA loop phase margin (deg) | at least 60 | 74.5 | 78.6 | 71.2 | 64.3 | 75.3 | met |
+| Bias settling after the supply ramp (us) | at most 2 | 0.059 | 0.107 | 0.111 | 0.039 | 0.023 | met |
+| Comparator offset, 40 samples, sigma (mV, schematic) | at most 20 | 6.79 | 6.34 | 7.12 | 9.05 | 6.71 | met |
+| SNDR, SFDR, model agreement (model) | see the specification | | | | | | not built |
+| Input-referred noise and its self-test | see the specification | | | | | | not built |
+| Correction logic bench, reset test and flow | see the specification | | | | | | not built |
 
 Figures that carry no row, from the same run:
 
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| OTA loop unity-gain frequency (MHz) | 88.7 | 67.7 | 67.2 | 113.6 |
-| Feedback factor at 10 MHz | 0.311 | 0.331 | 0.325 | 0.293 |
-| OTA supply current (uA) | 453 | 304 | 382 | 549 |
-| Comparator decision at 1 mV overdrive, worst of 40 (ns) | 0.42 | 0.79 | 0.72 | 0.27 |
-| On-chip VREFP - VREFN in the residue bench (V) | 0.4992 | 0.4993 | 0.4993 | 0.4991 |
-| Bias current to each OTA (uA) | 9.84 | 6.34 | 9.43 | 10.66 |
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Converter power on VDD (mW) | 3.29 | 2.04 | 2.48 | 3.39 | 4.40 |
+| OTA loop unity-gain frequency (MHz) | 82.4 | 60.7 | 63.9 | 86.9 | 103.6 |
+| Feedback factor at 10 MHz | 0.316 | 0.335 | 0.330 | 0.297 | 0.298 |
+| OTA open-loop gain (dB) | 70.6 | 71.4 | 68.4 | 67.4 | 71.7 |
+| OTA GBW (MHz) | 230 | 189 | 172 | 226 | 298 |
+| Core supply current in the loop bench (uA) | 635 | 432 | 525 | 728 | 778 |
+| Comparator decision at 1 mV overdrive, worst of 40 (ns) | 0.42 | 0.79 | 0.72 | 0.42 | 0.27 |
+| On-chip VREFP - VREFN over the ramp (V) | 0.4990 | 0.4991 | 0.4990 | 0.4989 | 0.4989 |
+| Stage-1 output common mode over the ramp (V) | 0.568 | 0.549 | 0.601 | 0.613 | 0.544 |
+| Bias current to each OTA (uA) | 9.84 | 6.34 | 9.43 | 13.34 | 10.66 |
 
-The whole-converter figures at tt, ss_cold and ss_hot come from that run's waveforms,
-read by `benches/converter_post.py`: 64 codes and 1 LSB at each, and 2.47 mW at tt
-(1.53 mW at ss_cold, 1.88 mW at ss_hot). The sign-off tool voided the ss_hot run,
-because the co-simulation printed "time reversal" errors there; the Icarus tick has
-been raised to 1 ns since, which the tool's next run judges. At ff_cold the run gave
-64 codes, 1 LSB and 3.27 mW. The stage-1 and stage-4 output common modes over the ramp were 0.593 and 0.589 V at tt,
-0.579 and 0.578 V at ss_cold, and 0.617 and 0.615 V at ss_hot.
-
-The switch sweep (`switch_ron`, printed by `make check`) gives at most 989 ohm for the
-input gates and 1685 ohm for the flip, zero-short and reset gates over 0.35 to 0.85 V
-at ss_cold.
+The drawn core is 85,492 um2 with 1.36 pF of extracted wiring capacitance, and
+passes DRC with no error and LVS (93 devices, 23 ports) in the same run. The planted
+faults (the bias start-up pull-down on the wrong node, and a C2 flip switch drawn to
+the other output) were both caught. The switch sweep (`switch_ron`, printed by
+`make check`) gives at most 989 ohm for the input gates and 1685 ohm for the flip,
+zero-short and reset gates over 0.35 to 0.85 V at ss_cold. The crossing runs, with
+passives against transistors, are in `doc/crossings.rst`, and every row holds
+there too.
 
 Design targets of the plan that are missed, none of them a row of the specification:
 the comparator decides in 0.79 ns at ss_cold against 0.5 ns, the OTA's open-loop gain
-at ss_hot is 67.4 dB against 68 dB and its GBW 173 MHz against 190 MHz (from the
-`ota_loop` bench), and a whole converter run takes well over the 30 minutes of CPU
-time planned for it. `doc/design_notes.rst` has the causes.
-
+at ff_hot is 67.4 dB against 68 dB, its GBW at the ss corners is 172 to 189 MHz against
+190 MHz, and
+the loop's unity gain at ss_cold is 61 MHz against 67 MHz. The residue error, which
+these targets were set for, stays under half its limit. `doc/design_notes.rst` has
+the causes.
 
 ## Using it
 
