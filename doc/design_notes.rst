@@ -88,6 +88,14 @@ OTA
 Stage residue
 -------------
 
+- **Schematic before drawing.** The plan asked for at most 7 mV on the schematic
+  at every corner and both non-overlaps before the core was drawn, to leave room for
+  extraction. With the repaired OTA and the estimated wire loads still in place, the
+  ``residue`` bench (one ``signoff sim`` of the five corners) gave, at 1.0 and 1.5 ns:
+  tt 0.77 and 1.00 mV, ss_cold 3.17 and 4.41 mV, ss_hot 0.97 and 1.26 mV, ff_hot 0.79
+  and 0.79 mV, ff_cold 0.84 and 0.89 mV. The extracted core gives 1.41 to 4.53 mV
+  (README).
+
 - **Residue with mismatch, attempt 2: met.** With the first-stage clear the
   deterministic error at tt fell from 4.4 to 1.0 mV, and the ten fixed-seed samples at
   tt and 1.5 ns (schematic) range from 1.1 to 5.7 mV. Neither a larger pair nor larger

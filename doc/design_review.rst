@@ -159,7 +159,8 @@ and R13.
        slower than the loop.
      - serious
      - The tail was the memory of R12 and slewing from the previous state. With
-       the first-stage clear the 1.5 ns end costs about 1.2 mV at ss_cold.
+       the first-stage clear the 1.5 ns end costs about 0.9 mV at ss_cold
+       with the extracted core (4.53 against 3.68 mV).
        A larger Miller capacitor (0.39 pF) made the tail slew-limited again and
        was not taken.
      - ``residue`` at 1.5 ns.
