@@ -2,7 +2,7 @@ RTL_BUILD = build/rtl
 COSIM = $(RTL_BUILD)/eldra_correction_cosim.vvp
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps rtl test converter check layout extract crossings
+.PHONY: deps rtl test converter check layout extract crossings flow
 
 rtl: $(COSIM)
 
@@ -36,6 +36,10 @@ test: deps
 # The whole converter at the typical corner
 converter: deps rtl extract
 	signoff sim signoff/eldra.toml converter --corner tt
+
+# The correction logic through the stock OpenROAD flow; reports in build/flow
+flow:
+	flow/run.sh
 
 # Each block's shortest bench at the process and passive crossings, outside CI
 CROSSINGS = ss_bcs_cold,ss_bcs_hot,ff_wcs_hot,ff_wcs_cold
