@@ -324,21 +324,10 @@ def break_loops(text):
     return "\n".join(output) + "\n"
 
 
-def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print("core_loop: %s is not set" % missing, file=sys.stderr)
-        return 1
-
-    try:
-        text = netlist.read_text()
-        split = break_loops(text)
-    except (OSError, BenchError) as error:
-        print("core_loop: %s" % error, file=sys.stderr)
-        return 1
+def run(header, netlist, folder):
+    """Writes and runs the loop deck around the netlist; returns its figures."""
+    text = Path(netlist).read_text()
+    split = break_loops(text)
 
     # The load cells come from the schematic unless the netlist already has them
     defined = subcircuit_names(logical_lines(text))
@@ -346,6 +335,7 @@ def main():
     if "sg13g2_inv_1" in text.lower() and "sg13g2_inv_1" not in defined:
         includes.append(str(STDCELLS))
 
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     core = folder / "core_split.spice"
     core.write_text(split)
@@ -368,8 +358,24 @@ def main():
 
     missing = [name for name in FIGURES if name not in figures or not math.isfinite(figures[name])]
     if result.returncode != 0 or missing or re.search(r"^Error", output, re.M | re.I):
-        print("core_loop: ngspice exited with %d; figures missing: %s; see %s"
-              % (result.returncode, " ".join(missing) or "none", log), file=sys.stderr)
+        raise BenchError("ngspice exited with %d; figures missing: %s; see %s"
+                         % (result.returncode, " ".join(missing) or "none", log))
+    return figures
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print("core_loop: %s is not set" % missing, file=sys.stderr)
+        return 1
+
+    try:
+        figures = run(header, netlist, folder)
+    except (OSError, BenchError) as error:
+        print("core_loop: %s" % error, file=sys.stderr)
         return 1
     for name in FIGURES:
         print("%s = %.6g" % (name, figures[name]))

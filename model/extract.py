@@ -1,0 +1,407 @@
+import math
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "include"))
+
+import core_loop  # noqa: E402
+import residue_inputs  # noqa: E402
+import residue_post  # noqa: E402
+from waves import WaveError, at, falling_crossings, read_wave  # noqa: E402
+
+NETWORK = ROOT / "cells" / "mdac_network.spice"
+RESIDUE_DECK = ROOT / "benches" / "residue.sp"
+START_NS = 1400.0
+VCM = 0.6
+SOURCE_OHM = 50.0
+
+# Held levels of the long-period run: every K, residues from -0.5 to +0.4 V, and a full-scale
+# residue before a small one so that the start state can be read.
+EXTRACTION_LEVELS = [-0.5, 0.45, -0.05, 0.22, -0.4, 0.1, -0.2]
+EXTRACTION_PERIOD_NS = 120.0
+
+
+class ExtractionError(Exception):
+    pass
+
+
+def run_ngspice(folder, name, text):
+    """Runs one deck; returns its output and the CPU seconds that it took."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / (name + ".sp")
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / (name + ".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = (folder / (name + ".log")).read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
+        raise ExtractionError(f"ngspice failed on {deck} (exit {result.returncode}); see {name}.log")
+    return output, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def printed(output, name):
+    match = re.findall(rf"^{name} = (\S+)\s*$", output, re.M)
+    if not match:
+        raise ExtractionError(f"the deck printed no {name}")
+    value = float(match[-1])
+    if not math.isfinite(value):
+        raise ExtractionError(f"{name} is {value}")
+    return value
+
+
+def network_line(name):
+    """Nodes, model and parameters of one device of the MDAC network."""
+    for line in NETWORK.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0] == name:
+            return words
+    raise ExtractionError(f"{NETWORK.name} has no {name}")
+
+
+# OTA DC TRANSFER
+DC_DECK = """ELDRA OTA differential DC transfer in the amplify configuration
+
+.include {header}
+.include {netlist}
+{includes}
+
+VDD vdd 0 {{vdd}}
+VRP srcp 0 0.85
+RRP srcp vrefp 50
+VRN srcn 0 0.35
+RRN srcn vrefn 50
+XREF vrefp vrefn th1p th1n th2p th2n vcmo 0 refladder
+XBIAS ib1 vdd vdd vdd vcmi vdd 0 bias
+VHI hi 0 {{vdd}}
+VLO lo 0 0
+VCI cisrc 0 0.6
+RCIP cisrc vinp 50
+RCIN cisrc vinn 50
+
+* CORE IN AMPLIFY, K = 0, PAIR GATES DRIVEN
+XCORE vinp vinn outp outn vrefp vrefn vcmi vcmo ib1 lo lo hi hi lo lo hi lo hi hi lo lo vdd 0
++ xp xpg xn xng vc vcg mdac_core
+VU u 0 0
+EGP xpg 0 vol='v(vcmi) + 0.5*v(u)'
+EGN xng 0 vol='v(vcmi) - 0.5*v(u)'
+RXP xp vcmi 1g
+RXN xn vcmi 1g
+
+* CMFB HELD AT ITS OPERATING POINT
+* The control node is set only by capacitors, so its DC level comes through the same
+* servo as in the loop bench.
+VCM vcg vc 0
+ECM vcset 0 vol='0.5*(v(outp) + v(outn)) - v(vcmo) + v(ib1)'
+LCM vcset vc 1e9
+
+.control
+set num_threads=1
+dc vu {low} {high} {step}
+let vo = v(outp) - v(outn)
+wrdata {wave} vo
+quit 0
+.endc
+.end
+"""
+
+
+def sweep(folder, name, header, netlist, includes, low, high, step):
+    output, cpu = run_ngspice(folder, name, DC_DECK.format(
+        header=header, netlist=netlist, includes=includes, low=low, high=high, step=step,
+        wave=name + ".txt"))
+    data = np.loadtxt(Path(folder) / (name + ".txt"), ndmin=2)
+    if data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise ExtractionError(f"{name}: the sweep wrote {data.shape[0]} points")
+    return data[:, 0], data[:, 1], cpu
+
+
+def ota_transfer(header, netlist, folder, fit_range=0.55):
+    """Third-order fit of the OTA's differential output against its pair-gate voltage."""
+    text = Path(netlist).read_text()
+    split = Path(folder) / "core_split.spice"
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    split.write_text(core_loop.break_loops(text))
+    defined = core_loop.subcircuit_names(core_loop.logical_lines(text))
+    includes = "\n".join(".include " + str(ROOT / "cells" / (name + ".spice"))
+                         for name in core_loop.LOAD_CELLS if name not in defined)
+
+    # COARSE, THEN OVER THE LINEAR RANGE
+    u, vo, cpu = sweep(folder, "ota_dc_coarse", header, split, includes, -4e-3, 4e-3, 2e-5)
+    if vo[0] < fit_range or vo[-1] > -fit_range:
+        raise ExtractionError(f"the OTA's output spans {vo.min():.3f} to {vo.max():.3f} V "
+                              f"over +-4 mV, not beyond +-{fit_range} V")
+    inside = np.nonzero(np.abs(vo) <= fit_range + 0.1)[0]
+    low, high = u[max(inside[0] - 1, 0)], u[min(inside[-1] + 1, len(u) - 1)]
+    u_fine, vo_fine, cpu_fine = sweep(folder, "ota_dc_fine", header, split, includes,
+                                      low, high, (high - low) / 400)
+    used = np.abs(vo_fine) <= fit_range
+    if used.sum() < 20:
+        raise ExtractionError(f"only {used.sum()} points of the fine sweep lie within +-{fit_range} V")
+    coefficients = np.polyfit(u_fine[used], vo_fine[used], 3)
+    fitted = np.polyval(coefficients, u_fine[used])
+    p3, p2, p1, p0 = coefficients
+    if p1 >= 0:
+        raise ExtractionError("the OTA's fitted DC slope is not inverting")
+    return {
+        "ota_p0": p0, "ota_p1": p1, "ota_p2": p2, "ota_p3": p3,
+        "ota_vsat": float(min(abs(vo.min()), abs(vo.max()))),
+        "ota_fit_error_mv": float(np.max(np.abs(fitted - vo_fine[used]))) * 1e3,
+        "ota_gain_db": 20 * math.log10(-p1),
+        "cpu_s": cpu + cpu_fine,
+    }
+
+
+# LOOP DYNAMICS
+def loop_dynamics(header, netlist, folder):
+    """Closed-loop natural frequency and damping from the loop bench's crossover and margin.
+
+    A two-pole loop T = wt / (s (1 + s/p2)) crossing at wc with margin PM has
+    p2 = wc tan(PM) and wt = wc / sin(PM); its closed loop has wn^2 = wt p2 and
+    2 zeta wn = p2."""
+    try:
+        loop = core_loop.run(header, netlist, folder)
+    except core_loop.BenchError as error:
+        raise ExtractionError(f"loop bench: {error}")
+    crossover = 2 * math.pi * loop["ugf_mhz"] * 1e6
+    margin = math.radians(loop["pm_deg"])
+    if not 0 < margin < math.pi / 2:
+        raise ExtractionError(f"a phase margin of {loop['pm_deg']} deg has no two-pole fit")
+    second_pole = crossover * math.tan(margin)
+    wt = crossover / math.sin(margin)
+    return {
+        "loop_wt": wt,
+        "settle_wn": math.sqrt(wt * second_pole),
+        "settle_zeta": 0.5 * math.sqrt(second_pole / wt),
+        "beta": loop["beta"],
+        "ugf_mhz": loop["ugf_mhz"],
+        "pm_deg": loop["pm_deg"],
+    }
+
+
+# INPUT SWITCH AND SAMPLING CAPACITOR
+SWITCH_DECK = """ELDRA input switch on-resistance and sampling capacitor
+
+.include {header}
+
+VDD vdd 0 {{vdd}}
+VA a 0 {vcm}
+VOFF a b 0.001
+VMI a ai 0
+XN ai vdd b 0 {nmos}
+XP ai 0 b vdd {pmos}
+VC c 0 dc 0 ac 1
+XC c 0 {cap}
+
+.control
+set num_threads=1
+foreach v {levels}
+  alter VA dc=$v
+  op
+  let ron = 0.001/i(VMI)
+  echo "ron $v $&ron"
+end
+ac lin 1 1meg 1meg
+let cap = imag(-i(VC))/(2*pi*1e6)
+let cap_real = real(cap)
+echo "cap_f = $&cap_real"
+quit 0
+.endc
+.end
+"""
+SWITCH_LEVELS = [0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85]
+
+
+def tracking(header, folder):
+    """Tracking time constant of one input branch against its side's signal, fitted as
+    t0 + t1 v + t2 v^2 with v the side's voltage from the 0.6 V common mode."""
+    nmos = network_line("XIN1P")
+    pmos = network_line("XIP1P")
+    cap = network_line("XC1P")
+    output, cpu = run_ngspice(folder, "switch", SWITCH_DECK.format(
+        header=header, vcm=VCM, nmos=" ".join(nmos[5:]), pmos=" ".join(pmos[5:]),
+        cap=" ".join(cap[3:]), levels=" ".join(f"{v:g}" for v in SWITCH_LEVELS)))
+    points = re.findall(r"^ron (\S+) (\S+)\s*$", output, re.M)
+    if len(points) != len(SWITCH_LEVELS):
+        raise ExtractionError(f"the switch deck printed {len(points)} on-resistances, "
+                              f"not {len(SWITCH_LEVELS)}")
+    level = np.array([float(v) for v, _ in points]) - VCM
+    ron = np.array([float(r) for _, r in points])
+    capacitance = printed(output, "cap_f")
+    if not np.all((ron > 0) & np.isfinite(ron)) or not 50e-15 < capacitance < 1e-12:
+        raise ExtractionError("the switch deck gave no usable resistance or capacitance")
+
+    # The bench's 50 ohm source feeds both capacitors of a side, so each branch sees 100 ohm.
+    tau = (ron + 2 * SOURCE_OHM) * capacitance
+    t2, t1, t0 = np.polyfit(level, tau, 2)
+    return {
+        "track_t0": t0, "track_t1": t1, "track_t2": t2,
+        "ron_max_ohm": float(ron.max()), "c_sample_ff": capacitance * 1e15,
+        "cpu_s": cpu,
+    }
+
+
+# STAGE TRANSIENT
+def stage_deck(header, netlist, levels, period_ns, nonoverlap_ns, extra_saves=()):
+    """The residue deck around the given netlist, with its own level table and period."""
+    text = RESIDUE_DECK.read_text()
+    replacements = [
+        (".include $ROOT/cells/mdac_core.spice", f".include {header}\n.include {netlist}"),
+        (".param period=40n nonoverlap=1.5n", f".param period={period_ns:g}n nonoverlap={nonoverlap_ns:g}n"),
+        (".include $ROOT/benches/include/residue_inputs.inc",
+         residue_inputs.deck_text(levels, f"{START_NS:g}n")),
+        (".tran 1n {1.4u + 35*period} uic", f".tran 1n {{{START_NS:g}n + {len(levels) + 1}*period}} uic"),
+    ]
+    for old, new in replacements:
+        if old not in text:
+            raise ExtractionError(f"{RESIDUE_DECK.name} no longer holds '{old}'")
+        text = text.replace(old, new)
+    text = text.replace("$ROOT", str(ROOT))
+    if extra_saves:
+        for old in ("save vinp vinn xs1.se xs2.se r1p r1n d1h d1l vdd vrefp vrefn",
+                    "wrdata residue_wave.txt vinp vinn sample read r1p r1n d1h d1l vdd vrefp vrefn"):
+            if old not in text:
+                raise ExtractionError(f"{RESIDUE_DECK.name} no longer holds '{old}'")
+            text = text.replace(old, old + " " + " ".join(extra_saves))
+    return text
+
+
+def rising_crossings(time, signal, level):
+    return falling_crossings(time, -signal, -level)
+
+
+def following(events, instants):
+    """The first event after each instant."""
+    index = np.searchsorted(events, instants, side="right")
+    if np.any(index >= len(events)):
+        raise ExtractionError("an expected clock edge is missing at the end of the run")
+    return events[index]
+
+
+def preceding(events, instants):
+    index = np.searchsorted(events, instants, side="left") - 1
+    if np.any(index < 0):
+        raise ExtractionError("an expected clock edge is missing at the start of the run")
+    return events[index]
+
+
+EXTRACTION_COLUMNS = residue_post.COLUMNS + ("phi1", "phi2", "clkd", "ref_p", "ref_n", "ref_z")
+
+
+def stage_timing(header, netlist, folder, nonoverlap_ns):
+    """Clock delays, comparator delay, slew rate, start state and settled residues of
+    stage 1 from a run at a long period, where every amplification settles."""
+    saves = ("phi1", "phi2", "clkd", "xs1.sp", "xs1.sn", "xs1.sz")
+    text = stage_deck(header, netlist, EXTRACTION_LEVELS, EXTRACTION_PERIOD_NS, nonoverlap_ns, saves)
+    text = text.replace("wrdata residue_wave.txt vinp vinn sample read r1p r1n d1h d1l vdd vrefp vrefn "
+                        + " ".join(saves),
+                        "let ref_p = v(xs1.sp)\nlet ref_n = v(xs1.sn)\nlet ref_z = v(xs1.sz)\n"
+                        "wrdata extraction_wave.txt vinp vinn sample read r1p r1n d1h d1l vdd vrefp vrefn "
+                        "phi1 phi2 clkd ref_p ref_n ref_z")
+    _, cpu = run_ngspice(folder, "stage_extraction", text)
+    try:
+        wave = read_wave(Path(folder) / "extraction_wave.txt", EXTRACTION_COLUMNS)
+    except WaveError as error:
+        raise ExtractionError(str(error))
+    return stage_figures(wave, len(EXTRACTION_LEVELS), EXTRACTION_PERIOD_NS) | {"cpu_s": cpu}
+
+
+def stage_figures(wave, conversions, period_ns):
+    time = wave["time"]
+    half = float(np.median(wave["vdd"])) / 2
+    start = START_NS * 1e-9
+    period = period_ns * 1e-9
+    stop = start + conversions * period
+
+    # CLOCK EDGES
+    phi1_rise = rising_crossings(time, wave["phi1"], half)
+    phi1_fall = falling_crossings(time, wave["phi1"], half)
+    phi2_rise = rising_crossings(time, wave["phi2"], half)
+    clkd_rise = rising_crossings(time, wave["clkd"], half)
+    samples = falling_crossings(time, wave["sample"], half)
+    samples = samples[(samples >= start) & (samples < stop)]
+    if len(samples) != conversions:
+        raise ExtractionError(f"stage 1 sampled {len(samples)} times, not {conversions}")
+    reads = following(falling_crossings(time, wave["read"], half), samples)
+    early_delay = np.median(samples - preceding(phi1_fall, samples))
+    clkd_delay = np.median(following(clkd_rise, samples - period) - following(phi1_rise, samples - period))
+
+    # AMPLIFICATION START
+    # The reference switch that closes is the first of the three gates to rise after PHI2.
+    amplify = following(phi2_rise, samples)
+    starts = []
+    for begin, end in zip(amplify, reads):
+        closing = [edge for name in ("ref_p", "ref_n", "ref_z")
+                   for edge in rising_crossings(time, wave[name], half) if begin < edge < end]
+        if not closing:
+            raise ExtractionError(f"no reference switch closes after PHI2 at {begin * 1e9:.1f} ns")
+        starts.append(min(closing))
+    starts = np.array(starts)
+    start_delay = np.median(starts - amplify)
+
+    # COMPARATOR DELAY
+    delays = []
+    for name in ("d1h", "d1l"):
+        for edge in np.concatenate([rising_crossings(time, wave[name], half),
+                                    falling_crossings(time, wave[name], half)]):
+            last = samples[samples < edge]
+            if len(last) and edge - last[-1] < 5e-9:
+                delays.append(edge - last[-1])
+    if not delays:
+        raise ExtractionError("no decision changed within 5 ns of a sample")
+
+    # RESIDUES, SLEW RATE AND START STATE
+    residue = wave["r1p"] - wave["r1n"]
+    read_values = np.interp(reads, time, residue)
+    start_values = np.interp(starts, time, residue)
+    slew = 0.0
+    for begin, end in zip(starts, reads):
+        inside = (time >= begin) & (time <= end)
+        if inside.sum() < 3:
+            raise ExtractionError("an amplification holds fewer than 3 time points")
+        slope = np.abs(np.diff(residue[inside]) / np.diff(time[inside]))
+        slew = max(slew, float(slope.max()))
+    previous = read_values[:-1]
+    memory = float(np.dot(start_values[1:], previous) / np.dot(previous, previous))
+
+    vin = np.interp(samples, time, wave["vinp"]) - np.interp(samples, time, wave["vinn"])
+    high = np.interp(reads, time, wave["d1h"]) > half
+    low = np.interp(reads, time, wave["d1l"]) > half
+    window = (time >= start) & (time <= stop)
+    return {
+        "early_delay_ns": early_delay * 1e9,
+        "clkd_delay_ns": clkd_delay * 1e9,
+        "start_delay_ns": start_delay * 1e9,
+        "comparator_delay_ns": float(np.median(delays)) * 1e9,
+        "slew_rate": slew,
+        "memory": memory,
+        "vref": float(np.mean(wave["vrefp"][window] - wave["vrefn"][window])),
+        "vin": vin,
+        "k": np.where(high, 1, np.where(low, 0, -1)),
+        "residue": read_values,
+    }
+
+
+def residue_table(header, netlist, folder, nonoverlap_ns):
+    """The residue bench's own table on transistors: 34 inputs, each after the opposite
+    full-scale residue, read at the fall of stage 2's early phase."""
+    levels = residue_inputs.LEVELS
+    text = stage_deck(header, netlist, levels, 40.0, nonoverlap_ns)
+    _, cpu = run_ngspice(folder, "residue_table", text)
+    arguments = residue_post.arguments(["--start-ns", f"{START_NS:g}", "--conversions", str(len(levels)),
+                                        "--period-ns", "40", "--vref", "0.5"])
+    try:
+        wave = read_wave(Path(folder) / "residue_wave.txt", residue_post.COLUMNS)
+        result = residue_post.evaluate(wave, arguments)
+    except WaveError as error:
+        raise ExtractionError(str(error))
+    return result | {"cpu_s": cpu, "levels": levels}
