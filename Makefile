@@ -2,7 +2,7 @@ RTL_BUILD = build/rtl
 COSIM = $(RTL_BUILD)/eldra_correction_cosim.vvp
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps rtl test converter check layout extract crossings flow
+.PHONY: deps rtl test converter check layout extract crossings flow model plots
 
 rtl: $(COSIM)
 
@@ -40,6 +40,17 @@ converter: deps rtl extract
 # The correction logic through the stock OpenROAD flow; reports in build/flow
 flow:
 	flow/run.sh
+
+# The real-number model at the typical corner, with its parameters extracted there
+model: deps rtl extract
+	signoff sim signoff/eldra.toml model --corner tt
+
+# Datasheet plots, from one model run at tt and the drawn core (doc/plots.py writes them)
+plots: deps rtl extract
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/eldra.toml model --corner tt --out build/plots
+	python3 doc/plots.py build/plots/spec/model/tt --corner tt
+	klayout -zz -r layout/plot.py
 
 # Each block's shortest bench at the process and passive crossings, outside CI
 CROSSINGS = ss_bcs_cold,ss_bcs_hot,ff_wcs_hot,ff_wcs_cold

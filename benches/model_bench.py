@@ -68,6 +68,7 @@ def main():
         loop = extract.loop_dynamics(header, netlist, folder / "loop")
         switch = extract.tracking(header, folder / "switch")
         timing = extract.stage_timing(header, netlist, folder / "stage", NONOVERLAP_NS)
+        settling = extract.stage_settling(header, netlist, folder / "settling", NONOVERLAP_NS)
         estimate = noise.estimate(header, netlist, folder / "noise")
 
         nominal = dict(simulate.IDEAL)
@@ -75,30 +76,44 @@ def main():
         nominal.update({name: loop[name] for name in ("loop_wt", "settle_wn", "settle_zeta")})
         nominal.update({name: switch[name] for name in ("track_t0", "track_t1", "track_t2")})
         nominal.update({name: timing[name] for name in ("early_delay_ns", "clkd_delay_ns", "start_delay_ns",
-                                                       "comparator_delay_ns", "slew_rate", "memory", "vref")})
+                                                       "comparator_delay_ns", "vref")})
+        nominal["slew_rate"] = timing["slew_max"]
         nominal["cx"] = 1 / loop["beta"] - 2
         nominal["nonoverlap_ns"] = NONOVERLAP_NS
         nominal["seed"] = seed
 
         # CHARGE INJECTION
-        # Offset and gain that take the model's settled residues onto the long-period run's
+        # Offset and gain that take the model's settled residues onto the long-period run's.
+        # The model is given the inputs that the transistor stage sampled, here and on the
+        # residue table, because the source and the comparators' kickback move them by up to
+        # 0.2% from the source levels.
         long_period = nominal | {"period_ns": extract.EXTRACTION_PERIOD_NS}
-        _, k_model, settled = simulate.residues(folder / "model", long_period, extract.EXTRACTION_LEVELS,
-                                                "injection")
-        if not np.array_equal(k_model, timing["k"]):
-            raise simulate.ModelError(f"model decisions {k_model.tolist()} differ from the "
-                                      f"transistors' {timing['k'].tolist()} on the extraction levels")
+        _, _, settled = simulate.residues(folder / "model", long_period, timing["vin"], "injection",
+                                          decisions=timing["k"])
         slope, intercept = np.polyfit(settled, timing["residue"], 1)
         nominal["injection_gain"] = slope - 1
         nominal["injection_offset"] = intercept
         fit_error = timing["residue"] - (slope * settled + intercept)
 
+        # SETTLING AT 40 NS
+        # The tail from the 40 ns run, against the settled residues that the model gives for
+        # its inputs, with the slew rate of the long run and the start state of this one
+        _, _, targets = simulate.residues(folder / "model", nominal | {"period_ns": extract.EXTRACTION_PERIOD_NS},
+                                          settling["vin"], "targets", decisions=settling["k"])
+        previous = np.concatenate([settling["residue"][:1], settling["residue"][:-1]])
+        dynamics = extract.fit_tail(list(zip(previous, targets, settling["window"], settling["residue"])),
+                                    timing["slew_max"], settling["memory"], loop["loop_wt"], loop["settle_wn"],
+                                    loop["settle_zeta"])
+        nominal["memory"] = settling["memory"]
+        nominal.update({name: dynamics[name] for name in ("tail_gain", "tail_tau")})
+
         # AGREEMENT ON THE RESIDUE TABLE
         table = extract.residue_table(header, netlist, folder / "table", NONOVERLAP_NS)
-        vin, k_table, modelled = simulate.residues(folder / "model", nominal, table["levels"], "table")
-        if not np.array_equal(k_table, table["k"]):
-            raise simulate.ModelError(f"model decisions {k_table.tolist()} differ from the "
-                                      f"transistors' {table['k'].tolist()} on the residue table")
+        # The residues are compared at the transistors' decisions. Where the model's comparators,
+        # which have no offset here, decide otherwise at a threshold, the count is printed.
+        _, k_own, _ = simulate.residues(folder / "model", nominal, table["vin"], "own_decisions")
+        _, _, modelled = simulate.residues(folder / "model", nominal, table["vin"], "table",
+                                           decisions=table["k"])
         difference = modelled - table["vout"]
         np.savetxt(folder / "residue_agreement.txt",
                    np.column_stack([table["vin"], table["k"], table["vout"], modelled, difference]),
@@ -123,7 +138,7 @@ def main():
         return 1
 
     # Transistor time for the same record, scaled from the residue table run by conversions
-    transistor_seconds = table["cpu_s"] / (len(table["levels"]) + 1 + extract.START_NS / 40) * SAMPLES
+    transistor_seconds = table["cpu_s"] / (len(table["levels"]) + 1 + extract.first_conversion_ns(40.0) / 40) * SAMPLES
 
     print("All figures below come from the real-number model, with parameters extracted at this "
           "corner; residue_agreement_mv compares it with this bench's own transistor run.")
@@ -132,16 +147,21 @@ def main():
         "sfdr_db": spectrum["sfdr_db"],
         "dnl_lsb": density["dnl_lsb"],
         "inl_lsb": density["inl_lsb"],
-        "least_codes_per_bin": density["least_per_code"],
+        "missing_codes": density["missing_codes"],
+        "ramp_samples_per_code": density["mean_per_code"],
         "residue_agreement_mv": float(np.max(np.abs(difference))) * 1e3,
+        "decision_differences": int(np.sum(k_own != table["k"])),
         "injection_fit_mv": float(np.max(np.abs(fit_error))) * 1e3,
         "transistor_residue_mv": table["max_error_mv"],
         "ota_gain_db": dc["ota_gain_db"],
         "ota_fit_error_mv": dc["ota_fit_error_mv"],
         "settle_zeta": loop["settle_zeta"],
         "settle_fn_mhz": loop["settle_wn"] / 2 / math.pi / 1e6,
-        "slew_v_per_us": timing["slew_rate"] * 1e-6,
-        "memory": timing["memory"],
+        "slew_v_per_us": timing["slew_max"] * 1e-6,
+        "tail_gain": dynamics["tail_gain"],
+        "tail_ns": dynamics["tail_tau"] * 1e9,
+        "settle_fit_mv": dynamics["settle_fit_mv"],
+        "memory": settling["memory"],
         "cx_over_c2": nominal["cx"],
         "injection_offset_mv": nominal["injection_offset"] * 1e3,
         "injection_gain_pct": nominal["injection_gain"] * 100,

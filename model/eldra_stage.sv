@@ -18,7 +18,7 @@ module eldra_stage #(
   real vref, c1, cx;
   real p0, p1, p2, p3, vsat;
   real injection_offset, injection_gain;
-  real slew_rate, wt, wn, zeta, memory, start_delay;
+  real slew_rate, wt, wn, zeta, tail_gain, tail_tau, memory, start_delay;
   real track0, track1, track2;
   real offset_high, offset_low, comparator_delay, noise_rms;
   integer seed;
@@ -41,6 +41,8 @@ module eldra_stage #(
     wt               = parameter_value(path, "loop_wt");
     wn               = parameter_value(path, "settle_wn");
     zeta             = parameter_value(path, "settle_zeta");
+    tail_gain        = parameter_value(path, "tail_gain");
+    tail_tau         = parameter_value(path, "tail_tau");
     memory           = parameter_value(path, "memory");
     start_delay      = parameter_value(path, "start_delay_ns");
     track0           = parameter_value(path, "track_t0");
@@ -126,8 +128,12 @@ module eldra_stage #(
     start_time = $realtime;
   end
 
+  // A slow tail that the loop's two poles leave out follows the step with its own time constant.
   always @(negedge AMPLIFY_EARLY) begin
-    VOUT = settle(start_value, target, ($realtime - start_time) * 1.0e-9, slew_rate, wt, wn, zeta);
+    real elapsed;
+    elapsed = ($realtime - start_time) * 1.0e-9;
+    VOUT = settle(start_value, target, elapsed, slew_rate, wt, wn, zeta)
+         - tail_gain * (target - start_value) * $exp(-elapsed / tail_tau);
   end
 
 endmodule

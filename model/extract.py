@@ -22,10 +22,14 @@ START_NS = 1400.0
 VCM = 0.6
 SOURCE_OHM = 50.0
 
-# Held levels of the long-period run: every K, residues from -0.5 to +0.4 V, and a full-scale
-# residue before a small one so that the start state can be read.
+# Held levels of the long-period run: every K, and residues from -0.5 to +0.4 V
 EXTRACTION_LEVELS = [-0.5, 0.45, -0.05, 0.22, -0.4, 0.1, -0.2]
 EXTRACTION_PERIOD_NS = 120.0
+
+# Levels of the 40 ns run that sets the settling: large and small residues after steps of
+# every size, three of them near 0.9 V between opposite residues, none on the residue table.
+SETTLING_LEVELS = [0.48, -0.47, 0.46, -0.3, 0.45, 0.1, -0.48, 0.2, -0.05, 0.47, -0.45, -0.15, 0.3,
+                   -0.4, 0.05, 0.42]
 
 
 class ExtractionError(Exception):
@@ -250,16 +254,81 @@ def tracking(header, folder):
     }
 
 
-# STAGE TRANSIENT
+# SETTLING
+def settle(v0, vf, t, slew_rate, wt, wn, zeta):
+    """The stage model's amplification (eldra_model_pkg::settle) for arrays of t in seconds."""
+    t = np.asarray(t, dtype=float)
+    elapsed = t
+    error = vf - v0
+    direction = 1.0 if error >= 0 else -1.0
+    linear_limit = slew_rate / wt
+    slope = 0.0
+    slewing = np.zeros(t.shape, dtype=bool)
+    if error * direction > linear_limit:
+        t_slew = (error * direction - linear_limit) / slew_rate
+        slewing = t <= t_slew
+        t = t - t_slew
+        error = direction * linear_limit
+        slope = -direction * slew_rate
+    if zeta < 0.999:
+        wd = wn * math.sqrt(1 - zeta * zeta)
+        b = (slope + zeta * wn * error) / wd
+        linear = vf - np.exp(-zeta * wn * t) * (error * np.cos(wd * t) + b * np.sin(wd * t))
+    elif zeta <= 1.001:
+        linear = vf - np.exp(-wn * t) * (error + (slope + wn * error) * t)
+    else:
+        s1 = -wn * (zeta - math.sqrt(zeta * zeta - 1))
+        s2 = -wn * (zeta + math.sqrt(zeta * zeta - 1))
+        c2 = (slope - s1 * error) / (s2 - s1)
+        linear = vf - ((error - c2) * np.exp(s1 * t) + c2 * np.exp(s2 * t))
+    return np.where(slewing, v0 + direction * slew_rate * elapsed, linear)
+
+
+TAIL_GRID = np.geomspace(2e-9, 300e-9, 40)
+
+
+def fit_tail(steps, slew_rate, memory, wt, wn, zeta):
+    """Gain and time constant of the slow tail that reproduce the residues of a 40 ns run.
+
+    Each step is (previous residue, settled target, window, measured residue). Slewing,
+    start state and the loop's two poles (wt, wn, zeta) are measured elsewhere. The tail is
+    a share of the step, at most all of it, that decays with its own time constant; its
+    gain is a least-squares fit at each time constant, and the pair with the least worst
+    error wins. The windows are nearly equal, so a short time constant with a large gain
+    and a long one with a small gain fit alike; the gain bound keeps the pair physical."""
+    previous, target, window, measured = (np.array(column, dtype=float) for column in zip(*steps))
+    start = memory * previous
+    miss = np.array([float(settle(v0, vf, t, slew_rate, wt, wn, zeta))
+                     for v0, vf, t in zip(start, target, window)]) - measured
+    best = (float(np.max(np.abs(miss))), 0.0, TAIL_GRID[0])
+    for tau in TAIL_GRID:
+        shape = (target - start) * np.exp(-window / tau)
+        if shape @ shape == 0:
+            continue
+        gain = float(shape @ miss / (shape @ shape))
+        worst = float(np.max(np.abs(miss - gain * shape)))
+        if abs(gain) <= 1 and worst < best[0]:
+            best = (worst, gain, tau)
+    worst, gain, tau = best
+    return {"tail_gain": gain, "tail_tau": tau, "settle_fit_mv": worst * 1e3}
+
+
+def first_conversion_ns(period_ns):
+    """The first clock period that starts after the reset and CMFB settling of the residue deck."""
+    return math.ceil(START_NS / period_ns - 1e-9) * period_ns
+
+
 def stage_deck(header, netlist, levels, period_ns, nonoverlap_ns, extra_saves=()):
     """The residue deck around the given netlist, with its own level table and period."""
+    start = first_conversion_ns(period_ns)
     text = RESIDUE_DECK.read_text()
     replacements = [
-        (".include $ROOT/cells/mdac_core.spice", f".include {header}\n.include {netlist}"),
+        (".include $ROOT/cells/mdac_core.spice",
+         f".include {header}\n.include {netlist}\n.include {core_loop.STDCELLS}"),
         (".param period=40n nonoverlap=1.5n", f".param period={period_ns:g}n nonoverlap={nonoverlap_ns:g}n"),
         (".include $ROOT/benches/include/residue_inputs.inc",
-         residue_inputs.deck_text(levels, f"{START_NS:g}n")),
-        (".tran 1n {1.4u + 35*period} uic", f".tran 1n {{{START_NS:g}n + {len(levels) + 1}*period}} uic"),
+         residue_inputs.deck_text(levels, f"{start:g}n")),
+        (".tran 1n {1.4u + 35*period} uic", f".tran 1n {{{start:g}n + {len(levels) + 1}*period}} uic"),
     ]
     for old, new in replacements:
         if old not in text:
@@ -297,28 +366,38 @@ def preceding(events, instants):
 EXTRACTION_COLUMNS = residue_post.COLUMNS + ("phi1", "phi2", "clkd", "ref_p", "ref_n", "ref_z")
 
 
-def stage_timing(header, netlist, folder, nonoverlap_ns):
-    """Clock delays, comparator delay, slew rate, start state and settled residues of
-    stage 1 from a run at a long period, where every amplification settles."""
+def stage_run(header, netlist, folder, name, levels, period_ns, nonoverlap_ns):
     saves = ("phi1", "phi2", "clkd", "xs1.sp", "xs1.sn", "xs1.sz")
-    text = stage_deck(header, netlist, EXTRACTION_LEVELS, EXTRACTION_PERIOD_NS, nonoverlap_ns, saves)
+    text = stage_deck(header, netlist, levels, period_ns, nonoverlap_ns, saves)
     text = text.replace("wrdata residue_wave.txt vinp vinn sample read r1p r1n d1h d1l vdd vrefp vrefn "
                         + " ".join(saves),
                         "let ref_p = v(xs1.sp)\nlet ref_n = v(xs1.sn)\nlet ref_z = v(xs1.sz)\n"
-                        "wrdata extraction_wave.txt vinp vinn sample read r1p r1n d1h d1l vdd vrefp vrefn "
+                        f"wrdata {name}_wave.txt vinp vinn sample read r1p r1n d1h d1l vdd vrefp vrefn "
                         "phi1 phi2 clkd ref_p ref_n ref_z")
-    _, cpu = run_ngspice(folder, "stage_extraction", text)
+    _, cpu = run_ngspice(folder, name, text)
     try:
-        wave = read_wave(Path(folder) / "extraction_wave.txt", EXTRACTION_COLUMNS)
+        wave = read_wave(Path(folder) / f"{name}_wave.txt", EXTRACTION_COLUMNS)
     except WaveError as error:
         raise ExtractionError(str(error))
-    return stage_figures(wave, len(EXTRACTION_LEVELS), EXTRACTION_PERIOD_NS) | {"cpu_s": cpu}
+    return stage_figures(wave, len(levels), period_ns) | {"cpu_s": cpu}
+
+
+def stage_timing(header, netlist, folder, nonoverlap_ns):
+    """Clock and comparator delays, slew rate and settled residues of stage 1 from a run
+    at a long period, where every amplification settles."""
+    return stage_run(header, netlist, folder, "stage_extraction", EXTRACTION_LEVELS,
+                     EXTRACTION_PERIOD_NS, nonoverlap_ns)
+
+
+def stage_settling(header, netlist, folder, nonoverlap_ns):
+    """Residues of stage 1 at the converter's own period, on levels of its own."""
+    return stage_run(header, netlist, folder, "stage_settling", SETTLING_LEVELS, 40.0, nonoverlap_ns)
 
 
 def stage_figures(wave, conversions, period_ns):
     time = wave["time"]
     half = float(np.median(wave["vdd"])) / 2
-    start = START_NS * 1e-9
+    start = first_conversion_ns(period_ns) * 1e-9
     period = period_ns * 1e-9
     stop = start + conversions * period
 
@@ -346,7 +425,6 @@ def stage_figures(wave, conversions, period_ns):
             raise ExtractionError(f"no reference switch closes after PHI2 at {begin * 1e9:.1f} ns")
         starts.append(min(closing))
     starts = np.array(starts)
-    start_delay = np.median(starts - amplify)
 
     # COMPARATOR DELAY
     delays = []
@@ -359,10 +437,8 @@ def stage_figures(wave, conversions, period_ns):
     if not delays:
         raise ExtractionError("no decision changed within 5 ns of a sample")
 
-    # RESIDUES, SLEW RATE AND START STATE
+    # RESIDUES AND SLEW RATE
     residue = wave["r1p"] - wave["r1n"]
-    read_values = np.interp(reads, time, residue)
-    start_values = np.interp(starts, time, residue)
     slew = 0.0
     for begin, end in zip(starts, reads):
         inside = (time >= begin) & (time <= end)
@@ -370,24 +446,32 @@ def stage_figures(wave, conversions, period_ns):
             raise ExtractionError("an amplification holds fewer than 3 time points")
         slope = np.abs(np.diff(residue[inside]) / np.diff(time[inside]))
         slew = max(slew, float(slope.max()))
-    previous = read_values[:-1]
-    memory = float(np.dot(start_values[1:], previous) / np.dot(previous, previous))
+    # START STATE
+    # The output is shorted while the stage samples; what is left of the last residue 1 ns
+    # before PHI2 rises is the state the amplification starts from.
+    read_values = np.interp(reads, time, residue)
+    if conversions > 2:
+        left = np.interp(amplify[1:] - 1e-9, time, residue)
+        previous = read_values[:-1]
+        memory = float(np.dot(left, previous) / np.dot(previous, previous))
+    else:
+        memory = 0.0
 
-    vin = np.interp(samples, time, wave["vinp"]) - np.interp(samples, time, wave["vinn"])
     high = np.interp(reads, time, wave["d1h"]) > half
     low = np.interp(reads, time, wave["d1l"]) > half
     window = (time >= start) & (time <= stop)
     return {
         "early_delay_ns": early_delay * 1e9,
         "clkd_delay_ns": clkd_delay * 1e9,
-        "start_delay_ns": start_delay * 1e9,
+        "start_delay_ns": float(np.median(starts - amplify)) * 1e9,
         "comparator_delay_ns": float(np.median(delays)) * 1e9,
-        "slew_rate": slew,
-        "memory": memory,
+        "slew_max": slew,
         "vref": float(np.mean(wave["vrefp"][window] - wave["vrefn"][window])),
-        "vin": vin,
+        "vin": np.interp(samples, time, wave["vinp"]) - np.interp(samples, time, wave["vinn"]),
         "k": np.where(high, 1, np.where(low, 0, -1)),
         "residue": read_values,
+        "memory": memory,
+        "window": reads - starts,
     }
 
 
@@ -397,7 +481,7 @@ def residue_table(header, netlist, folder, nonoverlap_ns):
     levels = residue_inputs.LEVELS
     text = stage_deck(header, netlist, levels, 40.0, nonoverlap_ns)
     _, cpu = run_ngspice(folder, "residue_table", text)
-    arguments = residue_post.arguments(["--start-ns", f"{START_NS:g}", "--conversions", str(len(levels)),
+    arguments = residue_post.arguments(["--start-ns", f"{first_conversion_ns(40.0):g}", "--conversions", str(len(levels)),
                                         "--period-ns", "40", "--vref", "0.5"])
     try:
         wave = read_wave(Path(folder) / "residue_wave.txt", residue_post.COLUMNS)

@@ -65,12 +65,13 @@ def spectrum(codes, signal_bin):
 def code_density(codes, bits, minimum_per_code=10):
     """DNL and INL in LSB from the histogram of a linear ramp.
 
-    The end codes collect the over-range, so they are left out of both."""
+    The end codes collect the over-range, so they are left out of both. The record must
+    hold on average at least minimum_per_code samples for each inner code; a code that
+    never appears is a missing code, DNL -1."""
     counts = np.bincount(np.asarray(codes), minlength=2 ** bits).astype(float)
     inner = counts[1:-1]
-    if inner.min() < minimum_per_code:
-        raise MeasureError(f"code {int(np.argmin(inner)) + 1} has {int(inner.min())} samples, "
-                           f"under {minimum_per_code}")
+    if inner.mean() < minimum_per_code:
+        raise MeasureError(f"the ramp gives {inner.mean():.1f} samples a code, under {minimum_per_code}")
     dnl = inner / inner.mean() - 1
     inl = np.cumsum(dnl)  # at each code's upper edge, zero at both ends
     return {
@@ -78,5 +79,6 @@ def code_density(codes, bits, minimum_per_code=10):
         "inl": inl,
         "dnl_lsb": float(np.max(np.abs(dnl))),
         "inl_lsb": float(np.max(np.abs(inl))),
-        "least_per_code": int(inner.min()),
+        "missing_codes": int(np.sum(inner == 0)),
+        "mean_per_code": float(inner.mean()),
     }

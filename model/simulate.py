@@ -14,7 +14,7 @@ IDEAL = {
     "period_ns": 40.0, "nonoverlap_ns": 1.5, "vref": 0.5, "cx": 0.0,
     "ota_p0": 0.0, "ota_p1": -1e9, "ota_p2": 0.0, "ota_p3": 0.0, "ota_vsat": 10.0,
     "injection_offset": 0.0, "injection_gain": 0.0,
-    "slew_rate": 1e15, "loop_wt": 1e13, "settle_wn": 1e13, "settle_zeta": 0.7, "memory": 0.0,
+    "slew_rate": 1e15, "loop_wt": 1e13, "settle_wn": 1e13, "settle_zeta": 0.7, "tail_gain": 0.0, "tail_tau": 1e-9, "memory": 0.0,
     "start_delay_ns": 0.5, "early_delay_ns": 0.3, "clkd_delay_ns": 0.3, "comparator_delay_ns": 0.5,
     "track_t0": 0.0, "track_t1": 0.0, "track_t2": 0.0, "noise_rms": 0.0, "seed": 1,
     "flash_offset0": 0.0, "flash_offset1": 0.0, "flash_offset2": 0.0,
@@ -58,15 +58,21 @@ def run_program(program, arguments, folder):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def residues(folder, parameters, levels, name):
-    """Stage-1 residues of the model on a table of held levels: (input, K, residue) arrays."""
+def residues(folder, parameters, levels, name, decisions=None):
+    """Stage-1 residues of the model on a table of held levels: (input, K, residue) arrays.
+
+    Given decisions (K, one a level), the stage holds them in place of its comparators'."""
     folder = Path(folder)
     program = compile_model(folder, "tb_residue")
     write_parameters(folder / f"{name}.params", parameters)
     (folder / f"{name}.levels").write_text("".join(f"{level:.9g}\n" for level in levels))
     output = folder / f"{name}.residues"
-    run_program(program, [f"+params={name}.params", f"+levels={name}.levels", f"+out={output.name}",
-                          f"+start={2 * parameters['period_ns']:g}"], folder)
+    arguments = [f"+params={name}.params", f"+levels={name}.levels", f"+out={output.name}",
+                 f"+start={2 * parameters['period_ns']:g}"]
+    if decisions is not None:
+        (folder / f"{name}.decisions").write_text("".join(f"{int(k)}\n" for k in decisions))
+        arguments.append(f"+decisions={name}.decisions")
+    run_program(program, arguments, folder)
     rows = np.loadtxt(output, ndmin=2)
     if rows.shape != (len(levels), 5):
         raise ModelError(f"{output.name} holds {rows.shape[0]} residues, not {len(levels)}")

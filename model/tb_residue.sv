@@ -5,8 +5,10 @@ module tb_residue;
 
   real    period, gap, phase_high, level_start;
   real    levels [0:255];
+  integer decisions [0:255];
   integer count, file, status;
-  string  level_path, path;
+  logic   forced;
+  string  level_path, decision_path, path;
 
   initial begin
     real value;
@@ -27,6 +29,22 @@ module tb_residue;
     end
     $fclose(file);
     if (count < 1) $fatal(1, "tb_residue: no levels in %s", level_path);
+
+    // Decisions to hold, one a level, where the residues are compared with a run whose
+    // comparators decided otherwise near a threshold
+    forced = $value$plusargs("decisions=%s", decision_path);
+    if (forced) begin
+      integer decision;
+      file = $fopen(decision_path, "r");
+      if (file == 0) $fatal(1, "tb_residue: cannot open %s", decision_path);
+      for (int k = 0; k < count; k++) begin
+        status = $fscanf(file, "%d\n", decision);
+        if (status != 1 || decision < -1 || decision > 1)
+          $fatal(1, "tb_residue: decision %0d of %s is not -1, 0 or 1", k, decision_path);
+        decisions[k] = decision;
+      end
+      $fclose(file);
+    end
   end
 
   // CLOCKS
@@ -76,6 +94,11 @@ module tb_residue;
     #(level_start);
     for (int k = 0; k < count; k++) begin
       @(negedge P1E);
+      if (forced) begin
+        #(1.0);
+        force stage1.H = decisions[k] == 1;
+        force stage1.L = decisions[k] >= 0;
+      end
       @(negedge P2E);
       #0.01;
       $fdisplay(file, "%0d %.9f %0d %0d %.9f", k, stage1.now_input, high, low, residue);
