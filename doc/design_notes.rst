@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry records a failure met while building ELDRA, its cause and the fix. Figures
-name the run that gave them; all come from schematic simulations in ngspice.
+name the run that gave them and say whether they come from the schematic, the
+extracted core or the model.
 
 Kit and simulator
 -----------------
@@ -270,8 +271,83 @@ core each, not CPU time.
   have no DC path while both phases are low. Both benches now power up from zero
   (``uic``) with RST_N low for the first microsecond, which converged at ss_cold.
 
+Model and its extraction
+------------------------
+
+Figures here are from ``signoff sim signoff/eldra.toml model`` at one corner, with
+the extracted core, unless another run is named.
+
+- **Inputs as sampled.** The first model read its inputs as the source levels and
+  agreed with the transistors within 2.16 mV at tt. The transistor stage samples
+  0.17% to 0.22% more than the source level (500.87 mV for a 500 mV level at tt),
+  which doubles into the residue. The model is now given the differential input
+  measured at the stage's pins at its sampling instant, on the extraction runs and on
+  the residue table alike.
+- **Settling slower than the loop.** The two poles taken from the loop bench's
+  crossover and margin (159 MHz and a damping of 0.93 at tt) decay with a 1.1 ns time
+  constant, but the transistor stage was still 187 mV from its final value 5 ns after
+  PHI2 rose, in a run at a 120 ns period. A tail fitted to that long-period run did
+  not carry over to 40 ns either, and the model missed the ss_cold table by 3.83 mV. The tail is now fitted
+  on a 40 ns run of its own, on 16 levels that are not on the residue table, with
+  the slew rate taken as the largest slope of the long-period run.
+- **Overfitted start state.** With the start state also fitted on the 40 ns run, the
+  fit at ff_hot chose 80% of the last residue at the end of its range, matched its
+  own run within 0.95 mV, and missed the residue table by 5.04 mV. The start state is
+  now measured: the share of the last residue left on the output 1 ns before PHI2
+  rises, which is 0.02% to 0.8% because the output is shorted while sampling.
+- **Read edge.** The output moves by about 0.25% of the residue while the next
+  stage's top-plate switch opens, before its gate reaches half the supply. Model and
+  transistors both read at that half-supply point, and the injection terms, fitted on
+  the long-period run's reads, carry the move.
+- **First conversion off the clock.** The long-period run first started its inputs
+  at 1.4 us, which is no multiple of 120 ns, so the first sample already saw the
+  second level. Each run now starts its levels at the first period boundary after
+  1.4 us.
+- **Decisions at the thresholds.** At ff_hot and ff_cold the transistor comparators
+  decide +1 and -1 at +-124 mV, where the model's comparators, which have no offset
+  in the residue comparison, decide 0. The model now holds the transistors'
+  decisions on the residue table and prints how many differ (2 of 34 at those two
+  corners).
+- **Missing codes stopped the bench.** Under the planted bias fault the ramp left
+  code 1 empty, and the code-density measure, which then required ten samples in
+  every code, stopped the bench, so the fault would have counted as a crash. It now
+  requires ten samples a code on average, and an empty code is a DNL of -1.
+- **Textbook SNDR.** An ideal 6-bit quantiser gives 37.18 dB on the 4096-point record
+  at bin 2029 and -0.5 dBFS, 0.2 dB under 6.02 N + 1.76 - 0.5. The model with ideal
+  stages gives the same, and the test of the FFT holds 37.4 dB within 0.3 dB.
+- **Simulator tolerance.** A scratch copy of the ss_cold residue table at
+  ``reltol=1e-4`` (the sign-off runs use the default 1e-3) moved the sampled input by
+  0.6 mV and one decision at -126 mV, and gave a worst residue error of 4.38 mV
+  against 4.53 mV. The scatter of about 2 mV between the residues of similar inputs
+  stayed, so it is not a tolerance effect. Both the residue row and the model's own
+  transistor runs keep the default tolerance.
+- **Script name.** The model bench's script was first ``benches/model.py``, which
+  Python imported in place of the ``model`` package. It is ``benches/model_bench.py``.
+
+Noise estimate
+--------------
+
+- **kT/C reference.** The switched-RC check compares with kT/C of the whole sampling
+  node, 225.8 fF at tt, because the switch's overlap and junctions add 25 fF to the
+  cap_cmim. Against the cap_cmim alone it would read 5.2%. The estimator gives
+  136.4 uV against 135.5 uV.
+- **Above the budget.** The plan's budget was 0.3 mV rms; the estimate is 0.36 to
+  0.46 mV. The stage-1 sampling phase holds kT(C1 + C2 + Cx), 1.26 times kT/C in rms,
+  because the top plate carries about 118 fF of pair gates, switch and wiring. In
+  amplification the input pair carries only a third of the first stage's noise
+  current; the fold sinks and the PMOS sources carry about as much each. The limit
+  of 1 mV still has more than 2:1 margin.
+
 Correction logic and measurement code
 -------------------------------------
+
+- **DVALID after a release.** The logic bench found that DVALID rises with a sample
+  that stage 1 took while RST_N was still low whenever RST_N rises between a fall of
+  PHI1 and the next rise of CLKD, about half of each period. The bench takes the
+  first code captured after the release as valid and prints the case
+  (``valid_before_release``). The RTL is unchanged, because the CMFB needs ten
+  periods after the release anyway; the datasheet tells the receiver to discard the
+  first ten codes.
 
 - **Time reversal in the co-simulation.** The first whole-converter runs printed
   "Error: time reversal in Icarus Shim VPI" about twelve times, always about 0.96 ns

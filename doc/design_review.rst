@@ -4,8 +4,7 @@ Design review findings
 The plan of ELDRA was first reviewed before any circuit existed, by reviewers who
 worked concrete cases through it by hand. The table keeps each finding with the
 failing case it was shown on, its severity, the fix taken into the design, and the
-bench or run that now covers it. A finding whose covering bench is not built yet
-says so, and its rows stand in ``signoff/pending``.
+bench or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -57,18 +56,21 @@ says so, and its rows stand in ``signoff/pending``.
      - A single-pole stage model cannot follow the ringing of the transistor
        stage within 3 mV, and a read at the fall of P2 includes kickback.
      - serious
-     - The model's linear phase is the closed-loop response with the measured
-       unity-gain frequency and damping; every residue is read at the fall of
-       the next stage's early phase (the transistor benches do so already).
-     - ``model`` at ss_hot and ss_cold. Not built yet.
+     - The model's linear phase is the closed-loop response with the unity-gain
+       frequency and damping of the loop bench at the same corner, after
+       slewing, and a slow tail fitted on a 40 ns run of its own; every residue
+       is read at the fall of the next stage's early phase, in the model and in
+       the transistor benches.
+     - ``model_agreement`` at every corner, on the 34 inputs of the residue
+       table (+-0.5 V and both sides of +-125 mV included): 1.27 to 2.44 mV.
    * - R6
      - The SNDR allowance was worked at full scale and the jitter term was
        wrong by a factor of four.
      - serious
      - Allowance worked at -0.5 dBFS: stage errors 3.0, tracking 1.5, noise 0.4
        and jitter 0.26 mV rms.
-     - ``sndr`` on the model at every corner, and the ideal-stage model run.
-       Not built yet.
+     - ``sndr`` on the model at every corner (36.87 dB at worst), and the
+       ideal-stage model run in ``tests/test_model.py`` (37.4 dB within 0.3 dB).
    * - R7
      - The switched-capacitor CMFB has no DC path, so the operating point
        leaves its control node anywhere and the first codes after reset are
@@ -144,8 +146,9 @@ and R13.
        phase, beside the output short of the network. The residue table
        precedes every measured input by the input whose residue is the
        opposite full scale.
-     - ``residue`` and ``residue_mismatch``; ``model_agreement`` once the model
-       exists.
+     - ``residue`` and ``residue_mismatch``; ``model_agreement``, whose model
+       starts each amplification from the share of the last residue that the
+       transistor stage leaves at the end of sampling.
    * - R13
      - The clock interface had no maximum non-overlap. At 3 ns the ss_cold
        residue error was 16.9 mV.
@@ -183,8 +186,10 @@ and R13.
    * - R17
      - A fault on a converter row cannot finish inside CI.
      - blocking
-     - No fault aims at a converter row. The bias fault stays on ``startup``
-       and the layout fault is caught by LVS.
+     - No fault aims at a converter row. The bias start-up fault stays on
+       ``startup``, the layout fault is caught by LVS, the bias-mirror fault
+       aims at ``sndr`` on the model bench, and the logic fault at the logic
+       bench.
      - The faults check of both configurations and the measured CI time.
    * - R18
      - Magic extracts one device a finger, which would make the converter 1.74
@@ -197,8 +202,10 @@ and R13.
    * - R19
      - The other benches must fit on the cores that the converter runs leave.
      - serious
-     - KLU in the transient decks and the merged extraction. The bench-time
-       table in the design notes is read from ``report.json``.
+     - KLU in the transient decks and the merged extraction. The model bench's
+       three transistor runs (a long-period run, a 40 ns run and the residue
+       table) take about 8 minutes of one core a corner. The bench-time table in
+       the design notes is read from ``report.json``.
      - The bench-time table.
    * - R20
      - Input offset storage needs the OTA inputs at VCMO, which leaves the

@@ -74,9 +74,14 @@ model, noise estimate and correction-logic benches not built) and SIGNOFF PASS f
 | Drawn core, OTA loop phase margin (deg) | at least 60 | 74.5 | 78.6 | 71.2 | 64.3 | 75.3 | met |
 | Bias settling after the supply ramp (us) | at most 2 | 0.059 | 0.107 | 0.111 | 0.039 | 0.023 | met |
 | Comparator offset, 40 samples, sigma (mV, schematic) | at most 20 | 6.79 | 6.34 | 7.12 | 9.05 | 6.71 | met |
-| SNDR, SFDR, model agreement (model) | see the specification | | | | | | not built |
-| Input-referred noise and its self-test | see the specification | | | | | | not built |
-| Correction logic bench, reset test and flow | see the specification | | | | | | not built |
+| SNDR at 12.384 MHz, -0.5 dBFS (dB, model) | at least 34.5 | 37.18 | 36.87 | 37.19 | 37.20 | 37.19 | met |
+| SFDR, same record, stretch (dB, model) | at least 45 | 51.8 | 51.6 | 52.2 | 52.2 | 51.8 | met |
+| Model against transistors, stage-1 residue (mV) | at most 3 | 1.30 | 2.44 | 1.27 | 1.47 | 1.40 | met |
+| Input-referred noise (uV rms, estimate from .noise) | at most 1000 | 418 | 363 | 404 | 459 | 432 | met |
+| Noise estimator on a switched RC, error from kT/C (%) | at most 5 | 1.36 | | | | | met |
+| Correction logic bench, codes in error / codes checked | 0 / at least 1000 | 0 / 1487 | | | | | met |
+| Correction logic reset test, unknown output bits | 0 | 0 | | | | | met |
+| Correction logic flow: route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 13.83, 0.12 | | | | | met |
 
 Figures that carry no row, from the same run:
 
@@ -92,11 +97,16 @@ Figures that carry no row, from the same run:
 | On-chip VREFP - VREFN over the ramp (V) | 0.4990 | 0.4991 | 0.4990 | 0.4989 | 0.4989 |
 | Stage-1 output common mode over the ramp (V) | 0.568 | 0.549 | 0.601 | 0.613 | 0.544 |
 | Bias current to each OTA (uA) | 9.84 | 6.34 | 9.43 | 13.34 | 10.66 |
+| Model DNL / INL, code density of a 2048-sample ramp (LSB) | 0.11 / 0.11 | 0.16 / 0.15 | 0.12 / 0.11 | 0.13 / 0.20 | 0.11 / 0.11 |
+| Stage OTA fit: open-loop gain (dB) / damping / slew rate (V/us) | 70.7 / 0.93 / 188 | 71.4 / 1.10 / 154 | 68.5 / 0.83 / 157 | 67.5 / 0.68 / 207 | 71.7 / 0.96 / 236 |
+| Model's 4096-point record, CPU (s) / ratio to transistors | 1.67 / 7,947 | 1.65 / 8,114 | 1.60 / 7,485 | 1.62 / 7,735 | 1.92 / 7,226 |
 
 The drawn core is 85,492 um2 with 1.36 pF of extracted wiring capacitance, and
-passes DRC with no error and LVS (93 devices, 23 ports) in the same run. The planted
-faults (the bias start-up pull-down on the wrong node, and a C2 flip switch drawn to
-the other output) were both caught. The switch sweep (`switch_ron`, printed by
+passes DRC with no error and LVS (93 devices, 23 ports) in the same run. The four
+planted faults were caught: the bias start-up pull-down on the wrong node
+(`startup`), the OTA bias mirrors drawn at half width (`sndr` on the model), a C2
+flip switch drawn to the other output (LVS) and the correction logic holding stage
+2 one period too few (`logic_errors`). The switch sweep (`switch_ron`, printed by
 `make check`) gives at most 989 ohm for the input gates and 1685 ohm for the flip,
 zero-short and reset gates over 0.35 to 0.85 V at ss_cold. The crossing runs, with
 passives against transistors, are in `doc/crossings.rst`, and every row holds
@@ -123,6 +133,11 @@ Run the whole converter at the typical corner (about 20 minutes on one core):
 
     make converter
 
+Run the model at the typical corner, with its parameters extracted there (about 9
+minutes on one core):
+
+    make model
+
 Run the tests, then both sign-off configurations side by side, then print the open
 items and both verdicts:
 
@@ -130,9 +145,11 @@ items and both verdicts:
 
 `.ci/run` installs what these need on a fresh machine and runs `make check`. Other
 targets: `make layout` draws the MDAC core into `build/gds/mdac_core.gds`, `make
-extract` extracts it and merges its fingers, and `make crossings` runs each block's
-shortest bench at the process and passive crossings (results in
-`doc/crossings.rst`).
+extract` extracts it and merges its fingers, `make flow` takes the correction logic
+through the OpenROAD flow into `build/flow`, `make plots` remakes the datasheet's
+plots from a model run at tt (it installs matplotlib when missing), and `make
+crossings` runs each block's shortest bench at the process and passive crossings
+(results in `doc/crossings.rst`). The datasheet is `doc/datasheet.rst`.
 
 ## Layout of the repository
 
@@ -140,9 +157,11 @@ shortest bench at the process and passive crossings (results in
 |---|---|
 | `cells/` | one subcircuit a block: `ota`, `mdac_network`, `comparator`, `stage_logic`, `clockgen`, `bias`, `refladder`, and the levels above them |
 | `layout/` | the KLayout script of the MDAC core, the finger merge of its extraction, and its plot |
-| `benches/` | ngspice testbenches, their post-processing scripts and the co-simulation harness |
+| `benches/` | ngspice testbenches, their post-processing scripts, the command benches of the model, noise estimate, logic and flow, and the co-simulation harness |
+| `model/` | the real-number SystemVerilog model of the stage and converter, its testbenches, the parameter extraction, the noise estimator and the FFT and code-density measures |
 | `rtl/` | the correction logic |
+| `flow/` | the OpenROAD flow script, configuration and constraints of the correction logic |
 | `signoff/` | the two sign-off configurations, the locked limits and the open items |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `tests/` | pytest tests of the measurement code, the finger merge and the co-simulation, and planted faults |
-| `doc/` | design notes, the design review table, the crossing runs and the layout plot |
+| `doc/` | the datasheet and its plots (written by `doc/plots.py` and `layout/plot.py`), design notes, the design review table and the crossing runs |
