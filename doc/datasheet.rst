@@ -295,8 +295,8 @@ seeded samples of the noise estimate. Every parameter comes from simulations of 
 extracted core at the corner being judged: a DC sweep and the loop bench for the OTA,
 a switch sweep, a long-period run of stage 1 for the delays, slew rate and injection
 terms, and a 40 ns run on inputs of its own for the start state and the tail. The
-residue table itself is run only to compare. The 4096-point record takes 1.6 to 1.9 s
-of CPU in Icarus, 7,200 to 8,100 times less than the transistor stage would take
+residue table itself is run only to compare. The 4096-point record takes 1.4 to 1.5 s
+of CPU in Icarus, 5,800 to 6,800 times less than the transistor stage would take
 (scaled from the residue table's run by conversions).
 
 Comparator offsets in the model are drawn at the specification's 20 mV sigma, more

@@ -204,7 +204,7 @@ Converter run time
 Bench times
 -----------
 
-Read from the clean-clone CI run of commit 8fbac8e (31 minutes in all on 8 cores,
+Read from the clean-clone CI run of commit ff362c0 (56 minutes in all on 8 cores,
 both configurations side by side). The check times come from each configuration's
 ``report.json``; the runs and their minutes come from the start and end times of the
 run folders under ``build/signoff/eldra/spec``, so they are wall-clock minutes of one
@@ -219,35 +219,48 @@ core each, not CPU time.
      - Longest run (min)
    * - ``converter``
      - 5
-     - 103.9
-     - 22.2
+     - 109.2
+     - 23.1
    * - ``residue`` (two non-overlaps at five corners, ten mismatch samples)
      - 20
-     - 74.5
-     - 4.5
+     - 75.6
+     - 4.8
    * - ``residue40``
      - 5
-     - 22.3
-     - 4.8
+     - 19.0
+     - 4.0
+   * - ``model`` (three transistor runs, the noise estimate and the model a corner)
+     - 5
+     - 32.2
+     - 6.8
    * - ``comparator`` (40 samples at five corners)
      - 200
-     - 39.7
-     - 0.3
-   * - ``ota_loop``
+     - 37.2
+     - 0.2
+   * - ``noise``
      - 5
-     - 0.6
+     - 1.8
+     - 0.4
+   * - ``flow``
+     - 1
+     - 0.8
+     - 0.8
+   * - ``ota_loop``, ``startup``, ``noise_check``, ``logic``
+     - 12
+     - 0.7
      - 0.1
-   * - ``startup``
-     - 5
-     - 0.1
-     - 0.0
    * - spec check of ``signoff/eldra.toml`` (report.json)
      - 
-     - 30.3
+     - 36.7
+     - 
+   * - faults of ``signoff/eldra.toml`` (report.json), the bias-mirror fault
+       rerunning ``model`` at five corners
+     - 
+     - 19.1
      - 
    * - every check of ``signoff/mdac_core.toml`` (report.json)
      - 
-     - 0.9
+     - 0.7
      - 
 
 - **Co-simulation cost.** With any XSPICE device in the circuit, ngspice lowers the

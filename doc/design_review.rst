@@ -91,7 +91,7 @@ bench or run that now covers it.
        (R22) a run takes 19 to 22 minutes beside the other benches, and the
        bench limit is 45 minutes. The planted faults aim at short benches.
      - The bench-time table in the design notes; the clean-clone CI run took
-       31 minutes in all.
+       56 minutes in all with the model bench and its fault.
    * - R9
      - At 40 MS/s the amplification window leaves 2.2 time constants.
      - minor
@@ -174,7 +174,7 @@ and R13.
      - Both configurations run side by side; KLU in the transient decks; the
        co-simulation's cost removed (R22). CI is timed on a clean clone at the
        end of every change.
-     - The measured CI time (31 minutes) and the bench-time table in the
+     - The measured CI time (56 minutes) and the bench-time table in the
        design notes.
    * - R16
      - The ten-sample residue row missed at 11.2 mV, 4.4 mV of which was
@@ -204,8 +204,8 @@ and R13.
      - serious
      - KLU in the transient decks and the merged extraction. The model bench's
        three transistor runs (a long-period run, a 40 ns run and the residue
-       table) take about 8 minutes of one core a corner. The bench-time table in
-       the design notes is read from ``report.json``.
+       table) take 6 to 7 minutes of one core a corner in the CI run. The
+       bench-time table in the design notes is read from ``report.json``.
      - The bench-time table.
    * - R20
      - Input offset storage needs the OTA inputs at VCMO, which leaves the

@@ -48,14 +48,15 @@ bench simulates its extracted netlist.
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
-commit 8fbac8e, with an empty HOME, at the five locked corners (tt; ss_cold and
+commit ff362c0, with an empty HOME, at the five locked corners (tt; ss_cold and
 ss_hot at 1.08 V with wcs passives; ff_hot at 1.08 V and 85 C and ff_cold at 1.32 V
 and -20 C, both with bcs passives). Every transistor bench simulates the extracted
 MDAC core (OTA, CMFB, switches and capacitors, capacitance extracted, fingers merged)
 and the schematics of the comparators, stage logic, clock generator, bias and ladder.
-Mismatch rows use fixed seeds. That CI run took 31 minutes on 8 cores and ended
-SIGNOFF OPEN for `signoff/eldra.toml` (every transistor row met, the rows of the
-model, noise estimate and correction-logic benches not built) and SIGNOFF PASS for
+The model takes its parameters from runs of the same netlists at the corner it is
+judged at, and the noise figures are estimates from `.noise`. Mismatch rows use
+fixed seeds. That CI run took 56 minutes on 8 cores and ended SIGNOFF PASS for both
+`signoff/eldra.toml` (all 21 rows, the stretch row residue40 printed as unmet) and
 `signoff/mdac_core.toml`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Status |
@@ -99,7 +100,7 @@ Figures that carry no row, from the same run:
 | Bias current to each OTA (uA) | 9.84 | 6.34 | 9.43 | 13.34 | 10.66 |
 | Model DNL / INL, code density of a 2048-sample ramp (LSB) | 0.11 / 0.11 | 0.16 / 0.15 | 0.12 / 0.11 | 0.13 / 0.20 | 0.11 / 0.11 |
 | Stage OTA fit: open-loop gain (dB) / damping / slew rate (V/us) | 70.7 / 0.93 / 188 | 71.4 / 1.10 / 154 | 68.5 / 0.83 / 157 | 67.5 / 0.68 / 207 | 71.7 / 0.96 / 236 |
-| Model's 4096-point record, CPU (s) / ratio to transistors | 1.67 / 7,947 | 1.65 / 8,114 | 1.60 / 7,485 | 1.62 / 7,735 | 1.92 / 7,226 |
+| Model's 4096-point record, CPU (s) / ratio to transistors | 1.44 / 6,594 | 1.53 / 6,529 | 1.47 / 6,258 | 1.54 / 5,834 | 1.50 / 6,808 |
 
 The drawn core is 85,492 um2 with 1.36 pF of extracted wiring capacitance, and
 passes DRC with no error and LVS (93 devices, 23 ports) in the same run. The four
@@ -133,7 +134,7 @@ Run the whole converter at the typical corner (about 20 minutes on one core):
 
     make converter
 
-Run the model at the typical corner, with its parameters extracted there (about 9
+Run the model at the typical corner, with its parameters extracted there (about 7
 minutes on one core):
 
     make model
