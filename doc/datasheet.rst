@@ -122,9 +122,8 @@ Results
 -------
 
 Every figure below is from the sign-off run of the clean-clone CI run of commit
-ff362c0, at the five locked corners:
-tt (1.2 V, 27 C); ss_cold (1.08 V, -20 C) and ss_hot (1.08 V, 85 C) with wcs
-passives; ff_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C) with bcs passives. The
+ff362c0, at the five locked corners: tt (1.2 V, 27 C); ss_cold (1.08 V, -20 C) and
+ss_hot (1.08 V, 85 C) with wcs passives; ff_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C) with bcs passives. The
 source column says whether a figure comes from transistors with the extracted MDAC
 core (the rest schematic), from the schematic alone, from the real-number model, or
 from an estimate.
