@@ -20,13 +20,13 @@ export KLAYOUT_PATH
 
 layout: build/gds/mdac_core.gds
 
-build/gds/mdac_core.gds: layout/mdac_core.py cells/mdac_core.spice cells/ota.spice cells/mdac_network.spice
+build/gds/mdac_core.gds: layout/mdac_core.py layout/drawing.py model/netlist.py cells/mdac_core.spice cells/ota.spice cells/mdac_network.spice
 	klayout -zz -r layout/mdac_core.py
 
 # Magic's flat netlist, then its fingers merged into one instance a device
 extract: build/extracted/mdac_core_merged.spice
 
-build/extracted/mdac_core_merged.spice: build/gds/mdac_core.gds layout/merge_fingers.py signoff/mdac_core.toml
+build/extracted/mdac_core_merged.spice: build/gds/mdac_core.gds layout/merge_fingers.py model/netlist.py signoff/mdac_core.toml
 	signoff extract -D merged= signoff/mdac_core.toml mdac_core
 	python3 layout/merge_fingers.py build/extracted/mdac_core.spice -o $@
 

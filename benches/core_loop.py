@@ -7,6 +7,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model.netlist import logical_lines, subcircuit_names  # noqa: E402
+
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LOAD_CELLS = ["mdac_network", "comparator", "refladder", "bias"]
 FIGURES = ["dc_gain_db", "pm_deg", "ugf_mhz", "beta", "beta_dc", "gbw_mhz", "ota_gain_db",
@@ -230,20 +233,6 @@ quit 0
 
 class BenchError(Exception):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuit_names(lines):
-    return {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt")}
 
 
 def instantiates(lines, parent, instance):

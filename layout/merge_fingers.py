@@ -3,6 +3,10 @@
 import argparse
 import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.netlist import logical_lines  # noqa: E402
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -24,16 +28,6 @@ def value(text):
 
 def number(amount, unit):
     return "%.6g%s" % (amount / SCALES[unit], unit)
-
-
-def join_continuations(lines):
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line.rstrip("\n"))
-    return joined
 
 
 class Mos:
@@ -88,7 +82,7 @@ def merge(group):
 
 
 def merge_netlist(text):
-    lines = join_continuations(text.splitlines())
+    lines = logical_lines(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt in the netlist")
     if not any(line.lower().startswith(".ends") for line in lines):

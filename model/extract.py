@@ -10,8 +10,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "include"))
+sys.path.insert(0, str(ROOT))
 
 import core_loop  # noqa: E402
+from model.netlist import logical_lines, subcircuit_names  # noqa: E402
 import residue_inputs  # noqa: E402
 import residue_post  # noqa: E402
 from waves import WaveError, at, falling_crossings, read_wave  # noqa: E402
@@ -135,7 +137,7 @@ def ota_transfer(header, netlist, folder, fit_range=0.55):
     split = Path(folder) / "core_split.spice"
     Path(folder).mkdir(parents=True, exist_ok=True)
     split.write_text(core_loop.break_loops(text))
-    defined = core_loop.subcircuit_names(core_loop.logical_lines(text))
+    defined = subcircuit_names(logical_lines(text))
     includes = "\n".join(".include " + str(ROOT / "cells" / (name + ".spice"))
                          for name in core_loop.LOAD_CELLS if name not in defined)
 

@@ -16,6 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.netlist import logical_lines, subcircuit_names
+
 BOLTZMANN = 1.380649e-23
 STAGE_GAIN = 2.0
 STAGES = 4
@@ -323,20 +325,6 @@ def temperature(header):
 
 
 # NETLIST
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuit_names(lines):
-    return {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt")}
-
 
 def add_ports(text, cell, nets):
     """Brings inner nets of a subcircuit out as extra ports, in the given order."""

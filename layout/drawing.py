@@ -1,0 +1,376 @@
+import math
+import os
+import re
+import sys
+
+import pya
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+from model.netlist import logical_lines, without_comments  # noqa: E402
+
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+STDCELL_GDS = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL3_TEXT = (30, 25)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+NWELL = (31, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+VIA3 = (49, 0)
+VIA4 = (66, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+
+# RULES IN UM
+VIA = 0.19
+WIRE = 0.2
+GRID = 0.005
+MAX_LEG = 40.0              # longest straight resistor leg
+
+
+class LayoutError(Exception):
+    """Stops the run. KLayout exits with 0 on SystemExit, so that is never raised."""
+
+
+# NETLIST
+def read_subcircuits(paths):
+    subcircuits = {}
+    for path in paths:
+        with open(path) as handle:
+            lines = logical_lines(without_comments(handle.read()))
+        current = None
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            key = words[0].lower()
+            if key == ".subckt":
+                current = {"ports": words[2:], "devices": []}
+                subcircuits[words[1]] = current
+            elif key == ".ends":
+                current = None
+            elif current is not None and key[0] == "x":
+                params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+                nodes = [w for w in words[1:] if "=" not in w]
+                current["devices"].append({"name": words[0], "nets": nodes[:-1],
+                                           "model": nodes[-1], "params": params})
+    return subcircuits
+
+
+def flatten(subcircuits, top):
+    devices = {}
+    for instance in subcircuits[top]["devices"]:
+        child = subcircuits[instance["model"]]
+        mapping = dict(zip(child["ports"], instance["nets"]))
+        for device in child["devices"]:
+            nets = [mapping.get(net, instance["name"] + "." + net) for net in device["nets"]]
+            devices[device["name"]] = dict(device, nets=nets)
+    return devices
+
+
+def microns(value):
+    match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", value)
+    scale = {"": 1e6, "u": 1.0, "n": 1e-3, "m": 1e3}[match.group(2).lower()[:1]]
+    return float(match.group(1)) * scale
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def um(value):
+    return "%gu" % round(value, 4)
+
+
+# DRAWING
+class Canvas:
+    def __init__(self, top):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(top)
+        self.layers = {}
+        self.mirrored = False      # draws x as -x, for the right half of a row
+
+    def layer(self, spec):
+        if spec not in self.layers:
+            self.layers[spec] = self.layout.layer(spec[0], spec[1])
+        return self.layers[spec]
+
+    def box(self, spec, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
+        if self.mirrored:
+            x0, x1 = -x0, -x1
+        self.top.shapes(self.layer(spec)).insert(
+            pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, spec, x, y, size):
+        x, y = snap(x), snap(y)
+        self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def text(self, spec, name, x, y):
+        x = -x if self.mirrored else x
+        self.top.shapes(self.layer(spec)).insert(pya.DText(name, pya.DTrans(x, y)))
+
+    def pcell(self, name, params):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise LayoutError("PCell %s could not be made" % name)
+        return cell
+
+    def shapes_of(self, cell, spec):
+        index = self.layout.find_layer(spec[0], spec[1])
+        if index is None:
+            return []
+        boxes = {}
+        for shape in cell.shapes(index).each():
+            if shape.is_box():
+                box = shape.dbox
+                boxes[(box.left, box.bottom, box.right, box.top)] = box
+        return sorted(boxes.values(), key=lambda b: (b.left, b.bottom))
+
+    def place(self, cell, x, y, mirror=False):
+        rotation = pya.DTrans.M0 if mirror else pya.DTrans.R0
+        trans = pya.DTrans(rotation, snap(x), snap(y))
+        if self.mirrored:
+            trans = pya.DTrans(pya.DTrans.M90) * trans
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+    # A terminal leaves on Metal2 (up) or on Metal4 (down to the channel below)
+    def via1(self, x, y):
+        x, y = snap(x), snap(y)
+        self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        self.square(VIA1, x, y, VIA)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, VIA)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, VIA)
+
+    def vertical(self, spec, x, y0, y1):
+        x, y0, y1 = snap(x), snap(y0), snap(y1)
+        low, high = min(y0, y1), max(y0, y1)
+        self.box(spec, x - WIRE / 2, low - 0.145, x + WIRE / 2, high + 0.145)
+
+
+class Terminal:
+    def __init__(self, net, x, y, layer):
+        self.net, self.x, self.y, self.layer = net, x, y, layer
+
+
+class Placed:
+    """One drawn device: its extent and its terminals in top-cell microns."""
+
+    def __init__(self, name, kind, box, terminals, active=None):
+        self.name, self.kind, self.box, self.terminals = name, kind, box, terminals
+        self.active = active
+
+
+# DEVICE BUILDERS
+def build_mos(canvas, name, device, parts, swap=False):
+    """A MOS PCell of one parts-th of the device, with its strips and gates read back."""
+    params = device["params"]
+    ng = int(params.get("ng", "1"))
+    if ng % parts and parts % ng:
+        raise LayoutError("%s: %d fingers do not split into %d parts" % (name, ng, parts))
+    fingers_of = max(ng // parts, 1)
+    width = microns(params["w"]) / parts
+    length = microns(params["l"])
+
+    # The PCell leaves the contacts out of a finger under 0.3 um off the 10 nm grid
+    finger_nm = width / fingers_of * 1000
+    if finger_nm < 300 and abs(finger_nm - round(finger_nm / 10) * 10) > 1e-3:
+        raise LayoutError("%s: a %.4g um finger would be drawn without contacts" % (name, finger_nm / 1000))
+    kind = "pmos" if "pmos" in device["model"] else "nmos"
+    cell = canvas.pcell(kind, {"model": device["model"], "w": um(width), "l": um(length),
+                               "ng": str(fingers_of)})
+    drain, gate, source, bulk = device["nets"]
+    if swap:
+        drain, source = source, drain
+    finger = width / fingers_of
+
+    strips = [b for b in canvas.shapes_of(cell, METAL1) if abs(b.height() - finger) < 1e-4]
+    strips = sorted({round(b.left, 4): b for b in strips}.values(), key=lambda b: b.left)
+    gates = sorted({round(b.left, 4): b for b in canvas.shapes_of(cell, GATPOLY)}.values(),
+                   key=lambda b: b.left)
+    if len(strips) != fingers_of + 1 or len(gates) != fingers_of:
+        raise LayoutError("%s: PCell drew %d strips and %d gates for %d fingers"
+                         % (name, len(strips), len(gates), fingers_of))
+    return cell, kind, strips, gates, (drain, gate, source, bulk), finger, fingers_of
+
+
+def draw_mos(canvas, name, device, x, y, parts, swap=False):
+    cell, kind, strips, gates, nets, finger, fingers_of = build_mos(canvas, name, device, parts, swap)
+    drain, gate, source, bulk = nets
+    local = cell.dbbox()
+    last = strips[-1].center().x
+    gate_x = last + 0.53
+    poly_top = max(g.top for g in gates)
+    strap_bottom = poly_top - 0.06
+    contact_y = strap_bottom + 0.19
+    # Wide multi-finger devices join their drains and sources on Metal2 straps over the
+    # fingers and leave on one wire each, which keeps the drain clear of the source wires
+    strapped = fingers_of >= 2 and finger >= 1.0
+    lead = 0.7 if strapped else 0.0
+    right = max(local.right, gate_x + 0.2) + lead
+    dx, dy = snap(x + lead - local.left), snap(y - local.bottom)
+    canvas.place(cell, dx, dy)
+
+    # Gate strap and contact
+    canvas.box(GATPOLY, gates[0].left + dx, strap_bottom + dy, gate_x + 0.15 + dx, strap_bottom + 0.38 + dy)
+    canvas.square(CONT, gate_x + dx, contact_y + dy, 0.16)
+    canvas.square(METAL1, gate_x + dx, contact_y + dy, 0.31)
+    canvas.square(VIA1, gate_x + dx, contact_y + dy, VIA)
+
+    terminals = [Terminal(gate, gate_x + dx, contact_y + dy, METAL2)]
+    centres = [snap(strip.center().x + dx) for strip in strips]
+    if strapped:
+        source_y, drain_y = snap(0.25 + dy), snap(finger - 0.25 + dy)
+        sources, drains = centres[0::2], centres[1::2]
+        for sx in sources:
+            canvas.via1(sx, source_y)
+        for sx in drains:
+            canvas.via1(sx, drain_y)
+        exit_x = snap(sources[0] - 0.6)
+        canvas.box(METAL2, exit_x - WIRE / 2, source_y - WIRE / 2, sources[-1] + 0.145, source_y + WIRE / 2)
+        canvas.box(METAL2, drains[0] - 0.145, drain_y - WIRE / 2, drains[-1] + 0.145, drain_y + WIRE / 2)
+        terminals.append(Terminal(source, exit_x, source_y, METAL2))
+        terminals.append(Terminal(drain, drains[len(drains) // 2], drain_y, METAL2))
+    else:
+        for index, sx in enumerate(centres):
+            net = source if index % 2 == 0 else drain
+            sy = snap(finger / 2 + dy)
+            canvas.via1(sx, sy)
+            terminals.append(Terminal(net, sx, sy, METAL2))
+    box = pya.DBox(x, y, right - local.left + x, max(local.top, contact_y + 0.2) - local.bottom + y)
+    active = [b.moved(dx, dy) for b in canvas.shapes_of(cell, ACTIV)]
+    return Placed(name, kind, box, terminals, active), bulk
+
+
+def draw_tap(canvas, kind, net, x, y):
+    if kind == "ntap1":
+        return draw_well_tap(canvas, net, x, y)
+    cell = canvas.pcell(kind, {"w": "1u", "l": "1u"})
+    local = cell.dbbox()
+    dx, dy = snap(x - local.left), snap(y - local.bottom)
+    canvas.place(cell, dx, dy)
+    cx, cy = 0.5 + dx, 0.5 + dy
+    canvas.via1(cx, cy)
+    box = pya.DBox(x, y, x + local.width(), y + local.height())
+    return Placed(kind, kind, box, [Terminal(net, cx, cy, METAL2)],
+                  [pya.DBox(dx, dy, dx + 1.0, dy + 1.0)])
+
+
+def draw_well_tap(canvas, net, x, y):
+    """An NWell tie drawn by hand: the ntap1 PCell brings nBuLay, which breaks NBL.a next
+    to the buried layer that the deck derives from a narrow well."""
+    x, y = snap(x + 0.31), snap(y + 0.31)
+    canvas.box(ACTIV, x, y, x + 1.0, y + 1.0)
+    for cx in (0.33, 0.67):
+        for cy in (0.33, 0.67):
+            canvas.square(CONT, x + cx, y + cy, 0.16)
+    canvas.box(METAL1, x + 0.08, y + 0.08, x + 0.92, y + 0.92)
+    canvas.square(VIA1, x + 0.5, y + 0.5, VIA)
+    box = pya.DBox(x - 0.31, y - 0.31, x + 1.31, y + 1.31)
+    return Placed("ntap", "ntap1", box, [Terminal(net, x + 0.5, y + 0.5, METAL2)],
+                  [pya.DBox(x, y, x + 1.0, y + 1.0)])
+
+
+def resistor_cell(canvas, device):
+    """A long resistor is folded into an even number of legs, so that both pins face the
+    channel. Each bend counts 2 w + 0.18 um in the extracted length that LVS compares, but
+    only 1.08 (w - 0.04 um) + 0.18 um in the kit model, so bends are limited to keep both
+    within 1% of the schematic, and the legs are cut to sit between the two."""
+    params = device["params"]
+    width, length = microns(params["w"]), microns(params["l"])
+    lvs_bend = 2 * width + 0.18
+    model_bend = 2 / 1.85 * (width - 0.04) + 0.18
+    legs = math.ceil(length / MAX_LEG)
+    legs += legs % 2 if legs > 1 else 0
+    while legs > 1 and (legs - 1) * (lvs_bend - model_bend) > 0.018 * length:
+        legs -= 2
+    legs = max(legs, 1)
+    bends = legs - 1
+    leg = snap((length - bends * (lvs_bend + model_bend) / 2) / legs)
+    return canvas.pcell(device["model"], {"w": um(width), "l": um(leg), "b": str(bends)})
+
+
+def draw_resistor(canvas, name, device, x, y):
+    kind = device["model"]
+    cell = resistor_cell(canvas, device)
+    local = cell.dbbox()
+
+    # Drawn upside down, so that the first pin and both pins of a folded one face the channel
+    dx, dy = snap(x - local.left), snap(y + local.top)
+    canvas.place(cell, dx, dy, mirror=True)
+    pins = canvas.shapes_of(cell, (8, 2))
+    terminals = []
+    # The two Metal2 drops must not share an x, and a straight resistor has both pins centred
+    for pin, net, side in zip(pins, device["nets"][:2], (-1, 1)):
+        px = pin.center().x + dx + side * max(0.0, min(0.3, pin.width() / 2 - 0.2))
+        py = dy - pin.center().y
+        canvas.via1(px, py)
+        terminals.append(Terminal(net, px, py, METAL2))
+    box = pya.DBox(x, y, x + local.width(), y + local.height())
+    return Placed(name, kind, box, terminals)
+
+
+def draw_capacitor(canvas, name, device, x, y):
+    params = device["params"]
+    cell = canvas.pcell("cmim", {"w": params["w"], "l": params["l"]})
+    mim = canvas.shapes_of(cell, (36, 0))[0]
+    local = cell.dbbox()
+    island_bottom = mim.bottom - 2.8
+    dx, dy = snap(x - local.left), snap(y - island_bottom)
+    canvas.place(cell, dx, dy)
+    top, bottom = device["nets"][:2]
+    left, base = mim.left + dx, mim.bottom + dy
+    centre = mim.center().x + dx
+
+    # Top plate leaves on TopMetal1 to a Metal5 island below the bottom plate
+    canvas.box(TOPMETAL1, centre - 0.82, base - 2.8 + 0.47, centre + 0.82, base + 0.5)
+    canvas.box(METAL5, centre - 0.6, base - 2.8, centre + 0.6, base - 1.2)
+    canvas.square(TOPVIA1, centre, base - 1.7, 0.42)
+    canvas.square(VIA4, centre, base - 2.5, VIA)
+    canvas.square(METAL4, centre, base - 2.5, 0.29)
+
+    # Bottom plate through Via4 in the Metal5 margin
+    canvas.square(VIA4, left - 0.3, base - 0.3, VIA)
+    canvas.square(METAL4, left - 0.3, base - 0.3, 0.29)
+    terminals = [Terminal(top, centre, base - 2.5, METAL4),
+                 Terminal(bottom, left - 0.3, base - 0.3, METAL4)]
+    box = pya.DBox(x, y, x + local.width(), local.top + dy)
+    return Placed(name, "cmim", box, terminals)
+
+
+def draw_inverter(canvas, device, x, y):
+    library = pya.Layout()
+    library.read(STDCELL_GDS)
+    source = library.cell("sg13g2_inv_1")
+    cell = canvas.layout.create_cell("sg13g2_inv_1")
+    cell.copy_tree(source)
+    dx, dy = snap(x + 1.0), snap(y + 0.3)
+    canvas.place(cell, dx, dy)
+    out, inp, vdd, vss = device["nets"]
+
+    # Rails are lengthened so that their vias clear the A and Y pins
+    canvas.box(METAL1, dx - 0.8, dy - 0.22, dx, dy + 0.22)
+    canvas.box(METAL1, dx + 1.44, dy + 3.56, dx + 2.24, dy + 4.0)
+    points = [(vss, -0.5, 0.0), (inp, 0.47, 1.685), (out, 0.97, 1.0), (vdd, 1.94, 3.78)]
+    terminals = []
+    for net, px, py in points:
+        canvas.via1(px + dx, py + dy)
+        terminals.append(Terminal(net, px + dx, py + dy, METAL2))
+    box = pya.DBox(x, y, x + 3.5, y + 4.8)
+    return Placed(device["name"], "stdcell", box, terminals)
