@@ -22,6 +22,9 @@ IDEAL = {
      for name, value in (("c1", 1.0), ("offset_high", 0.0), ("offset_low", 0.0))}
 
 
+COMPILED = {}
+
+
 class ModelError(Exception):
     pass
 
@@ -36,7 +39,10 @@ def write_parameters(path, parameters):
 
 
 def compile_model(folder, top):
-    folder = Path(folder)
+    """Compiles a testbench once a folder and process; later calls reuse the program."""
+    folder = Path(folder).resolve()
+    if (folder, top) in COMPILED:
+        return COMPILED[(folder, top)]
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / f"{top}.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(program),
@@ -44,6 +50,7 @@ def compile_model(folder, top):
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed on {top}:\n{result.stdout}{result.stderr}")
+    COMPILED[(folder, top)] = program
     return program
 
 

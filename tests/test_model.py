@@ -109,3 +109,21 @@ def test_held_decisions_replace_the_comparators(tmp_path):
     _, k, residue = simulate.residues(tmp_path, simulate.IDEAL, levels, "held", decisions=[0, 1, 1])
     assert k.tolist() == [0, 1, 1]
     assert residue == pytest.approx([0.4, -0.9, 0.3], abs=1e-6)
+
+
+def test_residue_testbench_compiles_once_a_folder(tmp_path, monkeypatch):
+    calls = []
+    compile_run = simulate.subprocess.run
+
+    def counting_run(command, **options):
+        calls.append(command[0])
+        return compile_run(command, **options)
+
+    monkeypatch.setattr(simulate.subprocess, "run", counting_run)
+    first = simulate.residues(tmp_path, simulate.IDEAL, LEVELS, "first")
+    second = simulate.residues(tmp_path, simulate.IDEAL, LEVELS[::-1], "second")
+    other = simulate.residues(tmp_path / "other", simulate.IDEAL, LEVELS, "other")
+    assert calls.count("iverilog") == 2
+    assert calls.count("vvp") == 3
+    assert np.allclose(first[2], other[2])
+    assert np.allclose(second[2], first[2][::-1])
