@@ -1,6 +1,6 @@
 Comparator offset and decision time
 
-.param vd1=0 vd2=0 vd3=0
+.param vd1=0 vd2=0
 .param vcm=0.6 vtap=0.6 vplate=0.3
 .csparam vhalf={vdd/2}
 
@@ -8,9 +8,9 @@ Comparator offset and decision time
 vsup vdd 0 {vdd}
 
 * SIGNAL INPUTS
-* Each cycle's differential input is set in the reset phase, 10 ns after CLK falls.
-vinp inp_src 0 pwl(0 {vcm+vd1/2} 30n {vcm+vd1/2} 30.2n {vcm+vd2/2} 70n {vcm+vd2/2} 70.2n {vcm+vd3/2})
-vinn inn_src 0 pwl(0 {vcm-vd1/2} 30n {vcm-vd1/2} 30.2n {vcm-vd2/2} 70n {vcm-vd2/2} 70.2n {vcm-vd3/2})
+* The second cycle's differential input is set in the reset phase, 10 ns after CLK falls.
+vinp inp_src 0 pwl(0 {vcm+vd1/2} 30n {vcm+vd1/2} 30.2n {vcm+vd2/2})
+vinn inn_src 0 pwl(0 {vcm-vd1/2} 30n {vcm-vd1/2} 30.2n {vcm-vd2/2})
 rinp inp_src inp 50
 rinn inn_src inn 50
 vplt plate_src 0 {vplate}
@@ -54,7 +54,8 @@ save v(clk) v(q) v(qb) v(rdy)
 * OFFSET SEARCH
 * Every trial starts from the operating point, so each one sees the same held state
 * and none carries the decision of the one before. Q above QB after the first
-* evaluation means the input lies above the threshold.
+* evaluation means the input lies above the threshold. A trial ends 1.7 ns after CLK
+* rises, twice the slowest decision at 1 mV (0.78 ns at ss_cold).
 set lo = -100e-3
 set hi = 100e-3
 repeat 10
@@ -62,9 +63,8 @@ repeat 10
   set mid = "$&mid"
   alterparam vd1 = $mid
   alterparam vd2 = $mid
-  alterparam vd3 = $mid
   reset
-  tran 10p 4n
+  tran 10p 3n
   let last = length(v(q)) - 1
   let sign = v(q)[last] - v(qb)[last]
   if sign > 0
@@ -81,30 +81,27 @@ end
 set offset = "$&offset"
 
 * DECISION TIME
-* Cycle 1 sets Q low, cycle 2 flips it with 1 mV above the threshold and cycle 3
-* flips it back with 1 mV below. RDY must rise after both Q and QB have switched.
+* Q starts low, cycle 1 flips it with 1 mV above the threshold and cycle 2 flips it
+* back with 1 mV below. RDY must rise after both Q and QB have switched.
 let up = $offset + 1e-3
 let down = $offset - 1e-3
-let start = $offset - 20e-3
 set up = "$&up"
 set down = "$&down"
-set start = "$&start"
-alterparam vd1 = $start
-alterparam vd2 = $up
-alterparam vd3 = $down
+alterparam vd1 = $up
+alterparam vd2 = $down
 reset
-tran 10p 84n
-meas tran q_start find v(q) at=20n
-meas tran clk_up when v(clk)=$&vhalf rise=1 from=40n
-meas tran q_up when v(q)=$&vhalf rise=1 from=40n
-meas tran qb_up when v(qb)=$&vhalf fall=1 from=40n
-meas tran rdy_up when v(rdy)=$&vhalf rise=1 from=40n
-meas tran clk_down when v(clk)=$&vhalf rise=1 from=80n
-meas tran q_down when v(q)=$&vhalf fall=1 from=80n
-meas tran qb_down when v(qb)=$&vhalf rise=1 from=80n
-meas tran rdy_down when v(rdy)=$&vhalf rise=1 from=80n
+tran 10p 44n
+meas tran q_start find v(q) at=0.5n
+meas tran clk_up when v(clk)=$&vhalf rise=1
+meas tran q_up when v(q)=$&vhalf rise=1
+meas tran qb_up when v(qb)=$&vhalf fall=1
+meas tran rdy_up when v(rdy)=$&vhalf rise=1
+meas tran clk_down when v(clk)=$&vhalf rise=1 from=40n
+meas tran q_down when v(q)=$&vhalf fall=1 from=40n
+meas tran qb_down when v(qb)=$&vhalf rise=1 from=40n
+meas tran rdy_down when v(rdy)=$&vhalf rise=1 from=40n
 if q_start > vhalf
-  echo "Error: the first cycle did not set Q low"
+  echo "Error: Q did not start low"
 end
 if rdy_up < q_up | rdy_up < qb_up | rdy_down < q_down | rdy_down < qb_down
   echo "Error: RDY rose before Q and QB held the new decision"

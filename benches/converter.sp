@@ -6,12 +6,13 @@
 .include $ROOT/cells/eldra_adc.spice
 .include $ROOT/benches/cosim/correction.inc
 
-* RAMP
-* Reset for 1 us, ten settling periods, then 128 conversions from -0.51 V to +0.51 V
-* differential, slightly past full scale so that both end codes are reached.
-.param period=40n nonoverlap=1n tramp0=1.4u tramp1={1.4u + 128*40n} vfs=0.51 vcm=0.6
-
+.param period=40n nonoverlap=1n
 .include $ROOT/benches/include/sources.inc
+
+* RAMP
+* 128 conversions from -0.51 V to +0.51 V differential, from tstart on, slightly past
+* full scale so that both end codes are reached
+.param tramp0={tstart} tramp1={tstart + 128*period} vfs=0.51 vcm=0.6
 
 * INPUT
 VIP inps 0 pwl(0 {vcm-vfs/2} {tramp0} {vcm-vfs/2} {tramp1} {vcm+vfs/2})
@@ -42,8 +43,8 @@ XW12 clkd 0 cparasitic c=5f
 * The run starts from zero with the supplies applied, not from an operating point. At
 * ss_cold the operating-point search failed in gmin stepping, source stepping and the
 * transient operating point (the reference nodes went to NaN), while the power-up
-* converged. RST_N stays low for the first microsecond, which covers the bias start-up.
-.tran 1n 6.68u uic
+* converged.
+.tran 1n {tstart + 132*period} uic
 .options klu
 .control
 set num_threads=1
@@ -70,9 +71,9 @@ eprvcd xcor.clkd_d dout0 dout1 dout2 dout3 dout4 dout5 dvalid > converter_dout.v
 let vrefd = v(vrefp) - v(vrefn)
 let cm1v = (v(xadc.r1p) + v(xadc.r1n))/2
 let cm4v = (v(xadc.r4p) + v(xadc.r4n))/2
-meas tran vref avg vrefd from=1.4u to=6.52u
-meas tran cm1 avg cm1v from=1.4u to=6.52u
-meas tran cm4 avg cm4v from=1.4u to=6.52u
+meas tran vref avg vrefd from=0.6u to=5.72u
+meas tran cm1 avg cm1v from=0.6u to=5.72u
+meas tran cm4 avg cm4v from=0.6u to=5.72u
 echo "vref_v = $&vref"
 echo "cm1_v = $&cm1"
 echo "cm4_v = $&cm4"

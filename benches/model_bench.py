@@ -2,6 +2,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -64,12 +65,18 @@ def main():
 
     try:
         # EXTRACTION AT THIS CORNER
-        dc = extract.ota_transfer(header, netlist, folder / "ota_dc")
-        loop = extract.loop_dynamics(header, netlist, folder / "loop")
-        switch = extract.tracking(header, folder / "switch")
-        timing = extract.stage_timing(header, netlist, folder / "stage", NONOVERLAP_NS)
-        settling = extract.stage_settling(header, netlist, folder / "settling", NONOVERLAP_NS)
-        estimate = noise.estimate(header, netlist, folder / "noise")
+        # The three stage runs are independent, so they run side by side, one ngspice thread
+        # each in a folder of its own, while the short runs go on here
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            timing_run = pool.submit(extract.stage_timing, header, netlist, folder / "stage", NONOVERLAP_NS)
+            settling_run = pool.submit(extract.stage_settling, header, netlist, folder / "settling",
+                                       NONOVERLAP_NS)
+            table_run = pool.submit(extract.residue_table, header, netlist, folder / "table", NONOVERLAP_NS)
+            dc = extract.ota_transfer(header, netlist, folder / "ota_dc")
+            loop = extract.loop_dynamics(header, netlist, folder / "loop")
+            switch = extract.tracking(header, folder / "switch")
+            estimate = noise.estimate(header, netlist, folder / "noise")
+            timing, settling, table = timing_run.result(), settling_run.result(), table_run.result()
 
         nominal = dict(simulate.IDEAL)
         nominal.update({name: dc[name] for name in ("ota_p0", "ota_p1", "ota_p2", "ota_p3", "ota_vsat")})
@@ -108,7 +115,6 @@ def main():
         nominal.update({name: dynamics[name] for name in ("tail_gain", "tail_tau")})
 
         # AGREEMENT ON THE RESIDUE TABLE
-        table = extract.residue_table(header, netlist, folder / "table", NONOVERLAP_NS)
         # The residues are compared at the transistors' decisions. Where the model's comparators,
         # which have no offset here, decide otherwise at a threshold, the count is printed.
         _, k_own, _ = simulate.residues(folder / "model", nominal, table["vin"], "own_decisions")

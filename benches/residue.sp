@@ -7,7 +7,7 @@
 .include $ROOT/benches/include/sources.inc
 
 * INPUTS
-* 34 held levels, one a conversion from 1.4 us on, alternating in sign so that each
+* 34 held levels, one a conversion from tstart on, alternating in sign so that each
 * stage starts far from its last residue. They include +-0.5 V and both sides of
 * +-125 mV and +-250 mV. Each level changes at the rise of PHI2, while stage 1 holds.
 .include $ROOT/benches/include/residue_inputs.inc
@@ -29,7 +29,7 @@ XD2 q2 d1l vdd 0 sg13g2_buf_1
 * POWER-UP
 * As in the converter bench, the run starts from zero with the supplies applied,
 * because the operating-point search fails at ss_cold.
-.tran 1n {1.4u + 35*period} uic
+.tran 1n {tstart + 35*period} uic
 .options klu
 .control
 set num_threads=1

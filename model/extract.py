@@ -1,6 +1,6 @@
 import math
+import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,11 +16,11 @@ import core_loop  # noqa: E402
 from model.netlist import logical_lines, subcircuit_names  # noqa: E402
 import residue_inputs  # noqa: E402
 import residue_post  # noqa: E402
-from waves import WaveError, at, falling_crossings, read_wave  # noqa: E402
+from waves import WaveError, falling_crossings, read_wave  # noqa: E402
 
 NETWORK = ROOT / "cells" / "mdac_network.spice"
 RESIDUE_DECK = ROOT / "benches" / "residue.sp"
-START_NS = 1400.0
+START_NS = 600.0            # tstart of the bench sources
 VCM = 0.6
 SOURCE_OHM = 50.0
 
@@ -44,15 +44,16 @@ def run_ngspice(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / (name + ".sp")
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The child's own resource usage, so that runs side by side each count their own time
     with open(folder / (name + ".log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     output = (folder / (name + ".log")).read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
-        raise ExtractionError(f"ngspice failed on {deck} (exit {result.returncode}); see {name}.log")
-    return output, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if process.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
+        raise ExtractionError(f"ngspice failed on {deck} (exit {process.returncode}); see {name}.log")
+    return output, usage.ru_utime + usage.ru_stime
 
 
 def printed(output, name):
@@ -330,7 +331,7 @@ def stage_deck(header, netlist, levels, period_ns, nonoverlap_ns, extra_saves=()
         (".param period=40n nonoverlap=1.5n", f".param period={period_ns:g}n nonoverlap={nonoverlap_ns:g}n"),
         (".include $ROOT/benches/include/residue_inputs.inc",
          residue_inputs.deck_text(levels, f"{start:g}n")),
-        (".tran 1n {1.4u + 35*period} uic", f".tran 1n {{{start:g}n + {len(levels) + 1}*period}} uic"),
+        (".tran 1n {tstart + 35*period} uic", f".tran 1n {{{start:g}n + {len(levels) + 1}*period}} uic"),
     ]
     for old, new in replacements:
         if old not in text:

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -105,5 +106,23 @@ def test_a_run_without_clock_edges_fails():
 
 
 def test_first_conversion_starts_on_a_clock_period():
-    assert extract.first_conversion_ns(40.0) == pytest.approx(1400.0)
-    assert extract.first_conversion_ns(120.0) == pytest.approx(1440.0)
+    assert extract.first_conversion_ns(40.0) == pytest.approx(600.0)
+    assert extract.first_conversion_ns(120.0) == pytest.approx(600.0)
+    assert extract.first_conversion_ns(70.0) == pytest.approx(630.0)
+
+
+def test_every_reader_starts_at_the_sources_tstart():
+    root = Path(__file__).resolve().parents[1]
+    sources = (root / "benches" / "include" / "sources.inc").read_text()
+    tstart = re.search(r"^\.param .*\btstart=([0-9.]+)u\b", sources, re.M)
+    assert tstart, "sources.inc sets no tstart in microseconds"
+    start_ns = float(tstart.group(1)) * 1e3
+    assert extract.START_NS == pytest.approx(start_ns)
+    config = (root / "signoff" / "eldra.toml").read_text()
+    starts = re.findall(r"--(?:ramp-)?start-ns (\S+)", config)
+    assert len(starts) == 3
+    assert all(float(value) == pytest.approx(start_ns) for value in starts)
+    converter = (root / "benches" / "converter.sp").read_text()
+    windows = re.findall(r"\bfrom=([0-9.]+)u to=", converter)
+    assert len(windows) == 3
+    assert all(float(value) * 1e3 == pytest.approx(start_ns) for value in windows)

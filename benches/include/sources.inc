@@ -17,6 +17,10 @@ VPH2 ph2s 0 pulse(0 {vdd} {period/2 + 0.5n} 0.2n 0.2n {phase} {period})
 RPH2 ph2s phi2 50
 
 * RESET
-* RST_N is held low for the first microsecond
-VRST rsts 0 pwl(0 0 1u 0 1.0002u {vdd})
+* RST_N is held low for 0.2 us, past the bias start-up (0.11 us at worst from a supply
+* ramp), which is shorter than the interface's 1 us and so the harder case. A bench judges
+* conversions from tstart on, ten periods of 40 ns after the release, once the CMFB has
+* settled.
+.param trelease=0.2u tstart=0.6u
+VRST rsts 0 pwl(0 0 {trelease} 0 {trelease + 0.2n} {vdd})
 RRST rsts rst_n 50
