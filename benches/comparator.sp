@@ -54,8 +54,8 @@ save v(clk) v(q) v(qb) v(rdy)
 * OFFSET SEARCH
 * Every trial starts from the operating point, so each one sees the same held state
 * and none carries the decision of the one before. Q above QB after the first
-* evaluation means the input lies above the threshold. A trial ends 1.7 ns after CLK
-* rises, twice the slowest decision at 1 mV (0.78 ns at ss_cold).
+* evaluation means the input lies above the threshold. A trial ends 2.7 ns after CLK
+* rises, twice the slowest decision at 1 mV of the drawn comparator (1.26 ns at ss_cold).
 set lo = -100e-3
 set hi = 100e-3
 repeat 10
@@ -64,7 +64,7 @@ repeat 10
   alterparam vd1 = $mid
   alterparam vd2 = $mid
   reset
-  tran 10p 3n
+  tran 10p 4n
   let last = length(v(q)) - 1
   let sign = v(q)[last] - v(qb)[last]
   if sign > 0

@@ -282,7 +282,37 @@ core each, not CPU time.
   operating point all failed, with the reference nodes at NaN, and a longer
   pseudo-transient (``optran``) failed the same way. The switched-capacitor nodes
   have no DC path while both phases are low. Both benches now power up from zero
-  (``uic``) with RST_N low for the first microsecond, which converged at ss_cold.
+  (``uic``), which converged at ss_cold.
+- **Power-up before the judged conversions.** Every transistor bench held RST_N low
+  for 1 us and judged conversions from 1.4 us on, which was half of each residue run
+  and more than half of the model bench's three stage runs. RST_N now rises at 0.2 us,
+  past the bias start-up (0.11 us at worst in ``startup``), and the benches judge from
+  0.6 us, ten periods after the release. At ss_cold (``signoff sim signoff/eldra.toml
+  residue --corner ss_cold --samples 0``, extracted core) the 34 residue errors of
+  both timings differ by at most 0.7 uV at a 1.0 ns non-overlap and 4.9 uV at 1.5 ns,
+  so the CMFB has settled by 0.6 us. A run took 2.4 to 2.5 minutes against 3.5 to 3.6
+  minutes, side by side on one machine. The interface still asks for 1 us of reset;
+  the benches test the shorter, harder case.
+- **Print step.** A coarser print step does not shorten the residue run: with
+  ``.tran 2n`` and ``.tran 5n`` the ss_cold run at 1.5 ns took 164 s and 170 s of CPU
+  against about 150 s with ``.tran 1n``, because the clock edges and the settling set
+  the time step, not the print step. The print step stays at 1 ns.
+- **Comparator bench.** The decision-time run covered three clock cycles, the first
+  only to set Q low, which the initial condition already does. It now flips Q up in
+  the first cycle and back in the second (44 ns in place of 84 ns). A run at tt took
+  9.6 s of CPU against 12.8 s, with the same offset (-0.684 mV). Search trials of
+  3 ns in place of 4 ns saved another 1.4 s and gave the same offsets on four ss_cold
+  samples, but were not kept: the drawn comparator decides in up to 1.26 ns at
+  ss_cold, which leaves too little room for a trial near the threshold. The decision time at tt reads 0.422 ns against 0.414 ns, because the
+  upward flip now starts from the operating point, not from a decision; the downward
+  flip is unchanged.
+- **Model bench.** The three stage runs of the model bench (long period, settling,
+  residue table) are independent and now run side by side, one ngspice thread each,
+  while the OTA, loop, switch and noise runs go on in the bench itself. Each run's
+  CPU time is read from its own process, so the time ratio is unchanged. At tt the
+  bench took 2.4 minutes of wall time (302 s of CPU) against about 6 minutes, with
+  the same figures. This matters most for the planted bias-mirror fault, which reruns
+  the bench at five corners on a share of the cores after every other check.
 
 Model and its extraction
 ------------------------
