@@ -14,21 +14,28 @@ $(COSIM): rtl/eldra_correction.sv benches/cosim/eldra_correction_cosim.sv
 	mkdir -p $(RTL_BUILD)
 	iverilog -g2012 -Wall -Wno-timescale -s eldra_correction_cosim -o $@ $^
 
-# The drawn MDAC core
+# The drawn MDAC core and comparator
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/gds/mdac_core.gds
+layout: build/gds/mdac_core.gds build/gds/comparator.gds
 
 build/gds/mdac_core.gds: layout/mdac_core.py layout/drawing.py model/netlist.py cells/mdac_core.spice cells/ota.spice cells/mdac_network.spice
 	klayout -zz -r layout/mdac_core.py
 
+build/gds/comparator.gds: layout/comparator.py layout/drawing.py model/netlist.py cells/comparator.spice
+	klayout -zz -r layout/comparator.py
+
 # Magic's flat netlist, then its fingers merged into one instance a device
-extract: build/extracted/mdac_core_merged.spice
+extract: build/extracted/mdac_core_merged.spice build/extracted/comparator_merged.spice
 
 build/extracted/mdac_core_merged.spice: build/gds/mdac_core.gds layout/merge_fingers.py model/netlist.py signoff/mdac_core.toml
 	signoff extract -D merged= signoff/mdac_core.toml mdac_core
 	python3 layout/merge_fingers.py build/extracted/mdac_core.spice -o $@
+
+build/extracted/comparator_merged.spice: build/gds/comparator.gds layout/merge_fingers.py model/netlist.py signoff/comparator.toml
+	signoff extract -D merged= signoff/comparator.toml comparator
+	python3 layout/merge_fingers.py build/extracted/comparator.spice -o $@
 
 test: deps
 	python3 -m pytest -q tests

@@ -57,14 +57,4 @@ XCLEARP2 RDY QB clear VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 XCLEARN1 clear outn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XCLEARP1
 XCLEARN2 clear Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XCLEARP1
 
-* WIRING
-XWTAIL tail VSS cparasitic c=1f
-XWDRAINP drainp VSS cparasitic c=1f
-XWDRAINN drainn VSS cparasitic c=1f
-XWOUTP outp VSS cparasitic c=1.5f
-XWOUTN outn VSS cparasitic c=1.5f
-XWQ Q VSS cparasitic c=2f
-XWQB QB VSS cparasitic c=2f
-XWRDY RDY VSS cparasitic c=2f
-XWCLK CLK VSS cparasitic c=3f
 .ends

@@ -210,7 +210,10 @@ def build_mos(canvas, name, device, parts, swap=False):
     return cell, kind, strips, gates, (drain, gate, source, bulk), finger, fingers_of
 
 
-def draw_mos(canvas, name, device, x, y, parts, swap=False):
+def draw_mos(canvas, name, device, x, y, parts, swap=False, long_pads=False, top_vias=False):
+    """long_pads lengthens the Metal1 under each drain and source via of a finger under
+    0.45 um, whose strip and pad alone fall short of the Metal1 area rule (M1.d). top_vias
+    puts those vias at the top of a strip of 0.6 um or more, which shortens the drops."""
     cell, kind, strips, gates, nets, finger, fingers_of = build_mos(canvas, name, device, parts, swap)
     drain, gate, source, bulk = nets
     local = cell.dbbox()
@@ -250,8 +253,10 @@ def draw_mos(canvas, name, device, x, y, parts, swap=False):
     else:
         for index, sx in enumerate(centres):
             net = source if index % 2 == 0 else drain
-            sy = snap(finger / 2 + dy)
+            sy = snap((finger - 0.25 if top_vias and finger >= 0.6 else finger / 2) + dy)
             canvas.via1(sx, sy)
+            if long_pads and finger < 0.45:
+                canvas.box(METAL1, sx - 0.105, sy - 0.225, sx + 0.105, sy + 0.225)
             terminals.append(Terminal(net, sx, sy, METAL2))
     box = pya.DBox(x, y, right - local.left + x, max(local.top, contact_y + 0.2) - local.bottom + y)
     active = [b.moved(dx, dy) for b in canvas.shapes_of(cell, ACTIV)]
