@@ -182,6 +182,34 @@ Layout of the MDAC core
   over most of the ramp (the four stages' offsets in the same direction). With the
   mirrored core the same corner gives 64 codes and 1 LSB.
 
+Drawn comparator
+----------------
+
+- **Metal1 area at the smallest devices.** The first DRC run of the drawn comparator
+  found 20 M1.d errors at the drain and source vias of the 0.3 um reset and clear
+  devices, where the strip and the via pad together stay under 0.09 um2. The drawing
+  routine now lengthens that pad on fingers under 0.45 um when asked, which only the
+  comparator does, so the extracted core is unchanged.
+- **Wiring on the latch nodes.** The first floor plan put the twisted pairs above the
+  clock and the single nets, with the first track 1.5 um above the devices. Its
+  extraction gave 34.3 fF of wiring on outp, 10.9 fF of it to outn, and the
+  ``comparator`` bench (nominal, extracted) decided in 0.70 ns at tt and 1.26 ns at
+  ss_cold, against 0.41 and 0.78 ns on the schematic with its wire-load estimates.
+  Most of it was in the Metal2 drops of each device's drain and gate, which run side
+  by side up to their tracks. The latch and drain nodes now take the tracks nearest
+  the devices, the vias sit at the top of the strips, and the first track is 0.8 um
+  above the devices. The extracted comparator then carries 20.7 fF on outp (4.2 fF to
+  outn) and 159 fF of wiring in all, and decides in 0.67 ns at tt and 1.20 ns at
+  ss_cold (same bench, nominal).
+- **Results of the drawn comparator.** Its offset sigma over 40 samples is 6.43 mV at
+  tt in the sign-off run of its own configuration, whose row is judged at tt alone.
+  Runs of the same samples at the other corners (``signoff sim``, extracted) gave
+  6.18 mV at ss_cold, 6.76 mV at ss_hot, 8.33 mV at ff_hot and 6.31 mV at ff_cold, and
+  a worst decision of 1.26 ns at ss_cold. Without mismatch the offset at tt moved from
+  -0.68 mV on the schematic to -2.25 mV extracted (``comparator`` bench, nominal), well
+  inside the redundancy. The ``residue`` bench at tt gives 1.47 mV with the extracted
+  comparator (nominal, extracted core and comparator).
+
 Converter run time
 ------------------
 
