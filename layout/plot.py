@@ -1,12 +1,11 @@
-# Writes doc/mdac_core_layout.png from build/gds/mdac_core.gds.
+# Writes doc/CELL_layout.png from build/gds/CELL.gds for each drawn cell.
 # Run from the project's root: klayout -zz -r layout/plot.py
 import os
 
 import pya
 
 ROOT = os.getcwd()
-SOURCE = os.path.join(ROOT, "build/gds/mdac_core.gds")
-TARGET = os.path.join(ROOT, "doc/mdac_core_layout.png")
+CELLS = {"mdac_core": (900, 1100), "comparator": (700, 700)}
 
 # LAYER COLOURS
 LAYERS = [
@@ -22,23 +21,30 @@ LAYERS = [
     ((126, 0), 0x000075, "TopMetal1"),
 ]
 
-view = pya.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.load_layout(SOURCE, False)
-view.clear_layers()
-for (layer, datatype), colour, name in LAYERS:
-    node = pya.LayerPropertiesNode()
-    node.source = "%d/%d@1" % (layer, datatype)
-    node.name = name
-    node.fill_color = colour
-    node.frame_color = colour
-    node.dither_pattern = 1
-    node.transparent = True
-    view.insert_layer(view.end_layers(), node)
-view.max_hier()
-view.zoom_fit()
-os.makedirs(os.path.dirname(TARGET), exist_ok=True)
-view.save_image(TARGET, 900, 1100)
-print("wrote %s" % TARGET)
+def plot(cell, width, height):
+    source = os.path.join(ROOT, "build/gds/%s.gds" % cell)
+    target = os.path.join(ROOT, "doc/%s_layout.png" % cell)
+    view = pya.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(source, False)
+    view.clear_layers()
+    for (layer, datatype), colour, name in LAYERS:
+        node = pya.LayerPropertiesNode()
+        node.source = "%d/%d@1" % (layer, datatype)
+        node.name = name
+        node.fill_color = colour
+        node.frame_color = colour
+        node.dither_pattern = 1
+        node.transparent = True
+        view.insert_layer(view.end_layers(), node)
+    view.max_hier()
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    view.save_image(target, width, height)
+    print("wrote %s" % target)
+
+
+for cell, (width, height) in CELLS.items():
+    plot(cell, width, height)
