@@ -210,6 +210,35 @@ Drawn comparator
   inside the redundancy. The ``residue`` bench at tt gives 1.47 mV with the extracted
   comparator (nominal, extracted core and comparator).
 
+Core floor plan, compacted
+--------------------------
+
+The core is now drawn in facing pairs of rows that share one channel, with the
+resistors laid along their rows, the NMOS ties joined on VSS rails and tracks sharing
+a level where they clear each other. It went from 85,492 to 37,024 um2 and from 1,364
+to 1,008 fF of wiring, and the phase margin of ``core_pm`` at ff_hot from 64.3 to
+67.3 deg (``signoff run signoff/mdac_core.toml`` on commit 04ce856 and on this floor
+plan, extracted layout).
+
+- **Wiring floor.** The area reached its aim and the wiring did not. Magic counts the
+  gate of every transistor and the body of every resistor as wiring, so the devices
+  alone, with every wire stripped from a copy of the GDS, extract at 480 fF, and VBN
+  keeps 133 fF to VSS under the fold sinks. A lone 100 um Metal3 wire extracts at
+  6.5 fF, and one in a bus of 1 um pitch at 6.0 fF (10.6 fF at 0.6 um), so the wiring
+  follows its length, and about 8 mm of wire outside VSS remains. Band order and row
+  order, both tried on the extraction, gave a few percent each.
+- **Summing node beside OUTP.** With the top-plate switches in the network row, the
+  drops of the flip and reset switches crossed the XP track and put 0.59 fF between XP
+  and OUTP, which adds to C2 alone. The residue error at ss_cold and 1.5 ns rose from
+  4.53 to 5.76 mV (``signoff sim signoff/eldra.toml residue --samples 0``, extracted
+  core). The switches now sit beside the capacitors, XP never leaves the channel of
+  the input pair, and the same run gives 4.13 mV.
+- **Corridor switches of facing rows.** Their drops met (M2.b), and the shorter half of
+  a row left its corridor switches 21 um from a tie (LU.b). The switches of the upper
+  row now stand further out, and the last tie of each half stands at the corridor's
+  edge. The network's PMOS split switches were later moved beside the other switches,
+  which narrowed the corridor from 31.6 to 24.4 um.
+
 Converter run time
 ------------------
 

@@ -101,6 +101,7 @@ class Canvas:
         self.top = self.layout.create_cell(top)
         self.layers = {}
         self.mirrored = False      # draws x as -x, for the right half of a row
+        self.flip_y = None         # draws y as 2 flip_y - y, for a row that faces down
 
     def layer(self, spec):
         if spec not in self.layers:
@@ -111,6 +112,8 @@ class Canvas:
         x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
         if self.mirrored:
             x0, x1 = -x0, -x1
+        if self.flip_y is not None:
+            y0, y1 = snap(2 * self.flip_y - y0), snap(2 * self.flip_y - y1)
         self.top.shapes(self.layer(spec)).insert(
             pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
@@ -120,6 +123,7 @@ class Canvas:
 
     def text(self, spec, name, x, y):
         x = -x if self.mirrored else x
+        y = y if self.flip_y is None else 2 * self.flip_y - y
         self.top.shapes(self.layer(spec)).insert(pya.DText(name, pya.DTrans(x, y)))
 
     def pcell(self, name, params):
@@ -139,11 +143,14 @@ class Canvas:
                 boxes[(box.left, box.bottom, box.right, box.top)] = box
         return sorted(boxes.values(), key=lambda b: (b.left, b.bottom))
 
-    def place(self, cell, x, y, mirror=False):
-        rotation = pya.DTrans.M0 if mirror else pya.DTrans.R0
+    def place(self, cell, x, y, mirror=False, rotation=None):
+        if rotation is None:
+            rotation = pya.DTrans.M0 if mirror else pya.DTrans.R0
         trans = pya.DTrans(rotation, snap(x), snap(y))
         if self.mirrored:
             trans = pya.DTrans(pya.DTrans.M90) * trans
+        if self.flip_y is not None:
+            trans = pya.DTrans(pya.DTrans.M0, pya.DVector(0, snap(2 * self.flip_y))) * trans
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
     # A terminal leaves on Metal2 (up) or on Metal4 (down to the channel below)
@@ -311,7 +318,9 @@ def resistor_cell(canvas, device):
     return canvas.pcell(device["model"], {"w": um(width), "l": um(leg), "b": str(bends)})
 
 
-def draw_resistor(canvas, name, device, x, y):
+def draw_resistor(canvas, name, device, x, y, along=False, pins_last=False):
+    if along:
+        return draw_resistor_along(canvas, name, device, x, y, pins_last)
     kind = device["model"]
     cell = resistor_cell(canvas, device)
     local = cell.dbbox()
@@ -329,6 +338,40 @@ def draw_resistor(canvas, name, device, x, y):
         terminals.append(Terminal(net, px, py, METAL2))
     box = pya.DBox(x, y, x + local.width(), y + local.height())
     return Placed(name, kind, box, terminals)
+
+
+def draw_resistor_along(canvas, name, device, x, y, pins_last=False):
+    """A resistor laid along the row, its pins at the first end (the last, if pins_last)
+    and, if straight, its first pin there too and its second at the other end, all
+    leaving upwards. Both pins of a folded one sit one above the other, so the lower one
+    steps out on Metal1 to clear the drop of the upper one."""
+    cell = resistor_cell(canvas, device)
+    local = cell.dbbox()
+    pins = canvas.shapes_of(cell, (8, 2))
+    folded = abs(pins[0].center().y - pins[1].center().y) < 1.0
+    step = 0.7 if folded else 0.0
+    lead = step + 0.2 if folded else 0.0
+
+    # A quarter turn clockwise brings the pins to the first end, anticlockwise to the last
+    rotation = pya.DTrans.R90 if pins_last else pya.DTrans.R270
+    turned = local.transformed(pya.DTrans(rotation))
+    dx = snap(x + (0.0 if pins_last else lead) - turned.left)
+    dy = snap(y - turned.bottom)
+    canvas.place(cell, dx, dy, rotation=rotation)
+    spots = sorted((pin.transformed(pya.DTrans(rotation)).center() for pin in pins),
+                   key=lambda spot: (round(spot.y, 3), -spot.x if pins_last else spot.x))
+    terminals = []
+    for index, (spot, net) in enumerate(zip(spots, device["nets"][:2])):
+        px, py = snap(spot.x + dx), snap(spot.y + dy)
+        if folded and index == 0:
+            outward = step if pins_last else -step
+            low, high = sorted((px, px + outward))
+            canvas.box(METAL1, low - 0.15, py - 0.15, high + 0.15, py + 0.15)
+            px = snap(px + outward)
+        canvas.via1(px, py)
+        terminals.append(Terminal(net, px, py, METAL2))
+    box = pya.DBox(x, y, x + lead + turned.width(), y + turned.height())
+    return Placed(name, device["model"], box, terminals)
 
 
 def draw_capacitor(canvas, name, device, x, y):
