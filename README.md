@@ -27,11 +27,14 @@ Two choices differ from a textbook pipelined ADC, both because of the 1.2 V supp
   first-stage outputs are shorted in every sampling phase, so that each amplification
   starts without the previous residue on the Miller capacitors.
 
-The MDAC core of a stage (OTA, common-mode feedback, switches and capacitors) is
-drawn in KLayout with the kit's PCells, mirrored about its axis, and every converter
-bench simulates its extracted netlist.
+The MDAC core of a stage (OTA, common-mode feedback, switches and capacitors) and the
+StrongARM comparator are drawn in KLayout with the kit's PCells, each mirrored about
+its axis, and every converter, residue and model run simulates their extracted
+netlists: four cores and eleven comparators in the whole converter.
 
-![MDAC core layout](doc/mdac_core_layout.png)
+| MDAC core | Comparator |
+|---|---|
+| ![MDAC core layout](doc/mdac_core_layout.png) | ![Comparator layout](doc/comparator_layout.png) |
 
 ## Interface
 
@@ -130,23 +133,23 @@ means signed off. SIGNOFF OPEN means that everything that failed is listed, with
 reason, in `signoff/pending`. The make targets install the Python packages they
 import (numpy, pytest) when they are missing.
 
-Run the whole converter at the typical corner (about 20 minutes on one core):
+Run the whole converter at the typical corner (about 17 minutes on one core):
 
     make converter
 
-Run the model at the typical corner, with its parameters extracted there (about 7
-minutes on one core):
+Run the model at the typical corner, with its parameters extracted there (about 3
+minutes, its three transistor runs side by side on three cores):
 
     make model
 
-Run the tests, then both sign-off configurations side by side, then print the open
-items and both verdicts:
+Run the tests, then the three sign-off configurations side by side, then print the
+open items and the verdicts:
 
     make check
 
 `.ci/run` installs what these need on a fresh machine and runs `make check`. Other
-targets: `make layout` draws the MDAC core into `build/gds/mdac_core.gds`, `make
-extract` extracts it and merges its fingers, `make flow` takes the correction logic
+targets: `make layout` draws the MDAC core and the comparator into `build/gds/`,
+`make extract` extracts both and merges their fingers, `make flow` takes the correction logic
 through the OpenROAD flow into `build/flow`, `make plots` remakes the datasheet's
 plots from a model run at tt (it installs matplotlib when missing), and `make
 crossings` runs each block's shortest bench at the process and passive crossings
@@ -157,12 +160,12 @@ crossings` runs each block's shortest bench at the process and passive crossings
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a block: `ota`, `mdac_network`, `comparator`, `stage_logic`, `clockgen`, `bias`, `refladder`, and the levels above them |
-| `layout/` | the KLayout script of the MDAC core, the finger merge of its extraction, and its plot |
+| `layout/` | the KLayout scripts of the MDAC core and the comparator on shared drawing routines, the finger merge of their extractions, and their plots |
 | `benches/` | ngspice testbenches, their post-processing scripts, the command benches of the model, noise estimate, logic and flow, and the co-simulation harness |
 | `model/` | the real-number SystemVerilog model of the stage and converter, its testbenches, the parameter extraction, the noise estimator and the FFT and code-density measures |
 | `rtl/` | the correction logic |
 | `flow/` | the OpenROAD flow script, configuration and constraints of the correction logic |
-| `signoff/` | the two sign-off configurations, the locked limits and the open items |
+| `signoff/` | the sign-off configurations of the converter, the drawn core and the drawn comparator, the locked limits and the open items |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `tests/` | pytest tests of the measurement code, the finger merge and the co-simulation, and planted faults |
 | `doc/` | the datasheet and its plots (written by `doc/plots.py` and `layout/plot.py`), design notes, the design review table and the crossing runs |
