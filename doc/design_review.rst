@@ -171,10 +171,12 @@ and R13.
      - CI time is set by the converter bench, and a fifth corner, the drawn
        core and its configuration add to it.
      - serious
-     - Both configurations run side by side; KLU in the transient decks; the
-       co-simulation's cost removed (R22). CI is timed on a clean clone at the
-       end of every change.
-     - The measured CI time (56 minutes) and the bench-time table in the
+     - Every configuration runs side by side; KLU in the transient decks; the
+       co-simulation's cost removed (R22). The benches release RST_N at 0.2 us
+       and judge from 0.6 us, after the ss_cold residues were shown equal
+       within 5 uV to those judged from 1.4 us. CI is timed on a clean clone at
+       the end of every change.
+     - The measured CI time (@CI_MIN@ minutes) and the bench-time table in the
        design notes.
    * - R16
      - The ten-sample residue row missed at 11.2 mV, 4.4 mV of which was
@@ -187,25 +189,27 @@ and R13.
      - A fault on a converter row cannot finish inside CI.
      - blocking
      - No fault aims at a converter row. The bias start-up fault stays on
-       ``startup``, the layout fault is caught by LVS, the bias-mirror fault
-       aims at ``sndr`` on the model bench, and the logic fault at the logic
-       bench.
-     - The faults check of both configurations and the measured CI time.
+       ``startup``, the two layout faults (core and comparator) are caught by
+       LVS, the bias-mirror fault aims at ``sndr`` on the model bench, and the
+       logic fault at the logic bench.
+     - The faults check of every configuration and the measured CI time.
    * - R18
      - Magic extracts one device a finger, which would make the converter 1.74
        times as many instances.
      - blocking
      - ``layout/merge_fingers.py`` merges parallel fingers of equal length
-       into one instance with summed widths and junction areas, and the core's
-       ``extracted`` key points at that netlist.
+       into one instance with summed widths and junction areas, and the
+       ``extracted`` keys of the drawn core and comparator point at those
+       netlists.
      - ``tests/test_merge_fingers.py``; the timed extracted converter run.
    * - R19
      - The other benches must fit on the cores that the converter runs leave.
      - serious
-     - KLU in the transient decks and the merged extraction. The model bench's
-       three transistor runs (a long-period run, a 40 ns run and the residue
-       table) take 6 to 7 minutes of one core a corner in the CI run. The
-       bench-time table in the design notes is read from ``report.json``.
+     - KLU in the transient decks, the merged extraction and the shorter reset
+       (R15). The model bench's three transistor runs (a long-period run, a
+       40 ns run and the residue table) run side by side, so a corner takes
+       @MODEL_MIN@ minutes in the CI run. The bench-time table in the design notes
+       is read from the run folders and ``report.json``.
      - The bench-time table.
    * - R20
      - Input offset storage needs the OTA inputs at VCMO, which leaves the

@@ -1,11 +1,9 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
 from drawing import (METAL2, METAL3, METAL3_TEXT, METAL4, NWELL, ROOT, WIRE, Canvas,  # noqa: E402
-                     LayoutError, draw_mos, draw_tap, read_subcircuits, snap)
+                     LayoutError, draw_mos, draw_tap, read_subcircuits, reflect, snap)
 
 OUTPUT = os.path.join(ROOT, "build/gds/comparator.gds")
 
@@ -72,16 +70,6 @@ def halves(names):
     """Both halves of a row, each from the axis outwards."""
     split = names.index("|")
     return names[:split][::-1], names[split + 1:]
-
-
-def reflect(item):
-    box = item.box
-    item.box = pya.DBox(-box.right, box.bottom, -box.left, box.top)
-    for terminal in item.terminals:
-        terminal.x = -terminal.x
-    if item.active:
-        item.active = [pya.DBox(-b.right, b.bottom, -b.left, b.top) for b in item.active]
-    return item
 
 
 # ROWS

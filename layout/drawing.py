@@ -184,6 +184,17 @@ class Placed:
         self.active = active
 
 
+def reflect(item):
+    """The placed item mirrored about the axis x = 0."""
+    box = item.box
+    item.box = pya.DBox(-box.right, box.bottom, -box.left, box.top)
+    for terminal in item.terminals:
+        terminal.x = -terminal.x
+    if item.active:
+        item.active = [pya.DBox(-b.right, b.bottom, -b.left, b.top) for b in item.active]
+    return item
+
+
 # DEVICE BUILDERS
 def build_mos(canvas, name, device, parts, swap=False):
     """A MOS PCell of one parts-th of the device, with its strips and gates read back."""

@@ -6,7 +6,7 @@ import pya
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
 from drawing import (METAL1, METAL2, METAL3, METAL3_TEXT, METAL4, METAL5, NWELL, ROOT,  # noqa: E402
                      VIA, VIA4, WIRE, Canvas, LayoutError, draw_capacitor, draw_inverter, draw_mos,
-                     draw_resistor, draw_tap, flatten, microns, read_subcircuits, snap)
+                     draw_resistor, draw_tap, flatten, microns, read_subcircuits, reflect, snap)
 
 OUTPUT = os.path.join(ROOT, "build/gds/mdac_core.gds")
 
@@ -144,16 +144,6 @@ def groups(names):
 
 def halves(names):
     return [outer + inner for outer, inner in groups(names)]
-
-
-def reflect(item):
-    box = item.box
-    item.box = pya.DBox(-box.right, box.bottom, -box.left, box.top)
-    for terminal in item.terminals:
-        terminal.x = -terminal.x
-    if item.active:
-        item.active = [pya.DBox(-b.right, b.bottom, -b.left, b.top) for b in item.active]
-    return item
 
 
 def turn(item, axis):
