@@ -122,10 +122,10 @@ Results
 -------
 
 Every figure below is from the sign-off run of the clean-clone CI run of commit
-ff362c0, at the five locked corners: tt (1.2 V, 27 C); ss_cold (1.08 V, -20 C) and
+d50e01c, at the five locked corners: tt (1.2 V, 27 C); ss_cold (1.08 V, -20 C) and
 ss_hot (1.08 V, 85 C) with wcs passives; ff_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C) with bcs passives. The
 source column says whether a figure comes from transistors with the extracted MDAC
-core (the rest schematic), from the schematic alone, from the real-number model, or
+core and comparators (the rest schematic), from the schematic alone, from the real-number model, or
 from an estimate.
 
 .. list-table::
@@ -146,7 +146,7 @@ from an estimate.
      - 1
      - 1
      - 1
-     - extracted core
+     - extracted core and comparators
    * - Distinct codes on the ramp
      - at least 64
      - 64
@@ -154,111 +154,112 @@ from an estimate.
      - 64
      - 64
      - 64
-     - extracted core
+     - extracted core and comparators
    * - Power on VDD, reference excluded (mW)
      - at most 3.6 at tt
-     - 3.29
-     - 2.04
-     - 2.48
+     - 3.31
+     - 2.06
+     - 2.49
      - 3.39
-     - 4.40
-     - extracted core
+     - 4.43
+     - extracted core and comparators
    * - Stage-1 residue error, 1.5 ns non-overlap (mV)
      - at most 10
-     - 1.41
-     - 4.53
-     - 1.82
-     - 2.40
-     - 1.77
-     - extracted core
+     - 0.84
+     - 4.23
+     - 0.93
+     - 0.96
+     - 0.71
+     - extracted core and comparators
    * - OTA loop gain at DC (dB)
      - at least 50
-     - 58.9
+     - 59.0
      - 60.6
-     - 57.3
+     - 57.4
      - 54.7
-     - 59.3
-     - extracted core
+     - 59.4
+     - extracted core and comparators
    * - OTA loop phase margin (deg)
      - at least 60
-     - 74.5
-     - 78.6
-     - 71.2
-     - 64.3
-     - 75.3
-     - extracted core
+     - 77.6
+     - 81.0
+     - 74.0
+     - 67.3
+     - 78.8
+     - extracted core and comparators
    * - Comparator offset sigma, 40 samples (mV)
      - at most 20
-     - 6.79
-     - 6.34
-     - 7.12
-     - 9.05
-     - 6.71
-     - schematic
+     - 5.76
+     - 5.33
+     - 6.25
+     - 8.36
+     - 5.66
+     - extracted comparator
    * - SNDR, 12.384 MHz at -0.5 dBFS (dB)
      - at least 34.5
-     - 37.18
-     - 36.87
      - 37.19
-     - 37.20
-     - 37.19
+     - 36.77
+     - 37.11
+     - 37.15
+     - 37.14
      - model
    * - SFDR, same record (dB)
      - at least 45 (stretch)
-     - 51.8
-     - 51.6
-     - 52.2
-     - 52.2
-     - 51.8
+     - 52.1
+     - 50.6
+     - 51.7
+     - 51.9
+     - 51.9
      - model
    * - DNL, code density (LSB)
      - 
-     - 0.11
-     - 0.16
-     - 0.12
+     - 0.09
+     - 0.19
+     - 0.17
      - 0.13
-     - 0.11
+     - 0.12
      - model
    * - INL, code density (LSB)
      - 
      - 0.11
-     - 0.15
-     - 0.11
-     - 0.20
+     - 0.16
+     - 0.16
+     - 0.19
      - 0.11
      - model
    * - Model against transistors, stage-1 residue (mV)
      - at most 3
-     - 1.30
-     - 2.44
-     - 1.27
-     - 1.47
-     - 1.40
+     - 1.03
+     - 1.76
+     - 0.79
+     - 0.57
+     - 0.98
      - model and extracted core
    * - Input-referred noise (uV rms)
      - at most 1000
-     - 418
-     - 363
-     - 404
-     - 459
-     - 432
+     - 415
+     - 359
+     - 401
+     - 455
+     - 429
      - estimate from .noise
 
 A 6-bit quantiser alone gives 37.4 dB at -0.5 dBFS by the textbook formula and
 37.18 dB on this 4096-point coherent record, which the model with ideal stages
-reproduces. The model therefore loses at most 0.31 dB (ss_cold) to stage errors,
-tracking, comparator offsets and noise, and SNDR has 2.4 dB of margin.
+reproduces. The model therefore loses at most 0.41 dB (ss_cold) to stage errors,
+tracking, comparator offsets and noise, and SNDR has 2.3 dB of margin.
 
 The noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the noise bench takes ``.noise`` densities of the sampling
 switches and of both OTA stages, each phase in its own network, and solves a
-state-space model of each phase for the charge held at its end. At tt the stage-1
+state-space model of each phase for the charge held at its end. In the CI run of
+commit ff362c0, with the earlier floor plan of the core, at tt the stage-1
 sampling phase gives 181 uV, above its kT/C of 143 uV because of the top plate's
 parasitic capacitance, the stage-1 amplification 321 uV (the OTA's first stage
 295 uV of it), stage 2 referred to the input 172 uV, and stages 3 and 4 96 uV. The
 same code returns kT/C within 1.4% on a single switched RC.
 
-The power at tt is 3.29 mW on VDD. One MDAC core draws 635 uA in the loop bench, so
+The power at tt is 3.31 mW on VDD. One MDAC core draws 635 uA in the loop bench, so
 the four OTAs take about 3.0 mW, and the comparators, stage logic, clock generator and
 bias the rest. The correction
 logic on VDDD is 102 cells with 21 registers and is not simulated for power.
@@ -277,8 +278,13 @@ Stage-1 residue at tt, transistors with the extracted core and the model, on the
 
 .. image:: mdac_core_layout.png
 
-The drawn MDAC core (OTA, common-mode feedback, switches and capacitors), 85,492 um2,
-mirrored about its vertical axis.
+The drawn MDAC core (OTA, common-mode feedback, switches and capacitors), 37,024 um2
+with 1,008 fF of extracted wiring, mirrored about its vertical axis.
+
+.. image:: comparator_layout.png
+
+The drawn StrongARM comparator, 2,104 um2 with 159 fF of extracted wiring, its input
+quad on one centroid and its latch pairs interdigitated about the same axis.
 
 The model
 ---------
@@ -295,12 +301,12 @@ seeded samples of the noise estimate. Every parameter comes from simulations of 
 extracted core at the corner being judged: a DC sweep and the loop bench for the OTA,
 a switch sweep, a long-period run of stage 1 for the delays, slew rate and injection
 terms, and a 40 ns run on inputs of its own for the start state and the tail. The
-residue table itself is run only to compare. The 4096-point record takes 1.4 to 1.5 s
-of CPU in Icarus, 5,800 to 6,800 times less than the transistor stage would take
-(scaled from the residue table's run by conversions).
+residue table itself is run only to compare. The 4096-point record takes 1.45 to
+1.58 s of CPU in Icarus, 8,000 to 9,700 times less than the transistor stage would
+take (scaled from the residue table's run by conversions).
 
 Comparator offsets in the model are drawn at the specification's 20 mV sigma, more
-than twice the comparator bench's worst measured sigma (9.05 mV at ff_hot), because
+than twice the comparator bench's worst measured sigma (8.36 mV at ff_hot), because
 the model bench cannot rerun the comparator's 40 mismatch samples. C1/C2 mismatch
 is drawn from the kit's cap_cmim area mismatch. Clock jitter is not modelled.
 
@@ -319,13 +325,15 @@ violation, with 13.83 ns of setup slack (slow corner) and 0.12 ns of hold slack
 Known limits
 ------------
 
-- The 40 MS/s residue, a stretch row, is not met: 49.2 mV at ss_cold against 10 mV.
+- The 40 MS/s residue, a stretch row, is not met: 46.0 mV at ss_cold against 10 mV.
   The 25 MS/s bias leaves 2.2 time constants of settling at 40 MS/s.
 - The model's agreement with the transistors is closest to its limit at ss_cold
-  (2.44 of 3 mV). The transistor residues scatter by about 2 mV with the history of
+  (1.76 of 3 mV). The transistor residues scatter by about 2 mV with the history of
   the inputs, which no linear start state or tail term in the model follows.
-- A few design targets of the plan, none of them a row, are missed: the comparator
-  decides in 0.79 ns at ss_cold against 0.5 ns, and the OTA's open-loop gain at
-  ff_hot is 67.4 dB against 68 dB.
-- The comparators, stage logic, clock generator, bias and ladder are simulated from
-  their schematics with estimated wire loads; only the MDAC core is drawn.
+- A few design targets of the plan, none of them a row, are missed: the drawn
+  comparator decides in 1.25 ns at ss_cold against 0.5 ns, most of it from the
+  wiring of its latch nodes, and the OTA's open-loop gain at ff_hot is 67.4 dB
+  against 68 dB.
+- The stage logic, clock generator, bias and ladder are simulated from their
+  schematics with estimated wire loads; only the MDAC core and the comparator are
+  drawn.

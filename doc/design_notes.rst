@@ -261,48 +261,84 @@ Converter run time
 Bench times
 -----------
 
-Read from the clean-clone CI run of commit ff362c0 (56 minutes in all on 8 cores,
-both configurations side by side). The check times come from each configuration's
-``report.json``; the runs and their minutes come from the start and end times of the
-run folders under ``build/signoff/eldra/spec``, so they are wall-clock minutes of one
-core each, not CPU time.
+Read from two clean-clone CI runs on 8 cores with every configuration side by side:
+commit ff362c0 (before) and commit d50e01c (after the shorter reset, the shorter
+comparator bench, the model bench's side-by-side runs, the drawn comparator and the
+compacted core). The check times come from each configuration's ``report.json``; the
+runs and their minutes come from the start and end times of the run folders under
+``build/signoff/NAME/spec``, so they are wall-clock minutes of one run each, not CPU
+time, and a model run's minutes cover its three transistor runs at once.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench or check
      - Runs
-     - Minutes, all runs
-     - Longest run (min)
+     - Minutes, all runs, before
+     - Longest run, before
+     - Runs, after
+     - Minutes, all runs, after
+     - Longest run, after
    * - ``converter``
      - 5
      - 109.2
      - 23.1
+     - 5
+     - 91.5
+     - 19.4
    * - ``residue`` (two non-overlaps at five corners, ten mismatch samples)
      - 20
      - 75.6
      - 4.8
+     - 20
+     - 55.7
+     - 3.8
    * - ``residue40``
      - 5
      - 19.0
      - 4.0
-   * - ``model`` (three transistor runs, the noise estimate and the model a corner)
+     - 5
+     - 14.8
+     - 3.2
+   * - ``model`` (three transistor runs, side by side after, the noise estimate and the model a corner)
      - 5
      - 32.2
      - 6.8
-   * - ``comparator`` (40 samples at five corners)
+     - 5
+     - 22.5
+     - 4.7
+   * - ``comparator`` of ``signoff/eldra.toml`` (40 samples at five corners)
      - 200
      - 37.2
      - 0.2
+     - 200
+     - 29.7
+     - 0.3
+   * - ``comparator`` of ``signoff/comparator.toml`` (40 samples at tt)
+     - 
+     - 
+     - 
+     - 40
+     - 16.4
+     - 0.8
    * - ``noise``
      - 5
      - 1.8
      - 0.4
+     - 5
+     - 5.5
+     - 1.2
    * - ``flow``
      - 1
      - 0.8
      - 0.8
+     - 1
+     - 1.7
+     - 1.7
    * - ``ota_loop``, ``startup``, ``noise_check``, ``logic``
+     - 12
+     - 0.7
+     - 0.1
      - 12
      - 0.7
      - 0.1
@@ -310,15 +346,37 @@ core each, not CPU time.
      - 
      - 36.7
      - 
-   * - faults of ``signoff/eldra.toml`` (report.json), the bias-mirror fault
-       rerunning ``model`` at five corners
+     - 
+     - 28.8
+     - 
+   * - faults of ``signoff/eldra.toml`` (report.json), the bias-mirror fault rerunning ``model`` at five corners
      - 
      - 19.1
      - 
-   * - every check of ``signoff/mdac_core.toml`` (report.json)
      - 
-     - 0.7
+     - 6.7
      - 
+   * - every check of ``signoff/mdac_core.toml`` / ``signoff/comparator.toml`` (report.json)
+     - 
+     - 0.7 / none
+     - 
+     - 
+     - 1.1 / 2.7
+     - 
+   * - whole CI run, clean clone
+     - 
+     - 56
+     - 
+     - 
+     - 36
+     - 
+
+- **What set the time.** The converter and residue runs started first and ended
+  after 19 minutes; the comparator samples and the model runs started only then, so
+  the spec check waited on them. The faults check took 6.7 minutes against 19.1,
+  most of it the bias-mirror fault's five model runs. The noise and flow runs took
+  longer than before, because they ran beside the model bench's three ngspice runs a
+  corner.
 
 - **Co-simulation cost.** With any XSPICE device in the circuit, ngspice lowers the
   transient truncation tolerance ``trtol`` from 7 to 1 for the whole circuit, and an

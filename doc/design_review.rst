@@ -62,7 +62,8 @@ bench or run that now covers it.
        is read at the fall of the next stage's early phase, in the model and in
        the transistor benches.
      - ``model_agreement`` at every corner, on the 34 inputs of the residue
-       table (+-0.5 V and both sides of +-125 mV included): 1.27 to 2.44 mV.
+       table (+-0.5 V and both sides of +-125 mV included): 0.57 to 1.76 mV
+       in the CI run of d50e01c.
    * - R6
      - The SNDR allowance was worked at full scale and the jitter term was
        wrong by a factor of four.
@@ -88,10 +89,10 @@ bench or run that now covers it.
      - The plan had the converter start from the operating point and finish
        within 30 minutes. The operating point fails at ss_cold, so the bench
        powers up from zero. With the co-simulation's tolerance restored and KLU
-       (R22) a run takes 19 to 22 minutes beside the other benches, and the
-       bench limit is 45 minutes. The planted faults aim at short benches.
-     - The bench-time table in the design notes; the clean-clone CI run took
-       56 minutes in all with the model bench and its fault.
+       (R22) and the shorter reset (R15) a run takes at most 19.4 minutes
+       beside the other benches, and the bench limit is 45 minutes. The planted faults aim at short benches.
+     - The bench-time table in the design notes; the clean-clone CI run of
+       d50e01c took 36 minutes in all with the model bench and its fault.
    * - R9
      - At 40 MS/s the amplification window leaves 2.2 time constants.
      - minor
@@ -163,7 +164,8 @@ and R13.
      - serious
      - The tail was the memory of R12 and slewing from the previous state. With
        the first-stage clear the 1.5 ns end costs about 0.9 mV at ss_cold
-       with the extracted core (4.53 against 3.68 mV).
+       with the extracted core (4.23 against 3.26 mV in the CI run of
+       d50e01c).
        A larger Miller capacitor (0.39 pF) made the tail slew-limited again and
        was not taken.
      - ``residue`` at 1.5 ns.
@@ -176,7 +178,7 @@ and R13.
        and judge from 0.6 us, after the ss_cold residues were shown equal
        within 5 uV to those judged from 1.4 us. CI is timed on a clean clone at
        the end of every change.
-     - The measured CI time (@CI_MIN@ minutes) and the bench-time table in the
+     - The measured CI time (36 minutes, against 56 before) and the bench-time table in the
        design notes.
    * - R16
      - The ten-sample residue row missed at 11.2 mV, 4.4 mV of which was
@@ -207,8 +209,8 @@ and R13.
      - serious
      - KLU in the transient decks, the merged extraction and the shorter reset
        (R15). The model bench's three transistor runs (a long-period run, a
-       40 ns run and the residue table) run side by side, so a corner takes
-       @MODEL_MIN@ minutes in the CI run. The bench-time table in the design notes
+       40 ns run and the residue table) run side by side, so a corner takes at most
+       4.7 minutes of wall time in the CI run. The bench-time table in the design notes
        is read from the run folders and ``report.json``.
      - The bench-time table.
    * - R20

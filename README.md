@@ -51,78 +51,85 @@ netlists: four cores and eleven comparators in the whole converter.
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
-commit ff362c0, with an empty HOME, at the five locked corners (tt; ss_cold and
+commit d50e01c, with an empty HOME, at the five locked corners (tt; ss_cold and
 ss_hot at 1.08 V with wcs passives; ff_hot at 1.08 V and 85 C and ff_cold at 1.32 V
 and -20 C, both with bcs passives). Every transistor bench simulates the extracted
-MDAC core (OTA, CMFB, switches and capacitors, capacitance extracted, fingers merged)
-and the schematics of the comparators, stage logic, clock generator, bias and ladder.
-The model takes its parameters from runs of the same netlists at the corner it is
-judged at, and the noise figures are estimates from `.noise`. Mismatch rows use
-fixed seeds. That CI run took 56 minutes on 8 cores and ended SIGNOFF PASS for both
-`signoff/eldra.toml` (all 21 rows, the stretch row residue40 printed as unmet) and
-`signoff/mdac_core.toml`.
+MDAC core and the extracted comparators (capacitance extracted, fingers merged) and
+the schematics of the stage logic, clock generator, bias and ladder. The benches
+release RST_N at 0.2 us, shorter than the interface's 1 us, and judge conversions
+from 0.6 us on. The model takes its parameters from runs of the same netlists at the
+corner it is judged at, and the noise figures are estimates from `.noise`. Mismatch
+rows use fixed seeds. That CI run took 36 minutes on 8 cores and ended SIGNOFF PASS
+for `signoff/eldra.toml` (all 21 rows, the stretch row residue40 printed as unmet),
+`signoff/mdac_core.toml` and `signoff/comparator.toml`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
 | Whole converter at tt, worst error on the 128-conversion ramp | at most 1 LSB | 1 | | | | | met |
 | Whole converter, distinct codes on the ramp | at least 64 | 64 | 64 | 64 | 64 | 64 | met |
 | Whole converter, worst error on the ramp (LSB) | at most 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Power at tt, VDD only (mW) | at most 3.6 | 3.29 | | | | | met |
-| Stage-1 residue error at 1.0 ns non-overlap (mV) | at most 10 | 1.45 | 3.68 | 1.79 | 2.38 | 1.80 | met |
-| Stage-1 residue error at 1.5 ns non-overlap (mV) | at most 10 | 1.41 | 4.53 | 1.82 | 2.40 | 1.77 | met |
-| Stage-1 residue error, ten mismatch samples at 1.5 ns (mV) | at most 10 | 5.46 | | | | | met |
-| Stage-1 residue error at 40 MS/s, stretch (mV) | at most 10 | 14.3 | 49.2 | 13.9 | 4.78 | 9.15 | not met |
-| OTA loop gain at DC (dB) | at least 50 | 58.9 | 60.6 | 57.3 | 54.7 | 59.3 | met |
-| OTA loop phase margin (deg) | at least 60 | 74.5 | 78.6 | 71.2 | 64.3 | 75.3 | met |
-| CMFB loop phase margin (deg) | at least 45 | 65.8 | 53.1 | 67.8 | 66.5 | 57.6 | met |
-| Drawn core, OTA loop phase margin (deg) | at least 60 | 74.5 | 78.6 | 71.2 | 64.3 | 75.3 | met |
+| Power at tt, VDD only (mW) | at most 3.6 | 3.31 | | | | | met |
+| Stage-1 residue error at 1.0 ns non-overlap (mV) | at most 10 | 0.64 | 3.26 | 0.69 | 0.94 | 0.65 | met |
+| Stage-1 residue error at 1.5 ns non-overlap (mV) | at most 10 | 0.84 | 4.23 | 0.93 | 0.96 | 0.71 | met |
+| Stage-1 residue error, ten mismatch samples at 1.5 ns (mV) | at most 10 | 5.60 | | | | | met |
+| Stage-1 residue error at 40 MS/s, stretch (mV) | at most 10 | 13.8 | 46.0 | 17.3 | 2.71 | 8.08 | not met |
+| OTA loop gain at DC (dB) | at least 50 | 59.0 | 60.6 | 57.4 | 54.7 | 59.4 | met |
+| OTA loop phase margin (deg) | at least 60 | 77.6 | 81.0 | 74.0 | 67.3 | 78.8 | met |
+| CMFB loop phase margin (deg) | at least 45 | 90.6 | 80.9 | 87.7 | 86.2 | 88.3 | met |
+| Drawn core, OTA loop phase margin (deg) | at least 60 | 77.6 | 81.0 | 74.0 | 67.3 | 78.8 | met |
 | Bias settling after the supply ramp (us) | at most 2 | 0.059 | 0.107 | 0.111 | 0.039 | 0.023 | met |
-| Comparator offset, 40 samples, sigma (mV, schematic) | at most 20 | 6.79 | 6.34 | 7.12 | 9.05 | 6.71 | met |
-| SNDR at 12.384 MHz, -0.5 dBFS (dB, model) | at least 34.5 | 37.18 | 36.87 | 37.19 | 37.20 | 37.19 | met |
-| SFDR, same record, stretch (dB, model) | at least 45 | 51.8 | 51.6 | 52.2 | 52.2 | 51.8 | met |
-| Model against transistors, stage-1 residue (mV) | at most 3 | 1.30 | 2.44 | 1.27 | 1.47 | 1.40 | met |
-| Input-referred noise (uV rms, estimate from .noise) | at most 1000 | 418 | 363 | 404 | 459 | 432 | met |
+| Comparator offset, 40 samples, sigma (mV, extracted) | at most 20 | 5.76 | 5.33 | 6.25 | 8.36 | 5.66 | met |
+| Drawn comparator alone, 40 samples, sigma (mV, extracted) | at most 20 | 6.43 | | | | | met |
+| SNDR at 12.384 MHz, -0.5 dBFS (dB, model) | at least 34.5 | 37.19 | 36.77 | 37.11 | 37.15 | 37.14 | met |
+| SFDR, same record, stretch (dB, model) | at least 45 | 52.1 | 50.6 | 51.7 | 51.9 | 51.9 | met |
+| Model against transistors, stage-1 residue (mV) | at most 3 | 1.03 | 1.76 | 0.79 | 0.57 | 0.98 | met |
+| Input-referred noise (uV rms, estimate from .noise) | at most 1000 | 415 | 359 | 401 | 455 | 429 | met |
 | Noise estimator on a switched RC, error from kT/C (%) | at most 5 | 1.36 | | | | | met |
 | Correction logic bench, codes in error / codes checked | 0 / at least 1000 | 0 / 1487 | | | | | met |
 | Correction logic reset test, unknown output bits | 0 | 0 | | | | | met |
 | Correction logic flow: route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 13.83, 0.12 | | | | | met |
 
+The drawn comparator's own row is judged at tt alone, as its locked limits give it.
+The two comparator offset rows draw their samples with different seeds.
+
 Figures that carry no row, from the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Converter power on VDD (mW) | 3.29 | 2.04 | 2.48 | 3.39 | 4.40 |
-| OTA loop unity-gain frequency (MHz) | 82.4 | 60.7 | 63.9 | 86.9 | 103.6 |
-| Feedback factor at 10 MHz | 0.316 | 0.335 | 0.330 | 0.297 | 0.298 |
+| Converter power on VDD (mW) | 3.31 | 2.06 | 2.49 | 3.39 | 4.43 |
+| OTA loop unity-gain frequency (MHz) | 82.9 | 60.6 | 64.5 | 88.6 | 103.9 |
+| Feedback factor at 10 MHz | 0.319 | 0.338 | 0.334 | 0.300 | 0.301 |
 | OTA open-loop gain (dB) | 70.6 | 71.4 | 68.4 | 67.4 | 71.7 |
-| OTA GBW (MHz) | 230 | 189 | 172 | 226 | 298 |
+| OTA GBW (MHz) | 245 | 199 | 182 | 239 | 319 |
 | Core supply current in the loop bench (uA) | 635 | 432 | 525 | 728 | 778 |
-| Comparator decision at 1 mV overdrive, worst of 40 (ns) | 0.42 | 0.79 | 0.72 | 0.42 | 0.27 |
+| Comparator decision at 1 mV overdrive, worst of 40 (ns, extracted) | 0.68 | 1.25 | 1.15 | 0.66 | 0.44 |
 | On-chip VREFP - VREFN over the ramp (V) | 0.4990 | 0.4991 | 0.4990 | 0.4989 | 0.4989 |
-| Stage-1 output common mode over the ramp (V) | 0.568 | 0.549 | 0.601 | 0.613 | 0.544 |
+| Stage-1 output common mode over the ramp (V) | 0.584 | 0.567 | 0.609 | 0.622 | 0.568 |
 | Bias current to each OTA (uA) | 9.84 | 6.34 | 9.43 | 13.34 | 10.66 |
-| Model DNL / INL, code density of a 2048-sample ramp (LSB) | 0.11 / 0.11 | 0.16 / 0.15 | 0.12 / 0.11 | 0.13 / 0.20 | 0.11 / 0.11 |
-| Stage OTA fit: open-loop gain (dB) / damping / slew rate (V/us) | 70.7 / 0.93 / 188 | 71.4 / 1.10 / 154 | 68.5 / 0.83 / 157 | 67.5 / 0.68 / 207 | 71.7 / 0.96 / 236 |
-| Model's 4096-point record, CPU (s) / ratio to transistors | 1.44 / 6,594 | 1.53 / 6,529 | 1.47 / 6,258 | 1.54 / 5,834 | 1.50 / 6,808 |
+| Model DNL / INL, code density of a 2048-sample ramp (LSB) | 0.09 / 0.11 | 0.19 / 0.16 | 0.17 / 0.16 | 0.13 / 0.19 | 0.12 / 0.11 |
+| Stage OTA fit: open-loop gain (dB) / damping / slew rate (V/us) | 70.7 / 1.05 / 225 | 71.4 / 1.24 / 178 | 68.5 / 0.91 / 181 | 67.5 / 0.74 / 225 | 71.7 / 1.10 / 411 |
+| Model's 4096-point record, CPU (s) / ratio to transistors | 1.52 / 8,544 | 1.53 / 8,838 | 1.58 / 8,063 | 1.49 / 8,633 | 1.45 / 9,715 |
 
-The drawn core is 85,492 um2 with 1.36 pF of extracted wiring capacitance, and
-passes DRC with no error and LVS (93 devices, 23 ports) in the same run. The four
+The drawn core is 37,024 um2 with 1,008 fF of extracted wiring capacitance (85,492
+um2 and 1,364 fF before its floor plan was compacted), and the drawn comparator is
+2,104 um2 with 159 fF. Both pass DRC with no error and LVS in the same run. The five
 planted faults were caught: the bias start-up pull-down on the wrong node
 (`startup`), the OTA bias mirrors drawn at half width (`sndr` on the model), a C2
-flip switch drawn to the other output (LVS) and the correction logic holding stage
-2 one period too few (`logic_errors`). The switch sweep (`switch_ron`, printed by
-`make check`) gives at most 989 ohm for the input gates and 1685 ohm for the flip,
-zero-short and reset gates over 0.35 to 0.85 V at ss_cold. The crossing runs, with
-passives against transistors, are in `doc/crossings.rst`, and every row holds
-there too.
+flip switch drawn to the other output (LVS), a comparator latch gate drawn to its
+own drain (LVS) and the correction logic holding stage 2 one period too few
+(`logic_errors`). The switch sweep (`switch_ron`, printed by `make check`) gives at
+most 989 ohm for the input gates and 1685 ohm for the flip, zero-short and reset
+gates over 0.35 to 0.85 V at ss_cold. The crossing runs, with passives against
+transistors, are in `doc/crossings.rst`; they were made with the earlier core and
+the schematic comparator and have not been rerun.
 
 Design targets of the plan that are missed, none of them a row of the specification:
-the comparator decides in 0.79 ns at ss_cold against 0.5 ns, the OTA's open-loop gain
-at ff_hot is 67.4 dB against 68 dB, its GBW at the ss corners is 172 to 189 MHz against
-190 MHz, and
-the loop's unity gain at ss_cold is 61 MHz against 67 MHz. The residue error, which
-these targets were set for, stays under half its limit. `doc/design_notes.rst` has
-the causes.
+the drawn comparator decides in 1.25 ns at ss_cold against 0.5 ns (0.79 ns on the
+schematic with its wire-load estimates), the OTA's open-loop gain at ff_hot is
+67.4 dB against 68 dB, its GBW at ss_hot is 182 MHz against 190 MHz, and the loop's
+unity gain at ss_cold is 61 MHz against 67 MHz. The residue error, which these
+targets were set for, stays under half its limit. `doc/design_notes.rst` has the
+causes.
 
 ## Using it
 
