@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import re
@@ -31,7 +32,7 @@ RRP srcp vrefp 50
 VRN srcn 0 0.35
 RRN srcn vrefn 50
 XREF vrefp vrefn th1p th1n th2p th2n vcmo 0 refladder
-XBIAS ib1 vdd vdd vdd vcmi vdd 0 bias
+XBIAS ib1 vdd vdd vdd vcmi {mode} vdd 0 bias
 
 * STATIC PHASE LEVELS
 VHI hisrc 0 {{vdd}}
@@ -313,7 +314,12 @@ def break_loops(text):
     return "\n".join(output) + "\n"
 
 
-def run(header, netlist, folder):
+def mode_level(fast):
+    """The static level on the bias's FAST pin: the 40 MS/s mode or the 25 MS/s one."""
+    return "hi" if fast else "lo"
+
+
+def run(header, netlist, folder, fast=False):
     """Writes and runs the loop deck around the netlist; returns its figures."""
     text = Path(netlist).read_text()
     split = break_loops(text)
@@ -329,7 +335,7 @@ def run(header, netlist, folder):
     core = folder / "core_split.spice"
     core.write_text(split)
     deck = folder / "core_loop.sp"
-    deck.write_text(DECK.format(header=header, netlist=core,
+    deck.write_text(DECK.format(header=header, netlist=core, mode=mode_level(fast),
                                 includes="\n".join(".include " + path for path in includes)))
 
     log = folder / "core_loop.log"
@@ -352,7 +358,10 @@ def run(header, netlist, folder):
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop gain of the MDAC core in its amplify configuration.")
+    parser.add_argument("--fast", action="store_true", help="bias in the 40 MS/s mode")
+    args = parser.parse_args(argv)
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -362,7 +371,7 @@ def main():
         return 1
 
     try:
-        figures = run(header, netlist, folder)
+        figures = run(header, netlist, folder, args.fast)
     except (OSError, BenchError) as error:
         print("core_loop: %s" % error, file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import sys
@@ -52,7 +53,11 @@ def drawn_errors(seed):
     return drawn
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The converter model with its parameters extracted at this corner.")
+    parser.add_argument("--fast", action="store_true", help="the 40 MS/s mode: FAST high and a 25 ns period")
+    args = parser.parse_args(argv)
+    period_ns = 25.0 if args.fast else 40.0
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -68,14 +73,16 @@ def main():
         # The three stage runs are independent, so they run side by side, one ngspice thread
         # each in a folder of its own, while the short runs go on here
         with ThreadPoolExecutor(max_workers=3) as pool:
-            timing_run = pool.submit(extract.stage_timing, header, netlist, folder / "stage", NONOVERLAP_NS)
+            timing_run = pool.submit(extract.stage_timing, header, netlist, folder / "stage", NONOVERLAP_NS,
+                                     args.fast)
             settling_run = pool.submit(extract.stage_settling, header, netlist, folder / "settling",
-                                       NONOVERLAP_NS)
-            table_run = pool.submit(extract.residue_table, header, netlist, folder / "table", NONOVERLAP_NS)
-            dc = extract.ota_transfer(header, netlist, folder / "ota_dc")
-            loop = extract.loop_dynamics(header, netlist, folder / "loop")
+                                       NONOVERLAP_NS, period_ns, args.fast)
+            table_run = pool.submit(extract.residue_table, header, netlist, folder / "table", NONOVERLAP_NS,
+                                    period_ns, args.fast)
+            dc = extract.ota_transfer(header, netlist, folder / "ota_dc", args.fast)
+            loop = extract.loop_dynamics(header, netlist, folder / "loop", args.fast)
             switch = extract.tracking(header, folder / "switch")
-            estimate = noise.estimate(header, netlist, folder / "noise")
+            estimate = noise.estimate(header, netlist, folder / "noise", fast=args.fast)
             timing, settling, table = timing_run.result(), settling_run.result(), table_run.result()
 
         nominal = dict(simulate.IDEAL)
@@ -87,6 +94,7 @@ def main():
         nominal["slew_rate"] = timing["slew_max"]
         nominal["cx"] = 1 / loop["beta"] - 2
         nominal["nonoverlap_ns"] = NONOVERLAP_NS
+        nominal["period_ns"] = period_ns
         nominal["seed"] = seed
 
         # CHARGE INJECTION
@@ -102,8 +110,8 @@ def main():
         nominal["injection_offset"] = intercept
         fit_error = timing["residue"] - (slope * settled + intercept)
 
-        # SETTLING AT 40 NS
-        # The tail from the 40 ns run, against the settled residues that the model gives for
+        # SETTLING AT THE CONVERSION PERIOD
+        # The tail from the run at the converter's period, against the settled residues that the model gives for
         # its inputs, with the slew rate of the long run and the start state of this one
         _, _, targets = simulate.residues(folder / "model", nominal | {"period_ns": extract.EXTRACTION_PERIOD_NS},
                                           settling["vin"], "targets", decisions=settling["k"])
@@ -144,7 +152,8 @@ def main():
         return 1
 
     # Transistor time for the same record, scaled from the residue table run by conversions
-    transistor_seconds = table["cpu_s"] / (len(table["levels"]) + 1 + extract.first_conversion_ns(40.0) / 40) * SAMPLES
+    conversions = len(table["levels"]) + 1 + extract.first_conversion_ns(period_ns) / period_ns
+    transistor_seconds = table["cpu_s"] / conversions * SAMPLES
 
     print("All figures below come from the real-number model, with parameters extracted at this "
           "corner; residue_agreement_mv compares it with this bench's own transistor run.")

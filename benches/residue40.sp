@@ -3,7 +3,7 @@
 .include $ROOT/cells/mdac_core.spice
 .include $ROOT/cells/mdac_stage.spice
 
-.param period=25n nonoverlap=1.5n
+.param period=25n nonoverlap=1.5n fast=1
 .include $ROOT/benches/include/sources.inc
 
 * INPUTS
@@ -14,7 +14,7 @@
 
 * STAGE 1 AND ITS LOADS
 XCLK phi1 phi2 rst_n p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rsta clkd vdd 0 clockgen
-XBIAS ib1 ib2 ib3 ib4 vcmi vdd 0 bias
+XBIAS ib1 ib2 ib3 ib4 vcmi fast vdd 0 bias
 XREF vrefp vrefn th1p th1n th2p th2n vcmo 0 refladder
 XS1 vinp vinn r1p r1n vrefp vrefn vcmi vcmo ib1 th1p th1n p1e p1 p1_b p2 p2_b rsta d1h d1l vdd 0 mdac_stage
 XS2 r1p r1n r2p r2n vrefp vrefn vcmi vcmo ib2 th1p th1n p2e p2 p2_b p1 p1_b rsta d2h d2l vdd 0 mdac_stage

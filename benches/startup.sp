@@ -1,7 +1,13 @@
 * ELDRA bias start-up from a supply ramp
 
 VDD vdd 0 pwl(0 0 1u {vdd})
-XB ib1 ib2 ib3 ib4 vcmi vdd 0 bias
+XB ib1 ib2 ib3 ib4 vcmi fast vdd 0 bias
+
+* MODE
+* FAST follows the supply when fast is 1
+.param fast=0
+VFS fasts 0 pwl(0 0 1u {fast*vdd})
+RFS fasts fast 50
 
 * OTA BIAS DIODES
 Vm1 ib1d ib1 0

@@ -1,8 +1,8 @@
-.subckt eldra_adc VDD VDDD VSS VINP VINN VREFP VREFN PHI1 PHI2 RST_N D1H D1L D2H D2L D3H D3L D4H D4L T0 T1 T2 CLKD
+.subckt eldra_adc VDD VDDD VSS VINP VINN VREFP VREFN PHI1 PHI2 RST_N FAST D1H D1L D2H D2L D3H D3L D4H D4L T0 T1 T2 CLKD
 
 * SHARED BLOCKS
 XCLK PHI1 PHI2 RST_N P1E P1E_B P1 P1_B P2E P2E_B P2 P2_B RSTA CLKD VDD VSS clockgen
-XBIAS IB1 IB2 IB3 IB4 VCMI VDD VSS bias
+XBIAS IB1 IB2 IB3 IB4 VCMI FAST VDD VSS bias
 XREF VREFP VREFN TH1P TH1N TH2P TH2N VCMO VSS refladder
 
 * PIPELINE

@@ -16,7 +16,7 @@ devices, cap_cmim capacitors and rppd resistors only, and draws 3.3 mW at typica
                    │d1        │d2        │d3        │d4        │T0..T2
                    └──────────┴──────────┴──────────┴──────────┴─►[correction]─► DOUT[5:0], DVALID
    PHI1/PHI2, RST_N ─►[clockgen]─► phases and RSTA to every stage, CLKD to the correction logic
-   VREFP/VREFN ─►[refladder]─► thresholds, VCMO           [bias]─► IB to four OTAs, VCMI
+   VREFP/VREFN ─►[refladder]─► thresholds, VCMO   FAST ─►[bias]─► IB to four OTAs, VCMI
 
 Each stage samples its input on C1 and C2 (200 fF each a side), decides with two
 comparators at +-Vref/4, and then flips C2 around a two-stage Miller OTA while C1
@@ -46,10 +46,13 @@ Pins
      - 0.85 V and 0.35 V; 20 pF is placed across them on chip
    * - PHI1, PHI2
      - input
-     - non-overlapping clock phases at 25 MHz
+     - non-overlapping clock phases at 25 MHz, or 40 MHz with FAST high
    * - RST_N
      - input
      - active-low reset of the correction logic and OTA preset
+   * - FAST
+     - input
+     - static logic level, low for 25 MS/s and high for the 40 MS/s mode
    * - DOUT[5:0]
      - output
      - output code, offset binary, 0 at -0.5 V and 63 at +0.5 V

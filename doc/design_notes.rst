@@ -111,6 +111,58 @@ Stage residue
   192 um2 fold sinks. The levers left are offset storage in the OTA or larger C1 and
   C2; neither has been tried yet.
 
+40 MS/s mode
+------------
+
+The 25 MS/s bias leaves stage 1 at 40 MS/s with 13.8 mV at tt and 46.0 mV at ss_cold
+(``residue40``, CI run of commit d50e01c, extracted core). The mode pin FAST raises
+the OTA bias only. The figures in this section come from ``signoff sim`` runs of
+``residue40`` and ``ota_loop40`` on the extracted core and comparators, with the rest
+schematic, unless a run is named as schematic. ``residue40`` runs at 1.5 ns unless
+both ends are given.
+
+- **Attempt 1, every OTA current doubled by the bias.** A second mirror leg on each
+  bias output, switched by FAST, doubled the OTA current at every corner. ss_cold met
+  the residue (5.4 and 5.7 mV at 1.0 and 1.5 ns), and so did tt (4.7 and 4.0 mV) and
+  ff_cold (4.6 and 5.7 mV), but ss_hot gave 15.9 mV and ff_hot 25.3 mV with large
+  zero-input errors. ``ota_loop40`` showed why: the loop gain fell to 36.2 dB at
+  ff_hot, and already at 1.5 times its operating point had the fold node at 0.38 V
+  and the first-stage output at 0.47 V, so the NMOS cascodes were in triode. The fold level is the bias current times the 23 kohm
+  replica resistor, so it doubles with the current. The phase margin fell to 54 deg at
+  ff_hot and 58.6 deg at ff_cold, because the pair's gm rose twice as fast as the
+  second stage's. Ratios of 1.4 to 1.7 did not help: ff_hot kept 50 dB of loop gain
+  only up to 1.4 times (50.3 dB), and ss_cold missed at 1.6 times (12.2 mV).
+- **Attempt 2, the cascode references held in the OTA.** With the two replica legs of
+  the fold levels split so that FAST switched part of each off, the fold nodes kept
+  their 25 MS/s levels at 1.8 times the current. On the schematic the loop gain at
+  ff_hot came back only to 49.9 to 50.9 dB, because the gain of both stages falls with
+  their current, and ss_cold got worse (17.4 mV) because its fold sinks and PMOS loads
+  lost their saturation margin at the higher current (0.20 V across the PMOS loads at
+  ss_cold). This would also have changed the
+  drawn core, so it was dropped.
+- **Attempt 3, the larger of two currents: met.** The constant-gm bias gives 6.3 uA at
+  ss_cold and 13.3 uA at ff_hot, the opposite of what the settling needs. In FAST each
+  output now carries the larger of that current and a Vgs/R current, one NMOS Vgs
+  across an rppd resistor, which rises only from 13.1 to 17.9 uA over the same
+  corners (``startup`` with FAST high). The OTA current rises 2.06 times at ss_cold,
+  1.62 times at tt, 1.50 times at ss_hot, 1.68 times at ff_cold and 1.34 times at
+  ff_hot, and the drawn core is unchanged. With 100 squares of rppd the residue was
+  met everywhere (9.31 mV at ss_hot) but the loop gain at ff_hot was 49.7 dB; with
+  104 squares the loop gain is 50.7 dB at ff_hot and 56.7 dB or more elsewhere, the
+  phase margin 62.8 deg or more, and the residue at most 9.65 mV (ss_hot, 1.5 ns).
+- **What bounds the mode.** ff_hot and ss_hot differ only in process and in the
+  passives, and the rppd corners move the Vgs/R current the same way as the
+  constant-gm current, so the ratio between the two corners cannot be set freely.
+  Diodes and followers of 0.3, 0.5 and 0.13 um instead of 2 um widened the spread of
+  the Vgs/R current between ss_hot and ff_hot from 1.26 to 1.27, 1.30 and 1.34 times,
+  so they were not kept.
+  More current at ss_hot costs loop gain at ff_hot, and the mode has 0.35 mV of
+  residue and 0.66 dB of loop gain to spare at those two corners.
+- **Mode switch.** FAST only gates the new current paths: with FAST low no current
+  flows in the Vgs/R branch and the extra output legs are open, so the 25 MS/s mode
+  keeps its bias. The start-up bench with FAST high settles in at most 0.109 us
+  (ss_hot), and in 0.123 us with FAST low.
+
 Comparator
 ----------
 

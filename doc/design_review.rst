@@ -96,8 +96,13 @@ bench or run that now covers it.
    * - R9
      - At 40 MS/s the amplification window leaves 2.2 time constants.
      - minor
-     - None inside the 25 MS/s bias. The stretch row stays printed.
-     - ``residue40``, printed at every corner.
+     - A 40 MS/s mode. FAST raises each OTA's bias to the larger of the
+       constant-gm current and a Vgs/R current, 1.34 to 2.06 times the 25 MS/s
+       current, most at ss_cold. The 25 MS/s bias is unchanged with FAST low.
+     - ``residue40`` with FAST high at both ends of the non-overlap range, the
+       ``ota_gain_fast``, ``ota_pm_fast`` and ``cmfb_pm_fast`` rows on
+       ``ota_loop40``, ``startup`` with FAST high (one ``signoff sim`` run, not
+       in CI), and the stretch rows ``ramp_error_fast`` and ``sndr_fast``.
    * - R10
      - Minimum-length transmission gates measure tens of kilohms at mid-rail at
        ss_cold and 1.08 V, which puts a pole on the loop's unity gain.

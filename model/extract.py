@@ -88,7 +88,7 @@ RRP srcp vrefp 50
 VRN srcn 0 0.35
 RRN srcn vrefn 50
 XREF vrefp vrefn th1p th1n th2p th2n vcmo 0 refladder
-XBIAS ib1 vdd vdd vdd vcmi vdd 0 bias
+XBIAS ib1 vdd vdd vdd vcmi {mode} vdd 0 bias
 VHI hi 0 {{vdd}}
 VLO lo 0 0
 VCI cisrc 0 0.6
@@ -122,17 +122,17 @@ quit 0
 """
 
 
-def sweep(folder, name, header, netlist, includes, low, high, step):
+def sweep(folder, name, header, netlist, includes, low, high, step, fast):
     output, cpu = run_ngspice(folder, name, DC_DECK.format(
         header=header, netlist=netlist, includes=includes, low=low, high=high, step=step,
-        wave=name + ".txt"))
+        wave=name + ".txt", mode=core_loop.mode_level(fast)))
     data = np.loadtxt(Path(folder) / (name + ".txt"), ndmin=2)
     if data.shape[0] < 10 or not np.all(np.isfinite(data)):
         raise ExtractionError(f"{name}: the sweep wrote {data.shape[0]} points")
     return data[:, 0], data[:, 1], cpu
 
 
-def ota_transfer(header, netlist, folder, fit_range=0.55):
+def ota_transfer(header, netlist, folder, fast=False, fit_range=0.55):
     """Third-order fit of the OTA's differential output against its pair-gate voltage."""
     text = Path(netlist).read_text()
     split = Path(folder) / "core_split.spice"
@@ -143,14 +143,14 @@ def ota_transfer(header, netlist, folder, fit_range=0.55):
                          for name in core_loop.LOAD_CELLS if name not in defined)
 
     # COARSE, THEN OVER THE LINEAR RANGE
-    u, vo, cpu = sweep(folder, "ota_dc_coarse", header, split, includes, -4e-3, 4e-3, 2e-5)
+    u, vo, cpu = sweep(folder, "ota_dc_coarse", header, split, includes, -4e-3, 4e-3, 2e-5, fast)
     if vo[0] < fit_range or vo[-1] > -fit_range:
         raise ExtractionError(f"the OTA's output spans {vo.min():.3f} to {vo.max():.3f} V "
                               f"over +-4 mV, not beyond +-{fit_range} V")
     inside = np.nonzero(np.abs(vo) <= fit_range + 0.1)[0]
     low, high = u[max(inside[0] - 1, 0)], u[min(inside[-1] + 1, len(u) - 1)]
     u_fine, vo_fine, cpu_fine = sweep(folder, "ota_dc_fine", header, split, includes,
-                                      low, high, (high - low) / 400)
+                                      low, high, (high - low) / 400, fast)
     used = np.abs(vo_fine) <= fit_range
     if used.sum() < 20:
         raise ExtractionError(f"only {used.sum()} points of the fine sweep lie within +-{fit_range} V")
@@ -169,14 +169,14 @@ def ota_transfer(header, netlist, folder, fit_range=0.55):
 
 
 # LOOP DYNAMICS
-def loop_dynamics(header, netlist, folder):
+def loop_dynamics(header, netlist, folder, fast=False):
     """Closed-loop natural frequency and damping from the loop bench's crossover and margin.
 
     A two-pole loop T = wt / (s (1 + s/p2)) crossing at wc with margin PM has
     p2 = wc tan(PM) and wt = wc / sin(PM); its closed loop has wn^2 = wt p2 and
     2 zeta wn = p2."""
     try:
-        loop = core_loop.run(header, netlist, folder)
+        loop = core_loop.run(header, netlist, folder, fast)
     except core_loop.BenchError as error:
         raise ExtractionError(f"loop bench: {error}")
     crossover = 2 * math.pi * loop["ugf_mhz"] * 1e6
@@ -321,14 +321,15 @@ def first_conversion_ns(period_ns):
     return math.ceil(START_NS / period_ns - 1e-9) * period_ns
 
 
-def stage_deck(header, netlist, levels, period_ns, nonoverlap_ns, extra_saves=()):
-    """The residue deck around the given netlist, with its own level table and period."""
+def stage_deck(header, netlist, levels, period_ns, nonoverlap_ns, fast, extra_saves=()):
+    """The residue deck around the given netlist, with its own level table, period and mode."""
     start = first_conversion_ns(period_ns)
     text = RESIDUE_DECK.read_text()
     replacements = [
         (".include $ROOT/cells/mdac_core.spice",
          f".include {header}\n.include {netlist}\n.include {core_loop.STDCELLS}"),
-        (".param period=40n nonoverlap=1.5n", f".param period={period_ns:g}n nonoverlap={nonoverlap_ns:g}n"),
+        (".param period=40n nonoverlap=1.5n fast=0",
+         f".param period={period_ns:g}n nonoverlap={nonoverlap_ns:g}n fast={int(fast)}"),
         (".include $ROOT/benches/include/residue_inputs.inc",
          residue_inputs.deck_text(levels, f"{start:g}n")),
         (".tran 1n {tstart + 35*period} uic", f".tran 1n {{{start:g}n + {len(levels) + 1}*period}} uic"),
@@ -369,9 +370,9 @@ def preceding(events, instants):
 EXTRACTION_COLUMNS = residue_post.COLUMNS + ("phi1", "phi2", "clkd", "ref_p", "ref_n", "ref_z")
 
 
-def stage_run(header, netlist, folder, name, levels, period_ns, nonoverlap_ns):
+def stage_run(header, netlist, folder, name, levels, period_ns, nonoverlap_ns, fast):
     saves = ("phi1", "phi2", "clkd", "xs1.sp", "xs1.sn", "xs1.sz")
-    text = stage_deck(header, netlist, levels, period_ns, nonoverlap_ns, saves)
+    text = stage_deck(header, netlist, levels, period_ns, nonoverlap_ns, fast, saves)
     text = text.replace("wrdata residue_wave.txt vinp vinn sample read r1p r1n d1h d1l vdd vrefp vrefn "
                         + " ".join(saves),
                         "let ref_p = v(xs1.sp)\nlet ref_n = v(xs1.sn)\nlet ref_z = v(xs1.sz)\n"
@@ -385,16 +386,16 @@ def stage_run(header, netlist, folder, name, levels, period_ns, nonoverlap_ns):
     return stage_figures(wave, len(levels), period_ns) | {"cpu_s": cpu}
 
 
-def stage_timing(header, netlist, folder, nonoverlap_ns):
+def stage_timing(header, netlist, folder, nonoverlap_ns, fast=False):
     """Clock and comparator delays, slew rate and settled residues of stage 1 from a run
     at a long period, where every amplification settles."""
     return stage_run(header, netlist, folder, "stage_extraction", EXTRACTION_LEVELS,
-                     EXTRACTION_PERIOD_NS, nonoverlap_ns)
+                     EXTRACTION_PERIOD_NS, nonoverlap_ns, fast)
 
 
-def stage_settling(header, netlist, folder, nonoverlap_ns):
+def stage_settling(header, netlist, folder, nonoverlap_ns, period_ns=40.0, fast=False):
     """Residues of stage 1 at the converter's own period, on levels of its own."""
-    return stage_run(header, netlist, folder, "stage_settling", SETTLING_LEVELS, 40.0, nonoverlap_ns)
+    return stage_run(header, netlist, folder, "stage_settling", SETTLING_LEVELS, period_ns, nonoverlap_ns, fast)
 
 
 def stage_figures(wave, conversions, period_ns):
@@ -478,14 +479,15 @@ def stage_figures(wave, conversions, period_ns):
     }
 
 
-def residue_table(header, netlist, folder, nonoverlap_ns):
+def residue_table(header, netlist, folder, nonoverlap_ns, period_ns=40.0, fast=False):
     """The residue bench's own table on transistors: 34 inputs, each after the opposite
     full-scale residue, read at the fall of stage 2's early phase."""
     levels = residue_inputs.LEVELS
-    text = stage_deck(header, netlist, levels, 40.0, nonoverlap_ns)
+    text = stage_deck(header, netlist, levels, period_ns, nonoverlap_ns, fast)
     _, cpu = run_ngspice(folder, "residue_table", text)
-    arguments = residue_post.arguments(["--start-ns", f"{first_conversion_ns(40.0):g}", "--conversions", str(len(levels)),
-                                        "--period-ns", "40", "--vref", "0.5"])
+    arguments = residue_post.arguments(["--start-ns", f"{first_conversion_ns(period_ns):g}",
+                                        "--conversions", str(len(levels)),
+                                        "--period-ns", f"{period_ns:g}", "--vref", "0.5"])
     try:
         wave = read_wave(Path(folder) / "residue_wave.txt", residue_post.COLUMNS)
         result = residue_post.evaluate(wave, arguments)

@@ -403,7 +403,7 @@ RRP srcp vrefp 50
 VRN srcn 0 0.35
 RRN srcn vrefn 50
 XREF vrefp vrefn th1p th1n th2p th2n vcmo 0 refladder
-XBIAS ib1 vdd vdd vdd vcmi vdd 0 bias
+XBIAS ib1 vdd vdd vdd vcmi MODE vdd 0 bias
 
 * STATIC PHASE LEVELS
 VHI hisrc 0 {vdd}
@@ -545,10 +545,15 @@ def referred(values, scale):
     return {name: value / scale ** 2 for name, value in values.items()}
 
 
-def sampling_phase(header, netlist, folder, kit_root):
+def set_mode(circuit, fast):
+    """Puts the FAST pins of the bias and the core at the level of the mode."""
+    return circuit.replace(" MODE ", " hi " if fast else " lo ")
+
+
+def sampling_phase(header, netlist, folder, kit_root, fast):
     text, core = netlist
-    circuit = "\n".join([".include %s" % header, ".include %s" % (folder / "core_ports.spice"),
-                         includes(text, folder, kit_root), SUPPLIES, SAMPLING, SERVO_VC])
+    circuit = set_mode("\n".join([".include %s" % header, ".include %s" % (folder / "core_ports.spice"),
+                                  includes(text, folder, kit_root), SUPPLIES, SAMPLING, SERVO_VC]), fast)
     impedance, densities, _ = measure(folder, "noise_sampling", circuit, SAMPLING_PORTS,
                                       ["vi", "b1", "b2", "x"], FREQUENCY, OPERATING_CHECK)
     conductance, capacitance = port_model(impedance, FREQUENCY)
@@ -562,13 +567,13 @@ def sampling_phase(header, netlist, folder, kit_root):
     return referred(raw, held), {"c_sampling_ff": held * 1e15, "c_top_plate_ff": capacitance[x, x] * 1e15}
 
 
-def amplification_phase(header, netlist, folder, kit_root):
+def amplification_phase(header, netlist, folder, kit_root, fast):
     text, core = netlist
     next_text, network = next_stage_netlist()
     (folder / "next_ports.spice").write_text(next_text)
-    circuit = "\n".join([".include %s" % header, ".include %s" % (folder / "core_ports.spice"),
-                         ".include %s" % (folder / "next_ports.spice"),
-                         includes(text, folder, kit_root), SUPPLIES, AMPLIFICATION, SERVO_VC])
+    circuit = set_mode("\n".join([".include %s" % header, ".include %s" % (folder / "core_ports.spice"),
+                                  ".include %s" % (folder / "next_ports.spice"),
+                                  includes(text, folder, kit_root), SUPPLIES, AMPLIFICATION, SERVO_VC]), fast)
     outputs = ["b1", "b2", "d1", "z", "o", "n1", "n2", "y"]
     impedance, densities, _ = measure(folder, "noise_amplification", circuit, AMPLIFICATION_PORTS,
                                       outputs, FREQUENCY, OPERATING_CHECK + TOP_PLATE_CHECK)
@@ -592,12 +597,12 @@ def amplification_phase(header, netlist, folder, kit_root):
     return own, next_stage, {"c_next_ff": held * 1e15, "stage_gain": gain}
 
 
-def estimate(header, netlist, folder, kit_root=None):
+def estimate(header, netlist, folder, kit_root=None, fast=False):
     """Input-referred noise of the converter in volts rms, an estimate from .noise densities
     by the state-space method.
 
     header, netlist: the sign-off header and the flat extracted mdac_core. folder: where
-    the decks run. Returns input_referred_v, sampling_v, amplification_v, stage2_v,
+    the decks run. fast: the bias in its 40 MS/s mode. Returns input_referred_v, sampling_v, amplification_v, stage2_v,
     later_v, the variance of each source group referred to the input (contributions, in
     V^2, keyed sampling.NAME, amplification.NAME, next_sampling.NAME), the largest group
     and the capacitances found. Raises NoiseError on any failed run or odd number."""
@@ -608,9 +613,9 @@ def estimate(header, netlist, folder, kit_root=None):
     ported, core = core_netlist(text)
     (folder / "core_ports.spice").write_text(ported)
 
-    sampling, found = sampling_phase(Path(header), (text, core), folder, kit_root)
+    sampling, found = sampling_phase(Path(header), (text, core), folder, kit_root, fast)
     source = sampling.pop("source", 0.0)
-    own, next_stage, more = amplification_phase(Path(header), (text, core), folder, kit_root)
+    own, next_stage, more = amplification_phase(Path(header), (text, core), folder, kit_root, fast)
     found.update(more)
 
     figures = pipeline(sum(sampling.values()), sum(own.values()), sum(next_stage.values()))

@@ -120,9 +120,29 @@ def test_every_reader_starts_at_the_sources_tstart():
     assert extract.START_NS == pytest.approx(start_ns)
     config = (root / "signoff" / "eldra.toml").read_text()
     starts = re.findall(r"--(?:ramp-)?start-ns (\S+)", config)
-    assert len(starts) == 3
+    assert len(starts) == 4
     assert all(float(value) == pytest.approx(start_ns) for value in starts)
-    converter = (root / "benches" / "converter.sp").read_text()
-    windows = re.findall(r"\bfrom=([0-9.]+)u to=", converter)
-    assert len(windows) == 3
-    assert all(float(value) * 1e3 == pytest.approx(start_ns) for value in windows)
+    ramp = (root / "benches" / "include" / "converter_ramp.inc").read_text()
+    assert re.search(r"^\.param tramp0=\{tstart\} ", ramp, re.M)
+    assert re.search(r"^\.csparam ramp_start=\{tramp0\}$", ramp, re.M)
+    assert len(re.findall(r"\bfrom=\$&ramp_start to=\$&ramp_end\b", ramp)) == 3
+    assert not re.search(r"\bfrom=[0-9]", ramp)
+
+
+@pytest.mark.parametrize("fast, period_ns", [(False, 40.0), (True, 25.0)])
+def test_stage_runs_take_the_mode_and_period(fast, period_ns):
+    text = extract.stage_deck("header.spice", "core.spice", LEVELS, period_ns, 1.5, fast)
+    assert f".param period={period_ns:g}n nonoverlap=1.5n fast={int(fast)}\n" in text
+    assert "fast=0\n" not in text if fast else "fast=1\n" not in text
+    assert "XBIAS ib1 ib2 ib3 ib4 vcmi fast vdd 0 bias" in text
+
+
+@pytest.mark.parametrize("fast, level", [(False, "lo"), (True, "hi")])
+def test_characterisation_decks_put_fast_at_the_mode(fast, level):
+    from model import noise
+    assert extract.core_loop.mode_level(fast) == level
+    deck = extract.DC_DECK.format(header="h", netlist="n", includes="", low=0, high=1, step=0.1,
+                                  wave="w", mode=extract.core_loop.mode_level(fast))
+    assert f"XBIAS ib1 vdd vdd vdd vcmi {level} vdd 0 bias" in deck
+    assert f"XBIAS ib1 vdd vdd vdd vcmi {level} vdd 0 bias" in noise.set_mode(noise.SUPPLIES, fast)
+    assert " MODE " not in noise.set_mode(noise.SUPPLIES, fast)

@@ -16,6 +16,11 @@ RPH1 ph1s phi1 50
 VPH2 ph2s 0 pulse(0 {vdd} {period/2 + 0.5n} 0.2n 0.2n {phase} {period})
 RPH2 ph2s phi2 50
 
+* MODE
+* FAST is a static logic level: 1 selects the 40 MS/s bias
+VFAST fasts 0 {fast*vdd}
+RFAST fasts fast 50
+
 * RESET
 * RST_N is held low for 0.2 us, past the bias start-up (0.11 us at worst from a supply
 * ramp), which is shorter than the interface's 1 us and so the harder case. A bench judges

@@ -1,0 +1,12 @@
+* ELDRA whole converter on a full-scale ramp at 40 MS/s
+
+.include $ROOT/cells/mdac_core.spice
+.include $ROOT/cells/mdac_stage.spice
+.include $ROOT/cells/flash2b.spice
+.include $ROOT/cells/eldra_adc.spice
+.include $ROOT/benches/cosim/correction.inc
+
+.param period=25n nonoverlap=1n fast=1
+.include $ROOT/benches/include/sources.inc
+.include $ROOT/benches/include/converter_ramp.inc
+.end

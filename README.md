@@ -13,7 +13,7 @@ rppd or rhigh resistors.
                  │d1        │d2        │d3        │d4        │T0..T2
                  └──────────┴──────────┴──────────┴──────────┴─►[correction]─► DOUT[5:0], DVALID
  PHI1/PHI2, RST_N ─►[clockgen]─► phases and RSTA to every stage, CLKD to the correction logic
- VREFP/VREFN ─►[refladder]─► thresholds, VCMO           [bias]─► IB to four OTAs, VCMI
+ VREFP/VREFN ─►[refladder]─► thresholds, VCMO   FAST ─►[bias]─► IB to four OTAs, VCMI
 ```
 
 Two choices differ from a textbook pipelined ADC, both because of the 1.2 V supply:
@@ -26,6 +26,13 @@ Two choices differ from a textbook pipelined ADC, both because of the 1.2 V supp
   cascode, which would not leave the 0.5 V single-ended swing at 1.08 V. Its
   first-stage outputs are shorted in every sampling phase, so that each amplification
   starts without the previous residue on the Miller capacitors.
+
+A static pin, FAST, selects a 40 MS/s mode by the bias alone. Each OTA's bias current
+becomes the larger of the constant-gm current and a current set by one NMOS Vgs across
+an rppd resistor. That raises it 2.06 times at ss_cold, where the stage settles
+slowest, and 1.34 times at ff_hot, where the OTA's cascodes have the least headroom.
+With FAST low the bias and every 25 MS/s figure are those of the constant-gm reference
+alone.
 
 The MDAC core of a stage (OTA, common-mode feedback, switches and capacitors) and the
 StrongARM comparator are drawn in KLayout with the kit's PCells, each mirrored about
@@ -44,8 +51,9 @@ netlists: four cores and eleven comparators in the whole converter.
 | VDDD | supply | correction logic supply |
 | VINP, VINN | input | 1.0 Vpp differential full scale, each side 0.35 to 0.85 V, common mode 0.6 V |
 | VREFP, VREFN | input | 0.85 V and 0.35 V from a 50 ohm source; 20 pF is placed across them on chip |
-| PHI1, PHI2 | input | 25 MHz non-overlapping clock phases, 1.0 to 1.5 ns apart |
+| PHI1, PHI2 | input | 25 MHz (40 MHz with FAST high) non-overlapping clock phases, 1.0 to 1.5 ns apart |
 | RST_N | input | active-low reset; held low for 1 us at power-up |
+| FAST | input | static logic level: low for 25 MS/s, high for the 40 MS/s mode |
 | DOUT[5:0], DVALID | output | output code, stable at the fall of PHI1 three periods after its sample |
 
 ## Results
