@@ -69,11 +69,14 @@ crossings: deps rtl extract
 check: deps rtl extract
 	python3 -m pytest -q tests
 	mkdir -p build/check
+	signoff sim signoff/eldra.toml converter40 --corner tt --out build/converter40 > build/check/converter40.log 2>&1 & fast=$$!; \
 	pids=""; for config in $(CONFIGS); do \
 	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	wait $$fast || status=1; \
 	for config in $(CONFIGS); do echo "SIGN-OFF RUN OF $$config"; cat build/check/$$(basename $$config .toml).log; done; \
+	echo "WHOLE CONVERTER AT 40 MS/S AND TT (printed, no row)"; cat build/check/converter40.log; \
 	echo $$status > build/check/status
 	@echo "SWITCH ON-RESISTANCE AT SS_COLD (printed, no row)"
 	signoff sim signoff/eldra.toml switch_ron --corner ss_cold

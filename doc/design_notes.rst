@@ -111,6 +111,16 @@ Stage residue
   192 um2 fold sinks. The levers left are offset storage in the OTA or larger C1 and
   C2; neither has been tried yet.
 
+- **Residue with mismatch at ss_cold.** The locked ``residue_mismatch`` row now runs
+  its ten seeds at ss_cold as well. Before the 40 MS/s mode the tenth seed gave
+  10.73 mV there, with the zero-input errors of the ten seeds spread by 2.64 mV sigma.
+  The mode adds devices to the bias, which sits ahead of the stages in every deck, so
+  every later device takes other mismatch draws from the same seeds. With the mode in
+  place the ten seeds give 2.95 to 8.42 mV at ss_cold (``signoff sim ... residue
+  --corner ss_cold``, extracted core), with a zero-input sigma of 2.08 mV. That is
+  another sample of the same spread, not a lower offset, so the stage's offset
+  remains the weak point of this row.
+
 40 MS/s mode
 ------------
 

@@ -102,7 +102,8 @@ bench or run that now covers it.
      - ``residue40`` with FAST high at both ends of the non-overlap range, the
        ``ota_gain_fast``, ``ota_pm_fast`` and ``cmfb_pm_fast`` rows on
        ``ota_loop40``, ``startup`` with FAST high (one ``signoff sim`` run, not
-       in CI), and the stretch rows ``ramp_error_fast`` and ``sndr_fast``.
+       in CI), the stretch row ``sndr_fast`` on the model in the mode, and the
+       ``converter40`` ramp at tt that ``make check`` prints.
    * - R10
      - Minimum-length transmission gates measure tens of kilohms at mid-rail at
        ss_cold and 1.08 V, which puts a pole on the loop's unity gain.
