@@ -8,7 +8,8 @@ a small synchronous block aligns and adds their decisions into a 6-bit code thre
 clock periods after the sample. There is no front-end sample-and-hold: stage 1 and
 its comparators sample the input directly, and the redundancy of the 1.5-bit stages
 absorbs their skew and the comparator offsets. The whole converter uses sg13_lv
-devices, cap_cmim capacitors and rppd resistors only, and draws 3.3 mW at typical.
+devices, cap_cmim capacitors and rppd resistors only, and draws 3.3 mW at typical. A static pin,
+FAST, selects a 40 MS/s mode that draws 4.7 mW at typical.
 
 ::
 
@@ -78,7 +79,7 @@ Operating conditions
      - VREFP - VREFN = 0.5 V, each supplied through 50 ohm or less; the ladder
        draws under 10 uA
    * - Clock
-     - PHI1 and PHI2 at 25 MHz, 200 ps edges, 1.0 to 1.5 ns between one phase's
+     - PHI1 and PHI2 at 25 MHz, or 40 MHz with FAST high, 200 ps edges, 1.0 to 1.5 ns between one phase's
        fall and the other's rise (50% points 1.2 to 1.7 ns apart)
    * - Reset
      - RST_N low for at least 1 us at power-up; conversions are valid ten periods
@@ -125,7 +126,7 @@ Results
 -------
 
 Every figure below is from the sign-off run of the clean-clone CI run of commit
-d50e01c, at the five locked corners: tt (1.2 V, 27 C); ss_cold (1.08 V, -20 C) and
+eaf57b2, at the five locked corners: tt (1.2 V, 27 C); ss_cold (1.08 V, -20 C) and
 ss_hot (1.08 V, 85 C) with wcs passives; ff_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C) with bcs passives. The
 source column says whether a figure comes from transistors with the extracted MDAC
 core and comparators (the rest schematic), from the schematic alone, from the real-number model, or
@@ -217,8 +218,8 @@ from an estimate.
    * - DNL, code density (LSB)
      - 
      - 0.09
-     - 0.19
-     - 0.17
+     - 0.22
+     - 0.07
      - 0.13
      - 0.12
      - model
@@ -226,14 +227,14 @@ from an estimate.
      - 
      - 0.11
      - 0.16
-     - 0.16
-     - 0.19
+     - 0.12
+     - 0.24
      - 0.11
      - model
    * - Model against transistors, stage-1 residue (mV)
      - at most 3
-     - 1.03
-     - 1.76
+     - 1.02
+     - 1.74
      - 0.79
      - 0.57
      - 0.98
@@ -289,6 +290,163 @@ with 1,008 fF of extracted wiring, mirrored about its vertical axis.
 The drawn StrongARM comparator, 2,104 um2 with 159 fF of extracted wiring, its input
 quad on one centroid and its latch pairs interdigitated about the same axis.
 
+40 MS/s mode
+------------
+
+With FAST high the bias raises each OTA's current to the larger of its constant-gm
+current and a current set by one NMOS Vgs across an rppd resistor: 2.06 times the
+25 MS/s current at ss_cold, 1.62 times at tt, 1.50 times at ss_hot, 1.34 times at
+ff_hot and 1.68 times at ff_cold. The constant-gm current is lowest where the stage
+settles slowest, and the Vgs/R current moves less over the corners, so the larger of
+the two speeds up the slow corners without taking the OTA's cascodes out of
+saturation at ff_hot. Nothing else changes: FAST only gates the new current paths,
+so with FAST low every 25 MS/s figure above stands. FAST is a static level, to be
+set before RST_N rises; a change of mode during conversion has not been simulated.
+The clock runs at 40 MHz with the same 1.0 to 1.5 ns non-overlap.
+
+The figures are from the same CI run. The converter ramp ran once at tt, and the
+bias currents come from one ``signoff sim`` run of the start-up bench with FAST high
+outside CI. The residue row at 40 MS/s is a stretch row of the specification, and
+the three loop rows are the specification's loop limits held in this mode by the
+project's own rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, FAST high
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+     - Source
+   * - Worst output error on a 128-conversion ramp at 40 MS/s (LSB)
+     - 
+     - 1
+     - 
+     - 
+     - 
+     - 
+     - extracted core and comparators
+   * - Distinct codes on that ramp
+     - 
+     - 64
+     - 
+     - 
+     - 
+     - 
+     - extracted core and comparators
+   * - Power on VDD at 40 MS/s, reference excluded (mW)
+     - 
+     - 4.66
+     - 
+     - 
+     - 
+     - 
+     - extracted core and comparators
+   * - Stage-1 residue error at 40 MS/s, 1.0 ns non-overlap (mV)
+     - at most 10 (stretch)
+     - 2.57
+     - 5.61
+     - 6.95
+     - 2.25
+     - 2.54
+     - extracted core and comparators
+   * - Stage-1 residue error at 40 MS/s, 1.5 ns non-overlap (mV)
+     - at most 10 (stretch)
+     - 2.88
+     - 8.23
+     - 9.65
+     - 3.54
+     - 3.28
+     - extracted core and comparators
+   * - OTA loop gain at DC (dB)
+     - at least 50
+     - 59.0
+     - 60.6
+     - 56.7
+     - 50.7
+     - 59.3
+     - extracted core
+   * - OTA loop phase margin (deg)
+     - at least 60
+     - 67.2
+     - 66.2
+     - 67.8
+     - 62.8
+     - 64.4
+     - extracted core
+   * - CMFB loop phase margin (deg)
+     - at least 45
+     - 87.3
+     - 79.2
+     - 75.1
+     - 81.7
+     - 87.3
+     - extracted core
+   * - OTA loop unity-gain frequency (MHz)
+     - 
+     - 139.0
+     - 134.1
+     - 94.4
+     - 108.8
+     - 186.0
+     - extracted core
+   * - Bias current to each OTA (uA)
+     - 
+     - 15.92
+     - 13.05
+     - 14.16
+     - 17.86
+     - 17.93
+     - schematic
+   * - SNDR, 19.81 MHz at -0.5 dBFS (dB)
+     - at least 34.5 (stretch)
+     - 36.98
+     - 36.37
+     - 36.53
+     - 36.99
+     - 36.85
+     - model
+   * - SFDR, same record (dB)
+     - 
+     - 51.0
+     - 43.8
+     - 44.9
+     - 50.7
+     - 51.1
+     - model
+   * - DNL / INL, code density (LSB)
+     - 
+     - 0.19 / 0.15
+     - 0.26 / 0.23
+     - 0.32 / 0.28
+     - 0.23 / 0.26
+     - 0.22 / 0.16
+     - model
+   * - Model against transistors, stage-1 residue at 40 MS/s (mV)
+     - 
+     - 1.60
+     - 2.31
+     - 4.85
+     - 2.82
+     - 1.94
+     - model and extracted core
+   * - Input-referred noise (uV rms)
+     - 
+     - 441
+     - 395
+     - 412
+     - 460
+     - 465
+     - estimate from .noise
+
+The model in this mode takes every parameter from runs of stage 1 with FAST high, its
+settling from a run at 25 ns, and converts a coherent 4096-point record at 40 MS/s.
+The mode's SNDR stays 2 dB above the 25 MS/s limit, but its settling fit at ss_hot
+leaves 4.35 mV, which is where the model and the transistors differ most.
+
 The model
 ---------
 
@@ -304,8 +462,8 @@ seeded samples of the noise estimate. Every parameter comes from simulations of 
 extracted core at the corner being judged: a DC sweep and the loop bench for the OTA,
 a switch sweep, a long-period run of stage 1 for the delays, slew rate and injection
 terms, and a 40 ns run on inputs of its own for the start state and the tail. The
-residue table itself is run only to compare. The 4096-point record takes 1.45 to
-1.58 s of CPU in Icarus, 8,000 to 9,700 times less than the transistor stage would
+residue table itself is run only to compare. The 4096-point record takes 1.86 to
+1.99 s of CPU in Icarus, 6,400 to 6,900 times less than the transistor stage would
 take (scaled from the residue table's run by conversions).
 
 Comparator offsets in the model are drawn at the specification's 20 mV sigma, more
@@ -328,8 +486,11 @@ violation, with 13.83 ns of setup slack (slow corner) and 0.12 ns of hold slack
 Known limits
 ------------
 
-- The 40 MS/s residue, a stretch row, is not met: 46.0 mV at ss_cold against 10 mV.
-  The 25 MS/s bias leaves 2.2 time constants of settling at 40 MS/s.
+- The 40 MS/s mode is tight at two corners: its residue at ss_hot has 0.35 mV to
+  spare and its loop gain at ff_hot 0.66 dB. The model agrees with the transistors
+  in that mode within 4.85 mV at ss_hot, against the 3 mV asked of the 25 MS/s model,
+  and its SFDR at ss_cold and ss_hot is under 45 dB. No row holds either figure in
+  the mode.
 - The model's agreement with the transistors is closest to its limit at ss_cold
   (1.76 of 3 mV). The transistor residues scatter by about 2 mV with the history of
   the inputs, which no linear start state or tail term in the model follows.

@@ -112,8 +112,10 @@ Stage residue
   C2; neither has been tried yet.
 
 - **Residue with mismatch at ss_cold.** The locked ``residue_mismatch`` row now runs
-  its ten seeds at ss_cold as well. Before the 40 MS/s mode the tenth seed gave
-  10.73 mV there, with the zero-input errors of the ten seeds spread by 2.64 mV sigma.
+  its ten seeds at ss_cold as well. On the netlist before the 40 MS/s mode (commit
+  c2c6e6c with the new limits, ``signoff sim ... residue --corner ss_cold``) the tenth
+  seed gave 10.73 mV there, with the zero-input errors of the ten seeds spread by
+  2.64 mV sigma.
   The mode adds devices to the bias, which sits ahead of the stages in every deck, so
   every later device takes other mismatch draws from the same seeds. With the mode in
   place the ten seeds give 2.95 to 8.42 mV at ss_cold (``signoff sim ... residue
@@ -490,6 +492,54 @@ time, and a model run's minutes cover its three transistor runs at once.
   bench took 2.4 minutes of wall time (302 s of CPU) against about 6 minutes, with
   the same figures. This matters most for the planted bias-mirror fault, which reruns
   the bench at five corners on a share of the cores after every other check.
+
+The clean-clone CI run of commit eaf57b2, with the 40 MS/s mode, took 62 minutes:
+55.1 minutes of spec check and 6.9 of faults for ``signoff/eldra.toml``. Its runs,
+read the same way (wall minutes of all runs, longest run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, all runs
+     - Longest run
+   * - ``converter``
+     - 5
+     - 107.5
+     - 22.8
+   * - ``converter40``
+     - 1
+     - 18.7
+     - 18.7
+   * - ``residue`` (ten samples each at tt and ss_cold)
+     - 30
+     - 97.1
+     - 3.8
+   * - ``residue40`` (two non-overlaps)
+     - 10
+     - 31.8
+     - 3.5
+   * - ``comparator``
+     - 200
+     - 30.0
+     - 0.3
+   * - ``model`` / ``model40``
+     - 5 / 5
+     - 27.8 / 20.7
+     - 5.8 / 4.8
+   * - ``noise``
+     - 5
+     - 6.3
+     - 1.4
+   * - ``ota_loop`` / ``ota_loop40``, ``startup``, ``flow``, ``logic``
+     - 22
+     - 3.1
+     - 1.6
+
+The converter at 40 MS/s was then a stretch row, and a row's runs are queued behind
+the locked rows', so it started 36 minutes into the run and ended the spec check at
+55 minutes. ``make check`` now starts it at once beside the sign-off runs, with no row.
 
 Model and its extraction
 ------------------------
