@@ -111,8 +111,8 @@ def main(argv=None):
         fit_error = timing["residue"] - (slope * settled + intercept)
 
         # SETTLING AT THE CONVERSION PERIOD
-        # The tail from the run at the converter's period, against the settled residues that the model gives for
-        # its inputs, with the slew rate of the long run and the start state of this one
+        # The tail from the run at the converter's period, against the settled residues that the
+        # model gives for its inputs, with the slew rate of the long run and the start state of this one
         _, _, targets = simulate.residues(folder / "model", nominal | {"period_ns": extract.EXTRACTION_PERIOD_NS},
                                           settling["vin"], "targets", decisions=settling["k"])
         previous = np.concatenate([settling["residue"][:1], settling["residue"][:-1]])

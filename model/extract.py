@@ -28,7 +28,7 @@ SOURCE_OHM = 50.0
 EXTRACTION_LEVELS = [-0.5, 0.45, -0.05, 0.22, -0.4, 0.1, -0.2]
 EXTRACTION_PERIOD_NS = 120.0
 
-# Levels of the 40 ns run that sets the settling: large and small residues after steps of
+# Levels of the run at the conversion period that sets the settling: large and small residues after steps of
 # every size, three of them near 0.9 V between opposite residues, none on the residue table.
 SETTLING_LEVELS = [0.48, -0.47, 0.46, -0.3, 0.45, 0.1, -0.48, 0.2, -0.05, 0.47, -0.45, -0.15, 0.3,
                    -0.4, 0.05, 0.42]
@@ -291,7 +291,8 @@ TAIL_GRID = np.geomspace(2e-9, 300e-9, 40)
 
 
 def fit_tail(steps, slew_rate, memory, wt, wn, zeta):
-    """Gain and time constant of the slow tail that reproduce the residues of a 40 ns run.
+    """Gain and time constant of the slow tail that reproduce the residues of a run at the
+    conversion period.
 
     Each step is (previous residue, settled target, window, measured residue). Slewing,
     start state and the loop's two poles (wt, wn, zeta) are measured elsewhere. The tail is
