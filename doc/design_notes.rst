@@ -539,7 +539,9 @@ read the same way (wall minutes of all runs, longest run):
 
 The converter at 40 MS/s was then a stretch row, and a row's runs are queued behind
 the locked rows', so it started 36 minutes into the run and ended the spec check at
-55 minutes. ``make check`` now starts it at once beside the sign-off runs, with no row.
+55 minutes. ``make check`` now starts it at once beside the sign-off runs, with no row,
+and the clean-clone CI run of commit e39ed8f took 48 minutes (39.8 minutes of spec
+check and 7.6 of faults for ``signoff/eldra.toml``), with every row's values as before.
 
 Model and its extraction
 ------------------------
