@@ -396,7 +396,8 @@ def stage_timing(header, netlist, folder, nonoverlap_ns, fast=False):
 
 def stage_settling(header, netlist, folder, nonoverlap_ns, period_ns=40.0, fast=False):
     """Residues of stage 1 at the converter's own period, on levels of its own."""
-    return stage_run(header, netlist, folder, "stage_settling", SETTLING_LEVELS, period_ns, nonoverlap_ns, fast)
+    return stage_run(header, netlist, folder, "stage_settling", SETTLING_LEVELS, period_ns, nonoverlap_ns,
+                     fast)
 
 
 def stage_figures(wave, conversions, period_ns):

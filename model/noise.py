@@ -545,15 +545,15 @@ def referred(values, scale):
     return {name: value / scale ** 2 for name, value in values.items()}
 
 
-def set_mode(circuit, fast):
-    """Puts the FAST pins of the bias and the core at the level of the mode."""
-    return circuit.replace(" MODE ", " hi " if fast else " lo ")
+def supplies(fast):
+    """The supplies and references, with the bias's FAST pin at the level of the mode."""
+    return SUPPLIES.replace(" MODE ", " hi " if fast else " lo ")
 
 
 def sampling_phase(header, netlist, folder, kit_root, fast):
     text, core = netlist
-    circuit = set_mode("\n".join([".include %s" % header, ".include %s" % (folder / "core_ports.spice"),
-                                  includes(text, folder, kit_root), SUPPLIES, SAMPLING, SERVO_VC]), fast)
+    circuit = "\n".join([".include %s" % header, ".include %s" % (folder / "core_ports.spice"),
+                         includes(text, folder, kit_root), supplies(fast), SAMPLING, SERVO_VC])
     impedance, densities, _ = measure(folder, "noise_sampling", circuit, SAMPLING_PORTS,
                                       ["vi", "b1", "b2", "x"], FREQUENCY, OPERATING_CHECK)
     conductance, capacitance = port_model(impedance, FREQUENCY)
@@ -571,9 +571,9 @@ def amplification_phase(header, netlist, folder, kit_root, fast):
     text, core = netlist
     next_text, network = next_stage_netlist()
     (folder / "next_ports.spice").write_text(next_text)
-    circuit = set_mode("\n".join([".include %s" % header, ".include %s" % (folder / "core_ports.spice"),
-                                  ".include %s" % (folder / "next_ports.spice"),
-                                  includes(text, folder, kit_root), SUPPLIES, AMPLIFICATION, SERVO_VC]), fast)
+    circuit = "\n".join([".include %s" % header, ".include %s" % (folder / "core_ports.spice"),
+                         ".include %s" % (folder / "next_ports.spice"),
+                         includes(text, folder, kit_root), supplies(fast), AMPLIFICATION, SERVO_VC])
     outputs = ["b1", "b2", "d1", "z", "o", "n1", "n2", "y"]
     impedance, densities, _ = measure(folder, "noise_amplification", circuit, AMPLIFICATION_PORTS,
                                       outputs, FREQUENCY, OPERATING_CHECK + TOP_PLATE_CHECK)
@@ -602,8 +602,8 @@ def estimate(header, netlist, folder, kit_root=None, fast=False):
     by the state-space method.
 
     header, netlist: the sign-off header and the flat extracted mdac_core. folder: where
-    the decks run. fast: the bias in its 40 MS/s mode. Returns input_referred_v, sampling_v, amplification_v, stage2_v,
-    later_v, the variance of each source group referred to the input (contributions, in
+    the decks run. fast: the bias in its 40 MS/s mode. Returns input_referred_v,
+    sampling_v, amplification_v, stage2_v, later_v, the variance of each source group referred to the input (contributions, in
     V^2, keyed sampling.NAME, amplification.NAME, next_sampling.NAME), the largest group
     and the capacitances found. Raises NoiseError on any failed run or odd number."""
     folder = Path(folder)

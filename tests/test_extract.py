@@ -144,5 +144,5 @@ def test_characterisation_decks_put_fast_at_the_mode(fast, level):
     deck = extract.DC_DECK.format(header="h", netlist="n", includes="", low=0, high=1, step=0.1,
                                   wave="w", mode=extract.core_loop.mode_level(fast))
     assert f"XBIAS ib1 vdd vdd vdd vcmi {level} vdd 0 bias" in deck
-    assert f"XBIAS ib1 vdd vdd vdd vcmi {level} vdd 0 bias" in noise.set_mode(noise.SUPPLIES, fast)
-    assert " MODE " not in noise.set_mode(noise.SUPPLIES, fast)
+    assert f"XBIAS ib1 vdd vdd vdd vcmi {level} vdd 0 bias" in noise.supplies(fast)
+    assert " MODE " not in noise.supplies(fast)

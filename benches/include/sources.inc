@@ -22,7 +22,7 @@ VFAST fasts 0 {fast*vdd}
 RFAST fasts fast 50
 
 * RESET
-* RST_N is held low for 0.2 us, past the bias start-up (0.11 us at worst from a supply
+* RST_N is held low for 0.2 us, past the bias start-up (0.12 us at worst from a supply
 * ramp), which is shorter than the interface's 1 us and so the harder case. A bench judges
 * conversions from tstart on, ten periods of 40 ns after the release, once the CMFB has
 * settled.
