@@ -170,6 +170,10 @@ both ends are given.
   so they were not kept.
   More current at ss_hot costs loop gain at ff_hot, and the mode has 0.35 mV of
   residue and 0.66 dB of loop gain to spare at those two corners.
+- **Buffer on FAST.** A kit buffer (sg13g2_buf_1) on the FAST input of the bias
+  voided every ``ota_loop40`` run with "unknown subckt": the loop, DC and noise decks
+  include the standard-cell library only when the core's own netlist needs it. FAST
+  now drives the gates of its NMOS switches directly.
 - **Mode switch.** FAST only gates the new current paths: with FAST low no current
   flows in the Vgs/R branch and the extra output legs are open, so the 25 MS/s mode
   keeps its bias. The start-up bench with FAST high settles in at most 0.109 us
