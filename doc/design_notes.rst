@@ -122,6 +122,53 @@ Stage residue
   --corner ss_cold``, extracted core), with a zero-input sigma of 2.08 mV. That is
   another sample of the same spread, not a lower offset, so the stage's offset
   remains the weak point of this row.
+- **Where the stage's offset comes from.** A 1 mV gate step on each OTA device in the
+  operating point of the ``ota_loop`` deck at ss_cold (schematic, unity feedback at DC)
+  gives each device's share of the input offset. Weighted with the kit's threshold
+  mismatch (2.2 mV um for PMOS, 3.9 mV um for NMOS, over the root of the area), each
+  side carries 0.39 mV from the input pair, 0.37 mV from the fold sink (1.85 times the
+  pair's weight, the ratio of their gm), 0.18 mV from the PMOS source of the fold and
+  under 0.07 mV from each length mismatch. Both sides give 0.81 mV, against 0.94 mV
+  from 40 mismatch samples of ``ota_loop`` (``signoff sim ... ota_loop --corner
+  ss_cold --samples 40``, schematic core). The pair's gate is about 160 fF of the
+  193 fF on each summing node, so the stage's 1/beta of about 3 carries the offset to
+  the output, and a larger pair raises the 1/beta nearly as much as it lowers the
+  offset.
+- **Offset by sizing, four attempts, none kept.** Each was run as ``ota_loop`` and
+  ``ota_loop40`` at the five corners on the schematic core. The baseline there is
+  49.0 dB of loop gain at ff_hot in the 40 MS/s mode and a phase margin of 64.2 deg
+  or more.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change
+       - Input offset, predicted
+       - What failed
+     * - Pair twice as wide, fold sinks and PMOS sources twice as long
+       - 0.46 mV
+       - beta 0.27 against 0.34 at ss_cold, loop gain 43.4 dB at ff_hot (40 MS/s)
+     * - Fold sinks and PMOS sources four times the area at the same W/L
+       - 0.60 mV
+       - phase margin 58.4 deg at ss_hot, loop gain 44.0 dB at ff_hot (40 MS/s)
+     * - Fold sinks and PMOS sources twice as long
+       - 0.63 mV
+       - loop gain 46.0 dB and phase margin 59.0 deg at ff_hot (40 MS/s)
+     * - Fold sinks and PMOS sources 2.25 times the area at the same W/L
+       - 0.65 mV
+       - loop gain 46.3 dB and phase margin 59.1 deg at ff_hot (40 MS/s)
+
+  A longer sink needs more voltage than the fold node's 23 kohm times the bias
+  current leaves it, and a larger one loads the fold node, so both cost the loop gain
+  and phase margin that the 40 MS/s mode holds with 0.7 dB to spare. A pair of 128 by
+  0.25 um (the same area, more gm) predicts 0.74 mV, too little to redraw the core for.
+- **Offset storage, not tried.** Storing the offset needs an auxiliary input that
+  senses the OTA while the stage samples. The outputs and the first-stage outputs
+  are both shorted in that phase, and the first-stage outputs sit near 0.45 V, where
+  neither an NMOS pair nor a PMOS pair with its tail fits in 1.08 V. A unity-gain
+  storage phase would put the pair's gates at the 0.6 V output common mode, far above
+  VCMI (0.28 V). Larger capacitors of 300 fF would cut the 1/beta by only 11% and
+  load the previous stage half as much again.
 
 40 MS/s mode
 ------------
