@@ -162,13 +162,30 @@ Stage residue
   current leaves it, and a larger one loads the fold node, so both cost the loop gain
   and phase margin that the 40 MS/s mode holds with 0.7 dB to spare. A pair of 128 by
   0.25 um (the same area, more gm) predicts 0.74 mV, too little to redraw the core for.
-- **Offset storage, not tried.** Storing the offset needs an auxiliary input that
-  senses the OTA while the stage samples. The outputs and the first-stage outputs
-  are both shorted in that phase, and the first-stage outputs sit near 0.45 V, where
-  neither an NMOS pair nor a PMOS pair with its tail fits in 1.08 V. A unity-gain
-  storage phase would put the pair's gates at the 0.6 V output common mode, far above
-  VCMI (0.28 V). Larger capacitors of 300 fF would cut the 1/beta by only 11% and
-  load the previous stage half as much again.
+- **Offset storage, attempt 5, not kept.** An auxiliary PMOS pair (32/0.5 um, 10 uA a
+  side) fed the fold nodes, and its gates followed the first-stage outputs through
+  8 um NMOS switches in every sampling phase and held them through amplification.
+  The first-stage clear had to go, because it shorts the very nodes the auxiliary
+  loop senses, and the PMOS sources of the fold gave up the auxiliary current so that
+  the bleed and the second stage kept theirs. With its gates at the first-stage outputs
+  (about 0.53 V at ss_cold) the pair leaves its tail about 0.17 V, so the tail is a
+  plain 20 uA mirror of IB. On the schematic core at ss_cold the
+  ``residue`` bench gave a zero-input error of 46 to 48 mV at both non-overlaps. A
+  probe of the first-stage outputs showed why: the output short of the sampling phase
+  leaves the second stage a gain near one, which doubles the Miller capacitance on
+  the first-stage outputs, and the auxiliary loop clears them with a time constant of
+  about 8 ns against a 17 ns sampling phase. After a residue of 470 mV the first-stage
+  outputs still differ by 27 mV when the gates are held. Clearing to 0.1 mV would take
+  about five times the
+  auxiliary gm. The loop gain also fell by 1.4 to 2.4 dB (``ota_loop``, with the held
+  gates taking the first-stage outputs at DC), from the auxiliary drains on the fold
+  nodes. A clear of the first-stage outputs and of the outputs in the
+  non-overlap gaps, ahead of the auxiliary loop, is the next thing to try.
+- **Larger capacitors, not tried.** Capacitors of 300 fF would cut the 1/beta by only
+  11% and load the previous stage half as much again.
+- **Where the row stands.** ``residue_mismatch`` holds at ss_cold with the present
+  draws (8.42 mV worst of ten, extracted core), so it is not on the pending list, but
+  its margin comes from the draws, not from a lower offset.
 
 40 MS/s mode
 ------------
