@@ -326,6 +326,21 @@ Converter run time
   run with the extracted core took 19 minutes at ff_hot and 22 minutes at ss_cold,
   each on one core beside other runs, so the bench limit is 45 minutes.
 
+- **Truncation tolerance of the converter.** A run spends 90 % of its CPU time loading
+  the PSP devices, and takes about 220 time points a period: about 35 at the 1 ns
+  maximum step between edges and the rest at 10 to 40 ps within 2 ns of each clock
+  edge. A quarter of the points were rejected, all by truncation error, because a
+  larger ``itl4`` gave exactly the same points. On the first 1 us at tt, options that
+  keep the tolerances changed little: ``maxord=3`` and ``itl4=40`` gave the same 28976
+  iterations, a 2 ns maximum step saved 2.3 % and ``abstol=1e-10`` 1.7 % of them.
+  ``xtrtol=14`` cut the iterations by 24 % (22069) and the CPU time by 29 %, so the
+  bench now runs at twice the default. In whole runs (``signoff sim signoff/eldra.toml
+  converter --corner tt`` and ``--corner ss_cold``, extracted core, one core each beside
+  other runs) the 128 codes were the same, ``max_error_lsb`` stayed 1, and the power
+  moved from 3.3125 to 3.3120 mW at tt and from 2.0587 to 2.0583 mW at ss_cold. The
+  CPU time at ss_cold fell from 21 to 16 minutes, and at tt to 15 minutes. The 40 MS/s
+  ramp shares the setting and was not compared.
+
 Bench times
 -----------
 

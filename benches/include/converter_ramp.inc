@@ -43,9 +43,10 @@ set num_threads=1
 * TIME STEP
 * With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for every device.
 * That nearly doubled the CPU time, and at tt the run now stops at 63 ns with a time step
-* too small at vrefp. xtrtol keeps the analog blocks on the time-step control of every other
-* transistor bench.
-set xtrtol=7
+* too small at vrefp. xtrtol sets it back, here to twice the default of 7. The steps after each
+* clock edge are set by truncation error alone, and at 14 the ramp gives the same 128 codes
+* and a power within 0.5 uW of that at 7, with a quarter less CPU time.
+set xtrtol=14
 
 save vinp vinn xadc.xs1.se clkd vdd vdd#branch vrefp vrefn xadc.r1p xadc.r1n xadc.r4p xadc.r4n
 run
