@@ -56,10 +56,28 @@ save v(clk) v(q) v(qb) v(rdy)
 * and none carries the decision of the one before. Q above QB after the first
 * evaluation means the input lies above the threshold. A trial ends 2.7 ns after CLK
 * rises, twice the slowest decision at 1 mV of the drawn comparator (1.26 ns at ss_cold).
+* The search ends in the cell of 200 mV/1024 that a bisection of +-100 mV finds in ten
+* trials, and tries only points of that bisection. After the trial at zero it steps out
+* from 3.125 mV, doubling, until the threshold is bracketed, and then halves. An offset
+* within 12.5 mV takes 6 to 9 trials, and the search never takes more than 14.
 set lo = -100e-3
 set hi = 100e-3
-repeat 10
-  let mid = ($lo + $hi) / 2
+while $hi - $lo > 0.3e-3
+  if $lo >= 0 & $hi > 99e-3 & $lo < 49e-3
+    let mid = 2 * $lo
+    if $lo < 1e-6
+      let mid = 3.125e-3
+    end
+  else
+    if $hi <= 0 & $lo < -99e-3 & $hi > -49e-3
+      let mid = 2 * $hi
+      if $hi > -1e-6
+        let mid = -3.125e-3
+      end
+    else
+      let mid = ($lo + $hi) / 2
+    end
+  end
   set mid = "$&mid"
   alterparam vd1 = $mid
   alterparam vd2 = $mid

@@ -511,6 +511,16 @@ time, and a model run's minutes cover its three transistor runs at once.
   bench took 2.4 minutes of wall time (302 s of CPU) against about 6 minutes, with
   the same figures. This matters most for the planted bias-mirror fault, which reruns
   the bench at five corners on a share of the cores after every other check.
+- **Comparator offset search.** The ten bisection trials of +-100 mV spent most of
+  their work far from the threshold, because the offsets lie within a few millivolts.
+  The search now tries zero, then 3.125, 6.25, 12.5, 25 and 50 mV on the threshold's side
+  until one lands past it, and halves the bracket from there. It tries only points of
+  the old bisection and stops at the same cell of 0.195 mV, so the offset is the same
+  whenever the decision is monotonic in the input. With ``signoff sim
+  signoff/eldra.toml comparator --corner tt,ss_cold --samples 12 -j 1`` (extracted
+  comparator) all 24 offsets and decision times were identical to the old search's,
+  for offsets from -13.96 to 4.20 mV. The 24 runs took 171 trials against 240, and
+  230 s against 277 s of wall time on one core beside other runs.
 
 The clean-clone CI run of commit eaf57b2, with the 40 MS/s mode, took 62 minutes:
 55.1 minutes of spec check and 6.9 of faults for ``signoff/eldra.toml``. Its runs,
