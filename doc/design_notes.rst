@@ -326,20 +326,31 @@ Converter run time
   run with the extracted core took 19 minutes at ff_hot and 22 minutes at ss_cold,
   each on one core beside other runs, so the bench limit is 45 minutes.
 
-- **Truncation tolerance of the converter.** A run spends 90 % of its CPU time loading
-  the PSP devices, and takes about 220 time points a period: about 35 at the 1 ns
-  maximum step between edges and the rest at 10 to 40 ps within 2 ns of each clock
-  edge. A quarter of the points were rejected, all by truncation error, because a
-  larger ``itl4`` gave exactly the same points. On the first 1 us at tt, options that
-  keep the tolerances changed little: ``maxord=3`` and ``itl4=40`` gave the same 28976
-  iterations, a 2 ns maximum step saved 2.3 % and ``abstol=1e-10`` 1.7 % of them.
+- **Truncation tolerance of the converter.** These profiles are hand runs of the deck
+  that ``signoff sim signoff/eldra.toml converter --corner tt`` wrote (extracted core),
+  stopped early and ended with ``rusage``. On the first 1.5 us a run spent 90 % of its
+  CPU time loading the PSP devices and took about 220 time points a period: about 35
+  at the 1 ns maximum step between edges and the rest at 10 to 40 ps within 2 ns of
+  each clock edge. A quarter of the points were rejected, all by truncation error,
+  because a larger ``itl4`` gave exactly the same points. On the first 1 us, options
+  that keep the tolerances changed little: ``maxord=3`` and ``itl4=40`` gave the same
+  28976 iterations, a 2 ns maximum step saved 2.3 % and ``abstol=1e-10`` 1.7 % of them.
   ``xtrtol=14`` cut the iterations by 24 % (22069) and the CPU time by 29 %, so the
   bench now runs at twice the default. In whole runs (``signoff sim signoff/eldra.toml
   converter --corner tt`` and ``--corner ss_cold``, extracted core, one core each beside
   other runs) the 128 codes were the same, ``max_error_lsb`` stayed 1, and the power
   moved from 3.3125 to 3.3120 mW at tt and from 2.0587 to 2.0583 mW at ss_cold. The
   CPU time at ss_cold fell from 21 to 16 minutes, and at tt to 15 minutes. The 40 MS/s
-  ramp shares the setting and was not compared.
+  ramp shares the setting. With ``signoff sim signoff/eldra.toml converter40 --corner
+  tt`` its 128 codes were the same, the power moved from 4.6568 to 4.6561 mW, and the
+  CPU time fell from 20.1 to 15.3 minutes.
+- **What sets the time step.** In a 50 ns window from 1.2 us at tt, with every node
+  saved, we took on each step under 40 ps the node with the largest second difference
+  of its voltage against its tolerance. It lay in the kit cells of the clock generator
+  on 59 of the 182 such steps and in the stage logic's kit cells on 58, against 45 in
+  the MDAC cores and their switch controls, 9 at the bench's sources, 8 in the flash
+  and 3 in the stage comparators. The fast edges of the kit cells set the step, and the
+  bench has no setting that slows them without changing the circuit.
 
 Bench times
 -----------
@@ -511,16 +522,6 @@ time, and a model run's minutes cover its three transistor runs at once.
   bench took 2.4 minutes of wall time (302 s of CPU) against about 6 minutes, with
   the same figures. This matters most for the planted bias-mirror fault, which reruns
   the bench at five corners on a share of the cores after every other check.
-- **Comparator offset search.** The ten bisection trials of +-100 mV spent most of
-  their work far from the threshold, because the offsets lie within a few millivolts.
-  The search now tries zero, then 3.125, 6.25, 12.5, 25 and 50 mV on the threshold's side
-  until one lands past it, and halves the bracket from there. It tries only points of
-  the old bisection and stops at the same cell of 0.195 mV, so the offset is the same
-  whenever the decision is monotonic in the input. With ``signoff sim
-  signoff/eldra.toml comparator --corner tt,ss_cold --samples 12 -j 1`` (extracted
-  comparator) all 24 offsets and decision times were identical to the old search's,
-  for offsets from -13.96 to 4.20 mV. The 24 runs took 171 trials against 240, and
-  230 s against 277 s of wall time on one core beside other runs.
 
 The clean-clone CI run of commit eaf57b2, with the 40 MS/s mode, took 62 minutes:
 55.1 minutes of spec check and 6.9 of faults for ``signoff/eldra.toml``. Its runs,
@@ -571,6 +572,37 @@ the locked rows', so it started 36 minutes into the run and ended the spec check
 55 minutes. ``make check`` now starts it at once beside the sign-off runs, with no row,
 and the clean-clone CI run of commit e39ed8f took 48 minutes (39.8 minutes of spec
 check and 7.6 of faults for ``signoff/eldra.toml``), with every row's values as before.
+
+- **Comparator offset search.** The ten bisection trials of +-100 mV spent most of
+  their work far from the threshold, because the offsets lie within a few millivolts.
+  The search now tries zero, then 3.125, 6.25, 12.5, 25 and 50 mV on the threshold's side
+  until one lands past it, and halves the bracket from there. It tries only points of
+  the old bisection and stops at the same cell of 0.195 mV, so the offset is the same
+  whenever the decision is monotonic in the input. With ``signoff sim
+  signoff/eldra.toml comparator --corner tt,ss_cold --samples 12 -j 1`` (extracted
+  comparator) all 24 offsets and decision times were identical to the old search's,
+  for offsets from -13.96 to 4.20 mV. The 24 runs took 171 trials against 240, and
+  230 s against 277 s of wall time on one core beside other runs.
+- **Truncation tolerance of the residue bench.** ``.options trtol=14`` in
+  ``benches/residue.sp`` was tried and not kept. With ``signoff sim signoff/eldra.toml
+  residue --corner tt,ss_cold --samples 0`` the residue errors moved by up to 133 uV
+  at tt and 97 uV at ss_cold, more than the 50 uV we allow, and the four runs took 134
+  to 182 s of CPU against 157 to 176 s, which is no clear gain.
+- **Run order.** signoff queues a configuration's runs in the order of its rows, the
+  locked rows first, and ``minutes`` is a time-out only, so the order of the
+  ``[[bench]]`` entries and their ``minutes`` keys in ``signoff/eldra.toml`` do not
+  change the packing. The locked order already starts the five converter runs first,
+  and ``make check`` starts the 40 MS/s ramp at once. The 40 MS/s model runs, whose rows
+  are this configuration's own, come last and end the spec check.
+- **Estimate of the CI time.** We counted the spec check with every run queued as
+  signoff queues it, 8 workers for each configuration, and every thread sharing the 8
+  cores (a model run as two threads for its 5 minutes of CPU). With the CPU minutes a
+  run before (21 for the converter at tt, 22 at the other corners, 19 for the 40 MS/s
+  ramp, 9 s for a comparator run) the count gives 40.1 minutes for 344 core-minutes,
+  against the 39.8 minutes measured at commit e39ed8f. With the faster converter and
+  comparator runs (15.5, 16.5 and 15.3 minutes, 7.5 s) it gives 35.3 minutes for 305
+  core-minutes. With the faults' 7.6 minutes the whole CI run would take about 44
+  minutes, still above 40.
 
 Model and its extraction
 ------------------------
