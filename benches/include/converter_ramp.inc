@@ -45,7 +45,7 @@ set num_threads=1
 * That nearly doubled the CPU time, and at tt the run now stops at 63 ns with a time step
 * too small at vrefp. xtrtol sets it back, here to twice the default of 7. The steps after each
 * clock edge are set by truncation error alone, and at 14 the ramp gives the same 128 codes
-* and a power within 0.5 uW of that at 7, with a quarter less CPU time.
+* and a power within 1 uW of that at 7, at both rates, with a quarter less CPU time.
 set xtrtol=14
 
 save vinp vinn xadc.xs1.se clkd vdd vdd#branch vrefp vrefn xadc.r1p xadc.r1n xadc.r4p xadc.r4n
