@@ -2,7 +2,7 @@ RTL_BUILD = build/rtl
 COSIM = $(RTL_BUILD)/eldra_correction_cosim.vvp
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps rtl test converter check layout extract crossings flow model plots
+.PHONY: deps rtl test converter check layout extract crossings flow model plots sine
 
 rtl: $(COSIM)
 
@@ -85,3 +85,10 @@ check: deps rtl extract
 	@echo "VERDICTS"
 	@for config in $(CONFIGS); do printf '%s: ' $$config; tail -n 1 build/check/$$(basename $$config .toml).log; done
 	@exit $$(cat build/check/status)
+
+# A coherent sine through the whole converter against an ideal quantiser of the same samples,
+# outside CI: make sine CORNER=tt BIN=5 (bin 63 of 128 is 12.3 MHz, bin 5 is 0.98 MHz)
+CORNER ?= ss_cold
+BIN ?= 63
+sine: deps rtl extract
+	signoff sim signoff/eldra.toml sine --corner $(CORNER) --at bin=$(BIN) --out build/sine/$(CORNER)_bin$(BIN)

@@ -9,4 +9,5 @@
 .param period=25n nonoverlap=1n fast=1
 .include $ROOT/benches/include/sources.inc
 .include $ROOT/benches/include/converter_ramp.inc
+.include $ROOT/benches/include/converter_run.inc
 .end

@@ -21,7 +21,7 @@ PARAMETERS = {
     "ota_p0": 0, "ota_p1": -1e9, "ota_p2": 0, "ota_p3": 0, "ota_vsat": 10,
     "injection_offset": 0, "injection_gain": 0,
     "slew_rate": 1e15, "loop_wt": 1e13, "settle_wn": 1e13, "settle_zeta": 0.7, "tail_gain": 0, "tail_tau": 1e-9, "memory": 0,
-    "start_delay_ns": 0.3, "track_t0": 0, "track_t1": 0, "track_t2": 0,
+    "start_delay_ns": 0.3, "track_points": 2, "track_step": 1.0, "track_delay_0": 0, "track_delay_1": 0,
     "s1_offset_high": 0.06, "s1_offset_low": -0.09,
     "s2_offset_high": -0.08, "s2_offset_low": 0.05,
     "s3_offset_high": 0.09, "s3_offset_low": 0.07,

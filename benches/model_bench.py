@@ -21,6 +21,8 @@ NONOVERLAP_NS = 1.5
 SAMPLES = 4096
 SIGNAL_BIN = 2029
 AMPLITUDE = 0.5 * 10 ** (-0.5 / 20)
+SHORT_SAMPLES = 128
+SHORT_BINS = (63, 5)
 RAMP_SAMPLES = 2048
 RAMP_AMPLITUDE = 0.52
 BITS = 6
@@ -81,14 +83,14 @@ def main(argv=None):
                                     period_ns, args.fast)
             dc = extract.ota_transfer(header, netlist, folder / "ota_dc", args.fast)
             loop = extract.loop_dynamics(header, netlist, folder / "loop", args.fast)
-            switch = extract.tracking(header, folder / "switch")
+            track = extract.tracking(header, netlist, folder / "tracking", args.fast)
             estimate = noise.estimate(header, netlist, folder / "noise", fast=args.fast)
             timing, settling, table = timing_run.result(), settling_run.result(), table_run.result()
 
         nominal = dict(simulate.IDEAL)
         nominal.update({name: dc[name] for name in ("ota_p0", "ota_p1", "ota_p2", "ota_p3", "ota_vsat")})
         nominal.update({name: loop[name] for name in ("loop_wt", "settle_wn", "settle_zeta")})
-        nominal.update({name: switch[name] for name in ("track_t0", "track_t1", "track_t2")})
+        nominal.update({name: value for name, value in track.items() if name.startswith("track_")})
         nominal.update({name: timing[name] for name in ("early_delay_ns", "clkd_delay_ns", "start_delay_ns",
                                                        "comparator_delay_ns", "vref")})
         nominal["slew_rate"] = timing["slew_max"]
@@ -133,6 +135,13 @@ def main(argv=None):
                    np.column_stack([table["vin"], table["k"], table["vout"], modelled, difference]),
                    header="vin_v k transistor_v model_v difference_v", fmt="%.6f")
 
+        # SHORT SINES AGAINST AN IDEAL QUANTISER
+        # The transistor sine bench's records, on the nominal parameters alone as that bench has
+        # no mismatch or noise
+        short = {signal_bin: simulate.sine_loss(folder / "model", nominal, f"short{signal_bin}", SHORT_SAMPLES,
+                                                AMPLITUDE, signal_bin)
+                 for signal_bin in SHORT_BINS}
+
         # CONVERTER RECORDS
         record = nominal | drawn_errors(seed) | {"noise_rms": estimate["input_referred_v"]}
         codes_file, model_seconds = simulate.converter(folder / "model", record, "sine", "sine",
@@ -164,10 +173,13 @@ def main(argv=None):
         "inl_lsb": density["inl_lsb"],
         "missing_codes": density["missing_codes"],
         "ramp_samples_per_code": density["mean_per_code"],
+        "short_loss_bin63_db": short[63]["loss_db"],
+        "short_loss_bin5_db": short[5]["loss_db"],
         "residue_agreement_mv": float(np.max(np.abs(difference))) * 1e3,
         "decision_differences": int(np.sum(k_own != table["k"])),
         "injection_fit_mv": float(np.max(np.abs(fit_error))) * 1e3,
         "transistor_residue_mv": table["max_error_mv"],
+        "track_spread_ps": track["spread_ps"],
         "ota_gain_db": dc["ota_gain_db"],
         "ota_fit_error_mv": dc["ota_fit_error_mv"],
         "settle_zeta": loop["settle_zeta"],

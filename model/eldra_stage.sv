@@ -19,7 +19,9 @@ module eldra_stage #(
   real p0, p1, p2, p3, vsat;
   real injection_offset, injection_gain;
   real slew_rate, wt, wn, zeta, tail_gain, tail_tau, memory, start_delay;
-  real track0, track1, track2;
+  real track_step;
+  real track_delay [0:63];  // s, at levels track_step apart, centred on zero
+  integer track_points;
   real offset_high, offset_low, comparator_delay, noise_rms;
   integer seed;
 
@@ -45,9 +47,12 @@ module eldra_stage #(
     tail_tau         = parameter_value(path, "tail_tau");
     memory           = parameter_value(path, "memory");
     start_delay      = parameter_value(path, "start_delay_ns");
-    track0           = parameter_value(path, "track_t0");
-    track1           = parameter_value(path, "track_t1");
-    track2           = parameter_value(path, "track_t2");
+    track_points     = $rtoi(parameter_value(path, "track_points"));
+    track_step       = parameter_value(path, "track_step");
+    if (track_points < 2 || track_points > 64 || track_step <= 0.0)
+      $fatal(1, "model parameters: a tracking table of %0d points %g V apart", track_points, track_step);
+    for (int point = 0; point < track_points; point++)
+      track_delay[point] = parameter_value(path, $sformatf("track_delay_%0d", point));
     offset_high      = parameter_value(path, {stage, "offset_high"});
     offset_low       = parameter_value(path, {stage, "offset_low"});
     comparator_delay = parameter_value(path, "comparator_delay_ns");
@@ -63,8 +68,16 @@ module eldra_stage #(
     return VIN + SLOPE * ($realtime - input_time) * 1.0e-9;
   endfunction
 
-  function automatic real tau(input real side);
-    return track0 + track1 * side + track2 * side * side;
+  // Delay of the sampled charge behind the input, linear between the table's levels and held
+  // at its ends
+  function automatic real track(input real level);
+    real place;
+    integer below;
+    place = level / track_step + (track_points - 1) / 2.0;
+    if (place <= 0.0) return track_delay[0];
+    if (place >= track_points - 1) return track_delay[track_points - 1];
+    below = $rtoi(place);
+    return track_delay[below] + (place - below) * (track_delay[below + 1] - track_delay[below]);
   endfunction
 
   // OTA DC TRANSFER
@@ -110,7 +123,7 @@ module eldra_stage #(
   always @(negedge SAMPLE_EARLY) begin
     #0.001;
     now_input = input_now();
-    sampled = now_input - SLOPE * 0.5 * (tau(0.5 * now_input) + tau(-0.5 * now_input));
+    sampled = now_input - SLOPE * track(now_input);
     if (noise_rms > 0.0) sampled = sampled + noise_rms * $dist_normal(seed, 0, 1000000) * 1.0e-6;
     high_decision = now_input > vref / 4.0 + offset_high;
     low_decision  = now_input > -vref / 4.0 + offset_low;

@@ -22,7 +22,6 @@ NETWORK = ROOT / "cells" / "mdac_network.spice"
 RESIDUE_DECK = ROOT / "benches" / "residue.sp"
 START_NS = 600.0            # tstart of the bench sources
 VCM = 0.6
-SOURCE_OHM = 50.0
 
 # Held levels of the long-period run: every K, and residues from -0.5 to +0.4 V
 EXTRACTION_LEVELS = [-0.5, 0.45, -0.05, 0.22, -0.4, 0.1, -0.2]
@@ -195,64 +194,105 @@ def loop_dynamics(header, netlist, folder, fast=False):
     }
 
 
-# INPUT SWITCH AND SAMPLING CAPACITOR
-SWITCH_DECK = """ELDRA input switch on-resistance and sampling capacitor
+# TRACKING
+TRACK_DECK = """ELDRA stage-1 tracking delay in the sampling phase
 
 .include {header}
+.include {netlist}
+{includes}
 
 VDD vdd 0 {{vdd}}
-VA a 0 {vcm}
-VOFF a b 0.001
-VMI a ai 0
-XN ai vdd b 0 {nmos}
-XP ai 0 b vdd {pmos}
-VC c 0 dc 0 ac 1
-XC c 0 {cap}
+VRP srcp 0 0.85
+RRP srcp vrefp 50
+VRN srcn 0 0.35
+RRN srcn vrefn 50
+XREF vrefp vrefn th1p th1n th2p th2n vcmo 0 refladder
+XBIAS ib1 vdd vdd vdd vcmi {mode} vdd 0 bias
+VHI hi 0 {{vdd}}
+VLO lo 0 0
+
+* INPUT
+* The bench's 50 ohm sources, driven differentially about the common mode
+VSP sp 0 dc {vcm} ac 0.5
+RSP sp vinp 50
+VSN sn 0 dc {vcm} ac 0.5 180
+RSN sn vinn 50
+
+* CORE SAMPLING: TOP PLATES TO VCMI, BOTTOM PLATES ON THE INPUT, OUTPUTS SHORTED
+XCORE vinp vinn outp outn vrefp vrefn vcmi vcmo ib1 hi hi lo lo hi lo hi lo hi lo hi lo vdd 0
++ xp xpg xn xng vc vcg mdac_core
+VGP xpg xp 0
+VGN xng xn 0
+
+* CMFB HELD AT ITS OPERATING POINT
+VCM vcg vc 0
+ECM vcset 0 vol='0.5*(v(outp) + v(outn)) - v(vcmo) + v(ib1)'
+LCM vcset vc 1e9
 
 .control
 set num_threads=1
-foreach v {levels}
-  alter VA dc=$v
-  op
-  let ron = 0.001/i(VMI)
-  echo "ron $v $&ron"
-end
-ac lin 1 1meg 1meg
-let cap = imag(-i(VC))/(2*pi*1e6)
-let cap_real = real(cap)
-echo "cap_f = $&cap_real"
+{steps}
 quit 0
 .endc
 .end
 """
-SWITCH_LEVELS = [0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85]
+TRACK_STEP = """alter VSP dc={positive:.6g}
+alter VSN dc={negative:.6g}
+ac lin 1 {frequency:g} {frequency:g}
+let sampled = v({b1p}) + v({b2p}) - 2*v(xp) - v({b1n}) - v({b2n}) + 2*v(xn)
+let ratio = sampled / (2*(v(vinp) - v(vinn)))
+let delay = -atan(imag(ratio)/real(ratio)) / (2*pi*{frequency:g})
+let delay_real = real(delay)
+let gain_real = real(mag(ratio))
+echo "track {level:.6g} $&delay_real $&gain_real"
+"""
+# Differential levels of the tracking table, in V; the model holds the end values beyond them
+TRACK_POINTS = 21
+TRACK_STEP_V = 0.05
+TRACK_FREQUENCY = 1e6
 
 
-def tracking(header, folder):
-    """Tracking time constant of one input branch against its side's signal, fitted as
-    t0 + t1 v + t2 v^2 with v the side's voltage from the 0.6 V common mode."""
-    nmos = network_line("XIN1P")
-    pmos = network_line("XIP1P")
-    cap = network_line("XC1P")
-    output, cpu = run_ngspice(folder, "switch", SWITCH_DECK.format(
-        header=header, vcm=VCM, nmos=" ".join(nmos[5:]), pmos=" ".join(pmos[5:]),
-        cap=" ".join(cap[3:]), levels=" ".join(f"{v:g}" for v in SWITCH_LEVELS)))
-    points = re.findall(r"^ron (\S+) (\S+)\s*$", output, re.M)
-    if len(points) != len(SWITCH_LEVELS):
-        raise ExtractionError(f"the switch deck printed {len(points)} on-resistances, "
-                              f"not {len(SWITCH_LEVELS)}")
-    level = np.array([float(v) for v, _ in points]) - VCM
-    ron = np.array([float(r) for _, r in points])
-    capacitance = printed(output, "cap_f")
-    if not np.all((ron > 0) & np.isfinite(ron)) or not 50e-15 < capacitance < 1e-12:
-        raise ExtractionError("the switch deck gave no usable resistance or capacitance")
+def track_levels():
+    return (np.arange(TRACK_POINTS) - (TRACK_POINTS - 1) / 2) * TRACK_STEP_V
 
-    # The bench's 50 ohm source feeds both capacitors of a side, so each branch sees 100 ohm.
-    tau = (ron + 2 * SOURCE_OHM) * capacitance
-    t2, t1, t0 = np.polyfit(level, tau, 2)
+
+def tracking(header, netlist, folder, fast=False):
+    """Delay of stage 1's sampled differential charge behind the differential input at its pins,
+    at each level of the tracking table.
+
+    It is the small-signal phase at 1 MHz of the voltage across the four sampling capacitors,
+    in the sampling phase with the bench's sources. The input switches' on-resistance peaks
+    near the common mode and acts on the sampling capacitor together with the bottom plate's
+    junctions and wiring, so neither the resistance alone nor the capacitor alone gives it."""
+    text = Path(netlist).read_text()
+    lines = logical_lines(text)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    split = folder / "core_split.spice"
+    split.write_text(core_loop.break_loops(text))
+    defined = subcircuit_names(lines)
+    includes = "\n".join(".include " + str(ROOT / "cells" / (name + ".spice"))
+                         for name in core_loop.LOAD_CELLS if name not in defined)
+
+    # The schematic keeps the network as a subcircuit; the extracted core names its nets xnet_NAME
+    separator = "." if core_loop.instantiates(lines, "mdac_core", "xnet") else "_"
+    plates = {name: f"xcore.xnet{separator}{name}" for name in ("b1p", "b2p", "b1n", "b2n")}
+    levels = track_levels()
+    steps = "".join(TRACK_STEP.format(positive=VCM + level / 2, negative=VCM - level / 2, level=level,
+                                      frequency=TRACK_FREQUENCY, **plates) for level in levels)
+    output, cpu = run_ngspice(folder, "tracking", TRACK_DECK.format(
+        header=header, netlist=split, includes=includes, mode=core_loop.mode_level(fast), vcm=VCM, steps=steps))
+    points = re.findall(r"^track (\S+) (\S+) (\S+)\s*$", output, re.M)
+    if len(points) != len(levels):
+        raise ExtractionError(f"the tracking deck printed {len(points)} delays, not {len(levels)}")
+    delay = np.array([float(value) for _, value, _ in points])
+    gain = np.array([float(value) for _, _, value in points])
+    if not np.all(np.isfinite(delay) & (delay > 0) & (delay < 5e-9)) or not np.all(np.abs(gain - 1) < 0.2):
+        raise ExtractionError("the tracking deck gave a delay outside 0 to 5 ns or a gain far from 1")
     return {
-        "track_t0": t0, "track_t1": t1, "track_t2": t2,
-        "ron_max_ohm": float(ron.max()), "c_sample_ff": capacitance * 1e15,
+        "track_points": TRACK_POINTS, "track_step": TRACK_STEP_V,
+        **{f"track_delay_{index}": float(value) for index, value in enumerate(delay)},
+        "spread_ps": float(delay.max() - delay.min()) * 1e12,
         "cpu_s": cpu,
     }
 

@@ -82,3 +82,16 @@ def code_density(codes, bits, minimum_per_code=10):
         "missing_codes": int(np.sum(inner == 0)),
         "mean_per_code": float(inner.mean()),
     }
+
+
+# SIGNAL BIN
+def signal_bin(record):
+    """The bin of a coherent record's largest tone."""
+    samples = np.asarray(record, dtype=float)
+    if len(samples) < 16 or not np.all(np.isfinite(samples)):
+        raise MeasureError(f"a record of {len(samples)} samples is too short or not finite")
+    power = np.abs(np.fft.rfft(samples - samples.mean()))[:len(samples) // 2] ** 2
+    power[0] = 0
+    if not power.any():
+        raise MeasureError("the record has no tone")
+    return int(np.argmax(power))

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+import measure
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "eldra_model_pkg.sv", ROOT / "model" / "eldra_stage.sv",
            ROOT / "model" / "eldra_adc.sv", ROOT / "rtl" / "eldra_correction.sv"]
@@ -16,7 +18,8 @@ IDEAL = {
     "injection_offset": 0.0, "injection_gain": 0.0,
     "slew_rate": 1e15, "loop_wt": 1e13, "settle_wn": 1e13, "settle_zeta": 0.7, "tail_gain": 0.0, "tail_tau": 1e-9, "memory": 0.0,
     "start_delay_ns": 0.5, "early_delay_ns": 0.3, "clkd_delay_ns": 0.3, "comparator_delay_ns": 0.5,
-    "track_t0": 0.0, "track_t1": 0.0, "track_t2": 0.0, "noise_rms": 0.0, "seed": 1,
+    "track_points": 2, "track_step": 1.0, "track_delay_0": 0.0, "track_delay_1": 0.0,
+    "noise_rms": 0.0, "seed": 1,
     "flash_offset0": 0.0, "flash_offset1": 0.0, "flash_offset2": 0.0,
 } | {f"s{stage}_{name}": value for stage in range(1, 5)
      for name, value in (("c1", 1.0), ("offset_high", 0.0), ("offset_low", 0.0))}
@@ -87,8 +90,10 @@ def residues(folder, parameters, levels, name, decisions=None):
     return rows[:, 1], np.where(high, 1, np.where(low, 0, -1)), rows[:, 4]
 
 
-def converter(folder, parameters, name, mode, samples, amplitude, signal_bin=None):
-    """Codes of the converter model; returns the codes file and the CPU seconds."""
+def converter(folder, parameters, name, mode, samples, amplitude, signal_bin=None, inputs=False):
+    """Codes of the converter model; returns the codes file and the CPU seconds.
+
+    With inputs, stage 1's sampled inputs go to NAME.inputs beside the codes."""
     folder = Path(folder)
     program = compile_model(folder, "tb_converter")
     write_parameters(folder / f"{name}.params", parameters)
@@ -97,5 +102,22 @@ def converter(folder, parameters, name, mode, samples, amplitude, signal_bin=Non
                  f"+amplitude={amplitude:.9g}", f"+out={output.name}"]
     if signal_bin is not None:
         arguments.append(f"+bin={signal_bin}")
+    if inputs:
+        arguments.append(f"+inputs={name}.inputs")
     seconds = run_program(program, arguments, folder)
     return output, seconds
+
+
+def sine_loss(folder, parameters, name, samples, amplitude, signal_bin, bits=6):
+    """SNDR of the model on a coherent sine, and its loss against an ideal quantiser of the
+    inputs that stage 1 sampled, in dB."""
+    codes_file, _ = converter(folder, parameters, name, "sine", samples, amplitude, signal_bin, inputs=True)
+    codes = measure.read_codes(codes_file, bits)
+    inputs = np.loadtxt(Path(folder) / f"{name}.inputs", ndmin=1)
+    if inputs.shape != (samples,):
+        raise ModelError(f"{name}.inputs holds {inputs.size} inputs, not {samples}")
+    full_scale = 2 * parameters["vref"]
+    ideal = np.clip(np.floor(2 ** bits * (inputs / full_scale + 0.5)), 0, 2 ** bits - 1)
+    sndr = measure.spectrum(codes, signal_bin)["sndr_db"]
+    ideal_sndr = measure.spectrum(ideal, signal_bin)["sndr_db"]
+    return {"sndr_db": sndr, "ideal_sndr_db": ideal_sndr, "loss_db": ideal_sndr - sndr}

@@ -66,6 +66,27 @@ module tb_converter;
   eldra_adc dut (.PHI1(PHI1), .PHI2(PHI2), .RST_N(RST_N), .VIN(VIN), .SLOPE(SLOPE),
                  .DOUT(DOUT), .DVALID(DVALID));
 
+  // SAMPLED INPUTS
+  // With +inputs=FILE, stage 1's input at its sampling instants, as many as the codes, from the
+  // first valid code on. They are not the samples of those codes, but a coherent sine's record
+  // holds the same phases from any start, which is all that an ideal quantiser's SNDR needs.
+  integer input_file = 0, inputs_written = 0;
+  string  input_path;
+  initial begin
+    if ($value$plusargs("inputs=%s", input_path)) begin
+      input_file = $fopen(input_path, "w");
+      if (input_file == 0) $fatal(1, "tb_converter: cannot write %s", input_path);
+    end
+  end
+
+  always @(negedge dut.P1E) begin
+    if (input_file != 0 && DVALID === 1'b1 && inputs_written < samples) begin
+      #0.002;
+      $fdisplay(input_file, "%.9f", dut.stage1.now_input);
+      inputs_written = inputs_written + 1;
+    end
+  end
+
   // OUTPUT
   // A ramp's record starts with the first sample taken on the ramp, three periods of
   // latency after it; a sine's with the first valid code.
@@ -82,6 +103,10 @@ module tb_converter;
       written = written + 1;
     end
     $fclose(file);
+    if (input_file != 0) begin
+      wait (inputs_written == samples);
+      $fclose(input_file);
+    end
     $finish;
   end
 

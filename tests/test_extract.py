@@ -120,13 +120,16 @@ def test_every_reader_starts_at_the_sources_tstart():
     assert extract.START_NS == pytest.approx(start_ns)
     config = (root / "signoff" / "eldra.toml").read_text()
     starts = re.findall(r"--(?:ramp-)?start-ns (\S+)", config)
-    assert len(starts) == 4
+    assert len(starts) == 5
     assert all(float(value) == pytest.approx(start_ns) for value in starts)
     ramp = (root / "benches" / "include" / "converter_ramp.inc").read_text()
-    assert re.search(r"^\.param tramp0=\{tstart\} ", ramp, re.M)
-    assert re.search(r"^\.csparam ramp_start=\{tramp0\}$", ramp, re.M)
-    assert len(re.findall(r"\bfrom=\$&ramp_start to=\$&ramp_end\b", ramp)) == 3
-    assert not re.search(r"\bfrom=[0-9]", ramp)
+    assert re.search(r"^\.param conversions=128 tramp0=\{tstart\} ", ramp, re.M)
+    assert re.search(r"^\.csparam record_start=\{tramp0\}$", ramp, re.M)
+    sine = (root / "benches" / "include" / "converter_sine.inc").read_text()
+    assert re.search(r"^\.csparam record_start=\{tstart\}$", sine, re.M)
+    run = (root / "benches" / "include" / "converter_run.inc").read_text()
+    assert len(re.findall(r"\bfrom=\$&record_start to=\$&record_end\b", run)) == 3
+    assert not re.search(r"\bfrom=[0-9]", run)
 
 
 @pytest.mark.parametrize("fast, period_ns", [(False, 40.0), (True, 25.0)])
@@ -146,3 +149,60 @@ def test_characterisation_decks_put_fast_at_the_mode(fast, level):
     assert f"XBIAS ib1 vdd vdd vdd vcmi {level} vdd 0 bias" in deck
     assert f"XBIAS ib1 vdd vdd vdd vcmi {level} vdd 0 bias" in noise.supplies(fast)
     assert " MODE " not in noise.supplies(fast)
+
+
+# TRACKING
+EXTRACTED_CORE = """.subckt mdac_core VIP VIN OUTP OUTN VREFP VREFN VCMI VCMO IB SE S S_B A A_B SP SP_B SN SN_B SZ SZ_B RSTA VDD VSS
+X1 xnet_b1p S VIP VSS sg13_lv_nmos w=16u l=0.3u
+X2 xp xnet_b1p cap_cmim l=11.5u w=11.5u
+X3 xota_fp xp xota_tail VSS sg13_lv_nmos w=8u l=0.5u
+X4 xota_fn xn xota_tail VSS sg13_lv_nmos w=8u l=0.5u
+X5 xota_x xota_vc VSS VSS sg13_lv_nmos w=8u l=0.5u
+X6 xota_y xota_vc VSS VSS sg13_lv_nmos w=8u l=0.5u
+.ends
+"""
+SCHEMATIC_CORE = """.subckt mdac_core VIP VIN OUTP OUTN VREFP VREFN VCMI VCMO IB SE S S_B A A_B SP SP_B SN SN_B SZ SZ_B RSTA VDD VSS
+XNET VIP VIN XP XN OUTP OUTN VREFP VREFN VCMI SE S S_B A A_B SP SP_B SN SN_B SZ SZ_B VDD VSS mdac_network
+XOTA XN XP OUTP OUTN VCMO IB S S_B A A_B RSTA VDD VSS ota
+.ends
+.subckt ota INN INP OUTP OUTN VCMO IB S S_B A A_B RSTA VDD VSS
+X1 d INP t VSS sg13_lv_nmos w=8u l=0.5u
+X2 e VC VSS VSS sg13_lv_nmos w=8u l=0.5u
+X3 f VC VSS VSS sg13_lv_nmos w=8u l=0.5u
+.ends
+"""
+
+
+def fake_tracking(monkeypatch, tmp_path, core, delays, gain=1.0):
+    decks = []
+
+    def run(folder, name, text):
+        decks.append(text)
+        levels = extract.track_levels()
+        lines = [f"track {level:.6g} {delay:.6e} {gain:.6f}" for level, delay in zip(levels, delays)]
+        return "\n".join(lines) + "\n", 1.0
+
+    monkeypatch.setattr(extract, "run_ngspice", run)
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(core)
+    return decks, lambda: extract.tracking("header.spice", netlist, tmp_path / "run")
+
+
+@pytest.mark.parametrize("core, plate", [(EXTRACTED_CORE, "xcore.xnet_b1p"), (SCHEMATIC_CORE, "xcore.xnet.b1p")])
+def test_tracking_reads_a_delay_a_level(monkeypatch, tmp_path, core, plate):
+    levels = extract.track_levels()
+    delays = 0.47e-9 - 0.46e-9 * np.abs(levels)
+    decks, tracking = fake_tracking(monkeypatch, tmp_path, core, delays)
+    result = tracking()
+    assert f"v({plate})" in decks[0]
+    assert result["track_points"] == len(levels) and levels[0] == pytest.approx(-0.5)
+    assert result["track_delay_0"] == pytest.approx(0.24e-9)
+    assert result[f"track_delay_{len(levels) // 2}"] == pytest.approx(0.47e-9)
+    assert result["spread_ps"] == pytest.approx(230.0)
+
+
+@pytest.mark.parametrize("delays, gain", [([0.3e-9] * 20, 1.0), ([-0.1e-9] * 21, 1.0), ([0.3e-9] * 21, 0.5)])
+def test_tracking_with_a_missing_or_unphysical_delay_fails(monkeypatch, tmp_path, delays, gain):
+    _, tracking = fake_tracking(monkeypatch, tmp_path, EXTRACTED_CORE, delays, gain)
+    with pytest.raises(extract.ExtractionError):
+        tracking()

@@ -35,6 +35,42 @@ def test_ideal_ramp_gives_every_code_once_per_lsb(tmp_path):
     assert result["inl_lsb"] < 0.05
 
 
+def test_ideal_stages_lose_nothing_on_a_short_sine(tmp_path):
+    result = simulate.sine_loss(tmp_path, simulate.IDEAL, "short", 128, 0.47202, 63)
+    assert result["loss_db"] == pytest.approx(0.0, abs=1e-6)
+    assert 33 < result["sndr_db"] < 41
+
+
+def tracking_table(delays, step):
+    return {"track_points": len(delays), "track_step": step,
+            **{f"track_delay_{index}": delay for index, delay in enumerate(delays)}}
+
+
+# A 128-point record's ideal SNDR moves by up to 0.5 dB with the phase of its samples, which a
+# constant delay shifts, so these records are 1024 points long (12.5 and 1.0 MHz).
+def test_tracking_delay_that_peaks_at_zero_is_a_loss_near_nyquist(tmp_path):
+    # 0.5 ns at zero falling to 0.2 ns at +-0.5 V: 0.3 ns of spread at up to 36 mV/ns
+    levels = np.linspace(-0.5, 0.5, 21)
+    parameters = simulate.IDEAL | tracking_table(0.5e-9 - 0.6e-9 * np.abs(levels), 0.05)
+    near = simulate.sine_loss(tmp_path, parameters, "near", 1024, 0.47202, 511)["loss_db"]
+    low = simulate.sine_loss(tmp_path, parameters, "low", 1024, 0.47202, 41)["loss_db"]
+    assert 0.5 < near < 1.0
+    assert abs(low) < 0.05
+
+
+def test_constant_tracking_delay_is_no_loss(tmp_path):
+    parameters = simulate.IDEAL | tracking_table([1e-9] * 3, 0.5)
+    loss = simulate.sine_loss(tmp_path, parameters, "late", 1024, 0.47202, 511)["loss_db"]
+    assert loss == pytest.approx(0, abs=0.1)
+
+
+def test_short_tracking_table_stops_the_model(tmp_path):
+    parameters = simulate.IDEAL | tracking_table([0.0, 0.0, 0.0], 0.5)
+    del parameters["track_delay_2"]
+    with pytest.raises(simulate.ModelError):
+        simulate.converter(tmp_path, parameters, "sine", "sine", 64, 0.4, 29)
+
+
 def test_missing_parameter_stops_the_model(tmp_path):
     parameters = dict(simulate.IDEAL)
     del parameters["cx"]
