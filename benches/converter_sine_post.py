@@ -87,6 +87,13 @@ def main(argv=None):
         converter = measure.spectrum(result["output"], signal_bin)
         ideal = measure.spectrum(result["ideal"], signal_bin)
         stage1 = stage1_errors(wave, read_run(PROBE_FILE, PROBE_COLUMNS), result["samples"], result["vd"])
+
+        # A short record's ideal SNDR moves with the phase of its samples, so the quantiser is
+        # also taken at the instants that stage 1 samples in effect, its delay earlier
+        delayed = result["samples"] - stage1["sampling_delay_ps"] * 1e-12
+        aligned = converter_post.ideal_codes(at(wave, "vinp", delayed) - at(wave, "vinn", delayed),
+                                             args.full_scale, args.bits)
+        aligned_ideal = measure.spectrum(aligned, signal_bin)
     except (WaveError, measure.MeasureError) as error:
         print(f"converter_sine_post: {error}", file=sys.stderr)
         return 1
@@ -97,6 +104,7 @@ def main(argv=None):
     print(f"sndr_db = {converter['sndr_db']:.4f}")
     print(f"ideal_sndr_db = {ideal['sndr_db']:.4f}")
     print(f"sndr_loss_db = {ideal['sndr_db'] - converter['sndr_db']:.4f}")
+    print(f"aligned_loss_db = {aligned_ideal['sndr_db'] - converter['sndr_db']:.4f}")
     print(f"codes_seen = {result['codes_seen']}")
     print(f"max_error_lsb = {result['max_error_lsb']}")
     print(f"residue_error_mv = {stage1['residue_error_mv']:.4f}")

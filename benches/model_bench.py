@@ -175,6 +175,8 @@ def main(argv=None):
         "ramp_samples_per_code": density["mean_per_code"],
         "short_loss_bin63_db": short[63]["loss_db"],
         "short_loss_bin5_db": short[5]["loss_db"],
+        "short_aligned_loss_bin63_db": short[63]["aligned_loss_db"],
+        "short_aligned_loss_bin5_db": short[5]["aligned_loss_db"],
         "residue_agreement_mv": float(np.max(np.abs(difference))) * 1e3,
         "decision_differences": int(np.sum(k_own != table["k"])),
         "injection_fit_mv": float(np.max(np.abs(fit_error))) * 1e3,

@@ -456,11 +456,12 @@ capacitance Cx and the C1/C2 ratio, and adds an offset and a gain term for charg
 injection. It then applies slewing, the closed-loop response of the OTA's loop
 (natural frequency and damping from its crossover and phase margin), and a slow
 tail, over the window from the closing of the reference switch to the fall of the
-next stage's early phase. The sampled input lags by the input switches' fitted
-on-resistance times C, the comparators decide with seeded offsets, and stage 1 adds
-seeded samples of the noise estimate. Every parameter comes from simulations of the
-extracted core at the corner being judged: a DC sweep and the loop bench for the OTA,
-a switch sweep, a long-period run of stage 1 for the delays, slew rate and injection
+next stage's early phase. The sampled input lags by a delay that depends on its
+level, the comparators decide with seeded offsets, and stage 1 adds seeded samples of
+the noise estimate. Every parameter comes from simulations of the extracted core at
+the corner being judged: a DC sweep and the loop bench for the OTA, a small-signal
+run of stage 1 in its sampling phase for the tracking delay at 21 input levels, a
+long-period run of stage 1 for the delays, slew rate and injection
 terms, and a 40 ns run on inputs of its own for the start state and the tail. The
 residue table itself is run only to compare. The 4096-point record takes 1.86 to
 1.99 s of CPU in Icarus, 6,400 to 6,900 times less than the transistor stage would

@@ -547,6 +547,120 @@ the locked rows', so it started 36 minutes into the run and ended the spec check
 and the clean-clone CI run of commit e39ed8f took 48 minutes (39.8 minutes of spec
 check and 7.6 of faults for ``signoff/eldra.toml``), with every row's values as before.
 
+Tracking near Nyquist
+---------------------
+
+The model bench gave 36.77 dB at ss_cold on its 4096-point record near 12.4 MHz, yet
+the whole converter on transistors lost more against an ideal quantiser near Nyquist
+than at low frequency. We added a sine bench (``sine`` in ``signoff/eldra.toml``, no
+row, ``make sine CORNER=... BIN=...``). It runs 128 conversions of a coherent
+-0.5 dBFS sine through the whole converter with the extracted core and comparator, at
+bin 63 (12.3 MHz) or bin 5 (0.98 MHz), and compares the codes with an ideal 6-bit
+quantiser of the differential input at the pins at each fall of stage 1's early phase.
+It also fits stage 1's residue, read where stage 2 samples it, with a gain, one
+reference step for each decision and one delay, and prints the rms of what is left.
+A sine loses nothing to those terms, so that figure is the error that moves with the
+signal. The runs below are ``signoff sim signoff/eldra.toml sine --corner C --at bin=B``
+(extracted core and comparator, nominal).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, bin
+     - SNDR (dB)
+     - Ideal quantiser (dB)
+     - Loss (dB)
+     - Loss, aligned (dB)
+     - Stage-1 residue error (mV rms)
+     - Delay (ps)
+   * - ss_cold, 63
+     - 35.89
+     - 37.14
+     - 1.25
+     - 1.46
+     - 3.69
+     - 474
+   * - ss_cold, 5
+     - 36.68
+     - 37.37
+     - 0.70
+     - 0.67
+     - 0.53
+     - 456
+   * - tt, 63
+     - 37.23
+     - 37.25
+     - 0.01
+     - 0.11
+     - 1.13
+     - 276
+   * - tt, 5
+     - 37.14
+     - 37.28
+     - 0.14
+     - 0.20
+     - 0.73
+     - 177
+
+On 128 points an ideal quantiser's SNDR moves between 37.00 and 37.48 dB with the
+phase of the samples, and stage 1 samples in effect 0.2 to 0.5 ns before the early
+phase falls. The aligned loss therefore takes the quantiser at the instants shifted by
+the fitted delay. Even so a single short run carries about 0.2 dB of scatter, as tt
+shows with a larger loss at 1 MHz than near Nyquist.
+
+- **Cause.** The input transmission gates of stage 1. At ss_cold and 1.08 V both
+  devices sit near threshold at the 0.6 V common mode, so the on-resistance peaks
+  there (989 ohm) and falls to 166 and 367 ohm at 0.35 and 0.85 V (``switch_ron`` at
+  ss_cold). It charges the
+  sampling capacitor together with about 90 fF of switch junctions and wiring at the
+  bottom plate. The sampled charge therefore lags the input by 471 ps at zero and
+  243 ps at +-0.5 V differential at ss_cold, against a spread of 9 ps at tt. The
+  delay times the slope (up to 36 mV/ns at 12.3 MHz) is an error that is even in the
+  level and grows with frequency, mostly a third harmonic. These delays come from a
+  small-signal run of the extracted core in its sampling phase (the model bench's
+  tracking deck, ``signoff sim signoff/eldra.toml model --corner ss_cold``, printed as
+  ``track_spread_ps``).
+- **Evidence.** Subtracting that delay table times the slope from the 12.3 MHz errors
+  at ss_cold takes them from 3.69 to 1.03 mV rms, and a free scale on the table fits
+  0.94 (per-sample errors of the bin 63 run above against the ss_cold table). Referred
+  to the input, 1.85 mV rms added to 4.51 mV of quantisation costs 0.7 dB, which is
+  the part of the loss that grows with frequency.
+- **Ruled out.** The last reference switch closes at most 1.56 ns after PHI2 at
+  ss_cold, at 12.3 MHz and at 1 MHz alike (``amplify_start_max_ns``), so the
+  comparators' decision time does not eat into the 17.7 ns window, and the residue
+  errors do not follow it. A comparator that decides on a slightly earlier input only
+  picks another reference step, which the fit holds and the next stages absorb. The
+  reference reads 0.49906 V in both ss_cold runs. Stages 2 to 4 were not examined
+  further, because stage 1's tracking error alone accounts for the frequency-dependent
+  loss.
+- **Model.** The model took the on-resistance of one side at 11 DC levels, fitted a
+  parabola, which misses the peak at the common mode, and multiplied it by the
+  capacitor alone (220 fF) and 100 ohm of source. That gave 194 ps at zero and 60 ps
+  at +-0.5 V, about half the spread. The model bench now runs the small-signal deck at
+  21 differential levels, and the stage model takes the delay at the sampled level
+  from that table. At ss_cold SNDR went from 36.77 to 36.29 dB and SFDR from 50.65 to
+  45.53 dB, with ``model_agreement`` at 1.74 mV before and after. At tt SNDR went
+  from 37.19 to 37.17 dB and SFDR from 52.08 to 52.00 dB, with ``model_agreement``
+  at 1.02 mV.
+- **Model against transistors.** The model bench also runs the sine bench's own two
+  records on its nominal parameters, which have no mismatch or noise, as the
+  transistor runs have none. Aligned losses at bins 63 and 5, model before, model
+  after and transistors: 0.44 and 0.04, 0.73 and 0.15, 1.46 and 0.67 dB at ss_cold,
+  0.06 and 0.05, 0.00 and 0.04, 0.11 and 0.20 dB at tt (``short_aligned_loss_bin63_db``
+  and ``short_aligned_loss_bin5_db`` of the model bench, the old model's figures from
+  its own parameters at that corner on the same records). The growth with frequency at
+  ss_cold is now 0.57 dB in the model against 0.79 dB on the transistors (0.40 dB
+  before). The 0.67 dB at 1 MHz is not stage 1's, whose error there is 0.28 mV rms
+  referred to the input against its ideal transfer, and is still open.
+- **Circuit.** The SFDR row is now met by 0.5 dB at ss_cold. Doubling the four input
+  gates of each side (NMOS to w=32u ng=8, PMOS to w=48u ng=12 in the MDAC network)
+  halves the resistance and adds junction capacitance, and takes the spread at
+  ss_cold to 134 ps (the tracking deck on a copy of the extracted core with those
+  devices widened). The ss_cold model with that table gives 36.67 dB SNDR and 49.4 dB
+  SFDR on its 4096-point record, and with a flat 471 ps, as a bootstrapped switch
+  would give, 36.94 and 51.3 dB. The change would load the late phase's buffers
+  twice as much, and the drawn core must follow it, so it was not made here.
+
 Model and its extraction
 ------------------------
 

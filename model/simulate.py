@@ -109,15 +109,26 @@ def converter(folder, parameters, name, mode, samples, amplitude, signal_bin=Non
 
 
 def sine_loss(folder, parameters, name, samples, amplitude, signal_bin, bits=6):
-    """SNDR of the model on a coherent sine, and its loss against an ideal quantiser of the
-    inputs that stage 1 sampled, in dB."""
+    """SNDR of the model on a coherent sine and its loss against an ideal quantiser, in dB.
+
+    The quantiser takes the input at stage 1's sampling instants, and again at the instants
+    that stage 1 samples in effect (aligned), its constant part of the tracking delay earlier,
+    as the transistor sine bench does."""
     codes_file, _ = converter(folder, parameters, name, "sine", samples, amplitude, signal_bin, inputs=True)
     codes = measure.read_codes(codes_file, bits)
-    inputs = np.loadtxt(Path(folder) / f"{name}.inputs", ndmin=1)
-    if inputs.shape != (samples,):
-        raise ModelError(f"{name}.inputs holds {inputs.size} inputs, not {samples}")
-    full_scale = 2 * parameters["vref"]
-    ideal = np.clip(np.floor(2 ** bits * (inputs / full_scale + 0.5)), 0, 2 ** bits - 1)
+    rows = np.loadtxt(Path(folder) / f"{name}.inputs", ndmin=2)
+    if rows.shape != (samples, 3):
+        raise ModelError(f"{name}.inputs holds {rows.shape[0]} rows of {rows.shape[1]}, not {samples} of 3")
+    inputs, slopes, sampled = rows.T
+    # First order in the delay, as the stage samples
+    delay = float(slopes @ (inputs - sampled) / (slopes @ slopes))
+    delayed = inputs - delay * slopes
+
+    def quantised(levels):
+        return np.clip(np.floor(2 ** bits * (levels / (2 * parameters["vref"]) + 0.5)), 0, 2 ** bits - 1)
+
     sndr = measure.spectrum(codes, signal_bin)["sndr_db"]
-    ideal_sndr = measure.spectrum(ideal, signal_bin)["sndr_db"]
-    return {"sndr_db": sndr, "ideal_sndr_db": ideal_sndr, "loss_db": ideal_sndr - sndr}
+    ideal_sndr = measure.spectrum(quantised(inputs), signal_bin)["sndr_db"]
+    aligned_sndr = measure.spectrum(quantised(delayed), signal_bin)["sndr_db"]
+    return {"sndr_db": sndr, "ideal_sndr_db": ideal_sndr, "loss_db": ideal_sndr - sndr,
+            "aligned_loss_db": aligned_sndr - sndr, "delay_s": delay}

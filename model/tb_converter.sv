@@ -67,8 +67,8 @@ module tb_converter;
                  .DOUT(DOUT), .DVALID(DVALID));
 
   // SAMPLED INPUTS
-  // With +inputs=FILE, stage 1's input at its sampling instants, as many as the codes, from the
-  // first valid code on. They are not the samples of those codes, but a coherent sine's record
+  // With +inputs=FILE, stage 1's input at its sampling instants, its slope and the value sampled,
+  // as many as the codes, from the first valid code on. They are not the samples of those codes, but a coherent sine's record
   // holds the same phases from any start, which is all that an ideal quantiser's SNDR needs.
   integer input_file = 0, inputs_written = 0;
   string  input_path;
@@ -82,7 +82,7 @@ module tb_converter;
   always @(negedge dut.P1E) begin
     if (input_file != 0 && DVALID === 1'b1 && inputs_written < samples) begin
       #0.002;
-      $fdisplay(input_file, "%.9f", dut.stage1.now_input);
+      $fdisplay(input_file, "%.9f %.6e %.9f", dut.stage1.now_input, dut.stage1.SLOPE, dut.stage1.sampled);
       inputs_written = inputs_written + 1;
     end
   end

@@ -120,6 +120,23 @@ def test_early_sample_is_a_negative_delay(tmp_path, sine_input):
     assert figures["sampling_delay_ps"] == pytest.approx(-200.0, abs=2.0)
 
 
+@pytest.mark.parametrize("probe_delay, aligned", [(0.3e-9, True), (-0.3e-9, False)])
+def test_codes_of_a_late_sample_against_the_aligned_quantiser(tmp_path, sine_input, monkeypatch,
+                                                              probe_delay, aligned):
+    # The codes quantise the input 0.3 ns before the early phase's fall. When the residue says
+    # the same, only the aligned figure reads about zero; the test wave's 2 ns grid leaves
+    # a few hundredths of a dB.
+    late = 0.3e-9
+    monkeypatch.setattr(ramp_bench, "ideal", lambda index: int(np.clip(np.floor(
+        64 * (sine(ramp_bench.sample_instant(index) - late) + 0.5)), 0, 63)))
+    figures = figures_of(tmp_path, probe={"delay": lambda level: probe_delay})
+    assert figures["sndr_loss_db"] > 0.2
+    if aligned:
+        assert abs(figures["aligned_loss_db"]) < 0.05
+    else:
+        assert figures["aligned_loss_db"] > 0.2
+
+
 def test_delay_that_moves_with_the_level_is_an_error(tmp_path, sine_input):
     # 0.47 ns at zero, 0.24 ns at +-0.5 V: about 0.23 ns of spread at up to 36 mV/ns
     figures = figures_of(tmp_path, probe={"delay": lambda level: 0.47e-9 - 0.46e-9 * abs(level)})

@@ -64,6 +64,14 @@ def test_constant_tracking_delay_is_no_loss(tmp_path):
     assert loss == pytest.approx(0, abs=0.1)
 
 
+def test_aligned_quantiser_takes_the_delay_out_of_a_short_record(tmp_path):
+    parameters = simulate.IDEAL | tracking_table([1e-9] * 3, 0.5)
+    result = simulate.sine_loss(tmp_path, parameters, "late", 128, 0.47202, 63)
+    assert result["delay_s"] == pytest.approx(1e-9, rel=1e-3)
+    assert result["aligned_loss_db"] == pytest.approx(0, abs=1e-3)
+    assert abs(result["loss_db"]) > 0.05
+
+
 def test_short_tracking_table_stops_the_model(tmp_path):
     parameters = simulate.IDEAL | tracking_table([0.0, 0.0, 0.0], 0.5)
     del parameters["track_delay_2"]

@@ -198,6 +198,12 @@ minutes, its three transistor runs side by side on three cores):
 
     make model
 
+Run a coherent 128-point sine through the whole converter and compare its SNDR with an
+ideal quantiser of the same samples (ss_cold and bin 63, 12.3 MHz, unless given; about
+22 minutes on one core at ss_cold), outside CI:
+
+    make sine CORNER=tt BIN=5
+
 Run the tests, then the three sign-off configurations side by side, then print the
 open items and the verdicts:
 
