@@ -611,9 +611,8 @@ shows with a larger loss at 1 MHz than near Nyquist.
 - **Cause.** The input transmission gates of stage 1. At ss_cold and 1.08 V both
   devices sit near threshold at the 0.6 V common mode, so the on-resistance peaks
   there (989 ohm) and falls to 166 and 367 ohm at 0.35 and 0.85 V (``switch_ron`` at
-  ss_cold). It charges the
-  sampling capacitor together with about 90 fF of switch junctions and wiring at the
-  bottom plate. The sampled charge therefore lags the input by 471 ps at zero and
+  ss_cold). It charges the sampling capacitor together with about 90 fF of switch
+  junctions and wiring at the bottom plate. The sampled charge therefore lags the input by 471 ps at zero and
   243 ps at +-0.5 V differential at ss_cold, against a spread of 9 ps at tt. The
   delay times the slope (up to 36 mV/ns at 12.3 MHz) is an error that is even in the
   level and grows with frequency, mostly a third harmonic. These delays come from a
@@ -641,7 +640,11 @@ shows with a larger loss at 1 MHz than near Nyquist.
   from that table. At ss_cold SNDR went from 36.77 to 36.29 dB and SFDR from 50.65 to
   45.53 dB, with ``model_agreement`` at 1.74 mV before and after. At tt SNDR went
   from 37.19 to 37.17 dB and SFDR from 52.08 to 52.00 dB, with ``model_agreement``
-  at 1.02 mV.
+  at 1.02 mV. The other corners read 37.02, 37.14 and 37.15 dB of SNDR and 51.6,
+  51.6 and 52.0 dB of SFDR at ss_hot, ff_hot and ff_cold, whose tables spread by 99,
+  18 and 7 ps, with the agreement as in the datasheet. In the 40 MS/s mode at ss_cold
+  (``model40``) SNDR fell from 36.37 to 35.23 dB and SFDR from 43.8 to 40.1 dB near
+  19.8 MHz, against the stretch row's 34.5 dB.
 - **Model against transistors.** The model bench also runs the sine bench's own two
   records on its nominal parameters, which have no mismatch or noise, as the
   transistor runs have none. Aligned losses at bins 63 and 5, model before, model
@@ -653,12 +656,12 @@ shows with a larger loss at 1 MHz than near Nyquist.
   before). The 0.67 dB at 1 MHz is not stage 1's, whose error there is 0.28 mV rms
   referred to the input against its ideal transfer, and is still open.
 - **Circuit.** The SFDR row is now met by 0.5 dB at ss_cold. Doubling the four input
-  gates of each side (NMOS to w=32u ng=8, PMOS to w=48u ng=12 in the MDAC network)
+  devices of each side (NMOS to w=32u ng=8, PMOS to w=48u ng=12 in the MDAC network)
   halves the resistance and adds junction capacitance, and takes the spread at
   ss_cold to 134 ps (the tracking deck on a copy of the extracted core with those
   devices widened). The ss_cold model with that table gives 36.67 dB SNDR and 49.4 dB
-  SFDR on its 4096-point record, and with a flat 471 ps, as a bootstrapped switch
-  would give, 36.94 and 51.3 dB. The change would load the late phase's buffers
+  SFDR on its 4096-point record, and with a flat 471 ps, close to what a
+  bootstrapped switch would give, 36.94 and 51.3 dB. The change would load the late phase's buffers
   twice as much, and the drawn core must follow it, so it was not made here.
 
 Model and its extraction
