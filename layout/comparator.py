@@ -8,14 +8,15 @@ from drawing import (METAL2, METAL3, METAL3_TEXT, METAL4, NWELL, ROOT, WIRE, Can
 OUTPUT = os.path.join(ROOT, "build/gds/comparator.gds")
 
 # FLOOR PLAN RULES IN UM
-DEVICE_GAP = 0.8
+DEVICE_GAP = 0.5
 AXIS_GAP = 1.7              # room for the axis tie, and drops clear of the twists
-ROW_GAP = 0.5
-CHANNEL_MARGIN = 0.3
-TRACK_PITCH = 0.8
+ROW_GAP = 0.15
+CHANNEL_MARGIN = 0.1
+TRACK_PITCH = 1.0
 SPINE_START = 1.2
 SPINE_STEP = 1.2
 TWIST_PASS = 0.8
+TRACK_GAP = 0.5             # track ends on one height, Metal3 spacing included
 
 # FLOOR PLAN
 # Rows from the bottom, split by "|" about the mirror axis and read left to right. Every
@@ -47,10 +48,13 @@ MIRRORED_NETS = [("outp", "outn"), ("drainp", "drainn"), ("Q", "QB"), ("INP", "I
                  ("REFP", "REFN"), ("stackq", "stackqb"), ("readyp", "readyn")]
 MIRROR = dict(MIRRORED_NETS + [(n, p) for p, n in MIRRORED_NETS])
 LEFT = {p for p, _ in MIRRORED_NETS}
+# RDY moves only after the decision, so it needs no mirror image, and its spine stands on
+# the left alone, above the clear devices
+ONE_SIDED = {"RDY"}
 # Tracks above the rail, from the devices up. The drops of a device's drain, gate and
-# source run side by side up to their tracks, so the latch and drain nodes take the
-# nearest tracks, where their drops are shortest.
-TRACK_ORDER = ["outp", "drainp", "tail", "Q", "stackq", "readyp", "clear", "RDY", "INP", "REFP",
+# source run side by side up to their tracks, so the latch, set-reset and drain nodes
+# take the nearest tracks, where their drops are shortest.
+TRACK_ORDER = ["outp", "Q", "drainp", "RDY", "tail", "stackq", "readyp", "clear", "INP", "REFP",
                "CLK"]
 
 
@@ -152,7 +156,7 @@ def channel_levels(sides, rail):
 def spine_positions(spine_nets):
     """Spines stand in slots either side of the axis, which is kept for the twists. The
     first of a pair takes the left slot and its mirror image the right one, and a net
-    that is its own mirror image takes both."""
+    that is its own mirror image takes both, unless it is one-sided."""
     slots = {}
     pairs = sorted(net for net in spine_nets if net in LEFT)
     own = sorted(net for net in spine_nets if mirror(net) == net)
@@ -160,12 +164,67 @@ def spine_positions(spine_nets):
         x = snap(SPINE_START + index * SPINE_STEP)
         if net in LEFT:
             slots[net], slots[mirror(net)] = [-x], [x]
+        elif net in ONE_SIDED:
+            slots[net] = [-x]
         else:
             slots[net] = [-x, x]
     unplaced = set(spine_nets) - set(slots)
     if unplaced:
         raise LayoutError("no spine slot for %s" % " ".join(sorted(unplaced)))
     return slots
+
+
+def track_spans(level, terminals, spines, twisted):
+    """The nets of one level with the ends of their tracks, from their terminals, their
+    spines and, for a twisted pair, the crossing on the axis."""
+    climbing = {first for first, _ in twisted}
+    passing = {second for _, second in twisted}
+    left, right = level
+    spans = []
+    for net, side in ((left, "L"), (right, "R")):
+        if spans and left == right:
+            break
+        own = left == right
+        xs = [t.x for t in terminals if t.net == net and (own or (t.x < 0) == (side == "L"))]
+        if xs or net in climbing or net in passing:
+            xs += [x for x in spines.get(net, []) if own or (x < 0) == (side == "L")]
+        if net in climbing:
+            xs.append(0.0)
+        elif net in passing:
+            xs.append(TWIST_PASS if side == "R" else -TWIST_PASS)
+        if not xs:
+            continue
+        low, high = min(xs), max(xs)
+        if high - low < 1.0:
+            if high > 0:
+                low = high - 1.0
+            else:
+                high = low + 1.0
+        spans.append((net, side, xs, low, high))
+    return spans
+
+
+def pack(levels, spans, twisted):
+    """Heights of the levels, in pitches. A level that clears every track of a lower one
+    shares its height, so that the drops above it are shorter. The rail and the twisted
+    pairs keep heights of their own."""
+    crossing = {net for pair in twisted for net in pair}
+    heights, taken = [], []
+    for index, level in enumerate(levels):
+        fixed = index == 0 or level[0] in crossing
+        for height, ends in enumerate(taken):
+            if fixed or height == 0:
+                continue
+            if all(low - other_high >= TRACK_GAP or other_low - high >= TRACK_GAP
+                   for _, _, _, low, high in spans[index] for other_low, other_high in ends):
+                heights.append(height)
+                ends += [(low, high) for _, _, _, low, high in spans[index]]
+                break
+        else:
+            heights.append(len(taken))
+            taken.append([(low, high) for _, _, _, low, high in spans[index]] if index else
+                         [(-1e9, 1e9)])
+    return heights
 
 
 def main():
@@ -193,12 +252,14 @@ def main():
         placed = draw_row(canvas, devices, kind, names, y)
         top = max(item.box.top for item in placed)
         base = top + ROW_GAP + CHANNEL_MARGIN
-        tracks = {}
-        for level, (left, right) in enumerate(levels):
-            tracks[(left, "L")] = tracks[(right, "R")] = snap(base + level * TRACK_PITCH)
         terminals = [t for item in placed for t in item.terminals]
-        channels.append((terminals, tracks, levels, twisted))
-        y = snap(base + (len(levels) - 1) * TRACK_PITCH + CHANNEL_MARGIN + ROW_GAP)
+        spans = [track_spans(level, terminals, spines, twisted) for level in levels]
+        heights = pack(levels, spans, twisted)
+        tracks = {}
+        for (left, right), height in zip(levels, heights):
+            tracks[(left, "L")] = tracks[(right, "R")] = snap(base + height * TRACK_PITCH)
+        channels.append((terminals, tracks, levels, twisted, spans))
+        y = snap(base + max(heights) * TRACK_PITCH + CHANNEL_MARGIN + ROW_GAP)
 
     # WIRING
     # Each row sends its terminals up on Metal2 to Metal3 tracks above it. Spines on Metal4
@@ -207,39 +268,17 @@ def main():
     # TWIST_PASS.
     labelled = {}
     spine_ys = {}
-    for index, (terminals, tracks, levels, twisted) in enumerate(channels):
-        climbing = {first for first, _ in twisted}
-        passing = {second for _, second in twisted}
-        for left, right in levels:
-            spans = []
-            for net, side in ((left, "L"), (right, "R")):
-                if spans and left == right:
-                    break
-                own = left == right
-                xs = [t.x for t in terminals if t.net == net and (own or (t.x < 0) == (side == "L"))]
-                if xs or net in climbing or net in passing:
-                    xs += [x for x in spines.get(net, []) if own or (x < 0) == (side == "L")]
-                if net in climbing:
-                    xs.append(0.0)
-                elif net in passing:
-                    xs.append(TWIST_PASS if side == "R" else -TWIST_PASS)
-                if not xs:
-                    continue
+    for index, (terminals, tracks, levels, twisted, spans) in enumerate(channels):
+        for (left, right), level_spans in zip(levels, spans):
+            for net, side, xs, low, high in level_spans:
                 track_y = tracks[(net, side)]
                 for x in spines.get(net, []):
                     if x in xs:
                         spine_ys.setdefault(x, []).append(track_y)
                         canvas.via3(x, track_y)
-                low, high = min(xs), max(xs)
-                if high - low < 1.0:
-                    if high > 0:
-                        low = high - 1.0
-                    else:
-                        high = low + 1.0
-                spans.append((low, high))
                 canvas.box(METAL3, low - 0.145, track_y - WIRE / 2, high + 0.145, track_y + WIRE / 2)
                 labelled.setdefault(net, (low, track_y))
-            if len(spans) == 2 and spans[0][1] + 0.145 + 0.21 > spans[1][0] - 0.145:
+            if len(level_spans) == 2 and level_spans[1][3] - level_spans[0][4] < TRACK_GAP:
                 raise LayoutError("channel %d: %s and %s meet on their shared track" % (index, left, right))
 
         for first, second in twisted:
