@@ -13,6 +13,7 @@ AXIS_GAP = 1.7              # room for the axis tie, and drops clear of the twis
 ROW_GAP = 0.15
 CHANNEL_MARGIN = 0.1
 TRACK_PITCH = 1.0
+RAIL_PITCH = 0.6            # the rail moves with no signal, so it stands closer
 SPINE_START = 1.2
 SPINE_STEP = 1.2
 TWIST_PASS = 0.8
@@ -227,6 +228,10 @@ def pack(levels, spans, twisted):
     return heights
 
 
+def level_y(base, height):
+    return snap(base + RAIL_PITCH + (height - 1) * TRACK_PITCH) if height else base
+
+
 def main():
     subcircuits = read_subcircuits([os.path.join(ROOT, "cells/comparator.spice")])
     ports = subcircuits["comparator"]["ports"]
@@ -257,9 +262,9 @@ def main():
         heights = pack(levels, spans, twisted)
         tracks = {}
         for (left, right), height in zip(levels, heights):
-            tracks[(left, "L")] = tracks[(right, "R")] = snap(base + height * TRACK_PITCH)
+            tracks[(left, "L")] = tracks[(right, "R")] = level_y(base, height)
         channels.append((terminals, tracks, levels, twisted, spans))
-        y = snap(base + max(heights) * TRACK_PITCH + CHANNEL_MARGIN + ROW_GAP)
+        y = snap(level_y(base, max(heights)) + CHANNEL_MARGIN + ROW_GAP)
 
     # WIRING
     # Each row sends its terminals up on Metal2 to Metal3 tracks above it. Spines on Metal4
