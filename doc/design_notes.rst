@@ -277,6 +277,96 @@ Drawn comparator
   -0.68 mV on the schematic to -2.25 mV extracted (``comparator`` bench, nominal), well
   inside the redundancy. The ``residue`` bench at tt gives 1.47 mV with the extracted
   comparator (nominal, extracted core and comparator).
+- **Decision time and wiring at ss_cold.** On commit e3d3ee3 the extracted comparator
+  decided in 1.171 to 1.240 ns at ss_cold over its 40 samples (``signoff sim
+  signoff/comparator.toml comparator --corner ss_cold -j 2``), against 0.73 ns without
+  mismatch on the schematic, whose devices carry the kit's pre-layout overlap and
+  fringe terms. Without mismatch and extracted (the same command with ``--samples 0``,
+  and ``--schematic`` for the schematic), Q rose 0.78 ns after CLK (0.56 ns on the
+  schematic), QB fell 0.19 ns later (0.09 ns) and RDY rose 0.23 ns after that
+  (0.08 ns), so the set-reset latch and the ready gate lost about as much as the
+  StrongARM latch. Its outp carried 20.7 fF of wiring, Q 20.1 fF (6.9 fF of it to QB)
+  and RDY 19.4 fF, out of 159 fF in all.
+- **How much wiring 0.8 ns allows.** Hand runs of the deck that signoff wrote, at
+  ss_cold without mismatch, with every wiring capacitor of the extracted netlist
+  scaled by 0.5, 0.35, 0.25 and 0 gave 0.89, 0.80, 0.75 and 0.58 ns against 1.20 ns
+  (signoff itself refuses a netlist with less than half of Magic's wiring). Removing
+  the capacitors of one group of nets at a time saved 0.28 ns on outp and outn,
+  0.23 ns on Q and QB, 0.13 ns on RDY, 0.07 ns on the drains and tail and 0.03 ns on
+  CLK. A worst decision of 0.8 ns therefore needs about a quarter of that wiring.
+- **Floor plans tried.** Layouts were compared at ss_cold without mismatch. Small
+  differences were measured in hand runs with the offset search taken to 16 steps,
+  because the bench's 10 steps leave the overdrive anywhere between 0.9 and 1.1 mV,
+  which moved the decision by up to 10 ps from one layout to the next. The first floor
+  plan gave 1.205 ns. Moving the set-reset and ready devices next to the latch gave
+  1.21 to 1.22 ns in four orders, and no gain in four more on the compacted floor
+  plan, because each order shortened one of outp, Q and RDY and lengthened another.
+  Devices 0.5 um apart in place of 0.8 um narrowed the block from 64.06 to 58.48 um
+  and left 1.20 ns. The PMOS row facing the latch NMOS row across one shared channel
+  gave 1.31 ns, because the 13 tracks of that channel made the drops of both rows
+  longer than the spines they replaced. A single track between the two tracks of each
+  twisted pair gave 1.22 ns, because RDY, between Q and QB, took the coupling that
+  they lost. What helped was shorter drops and spines, for 101 ps in all:
+
+  * row and channel margins of 0.15 and 0.1 um in place of 0.5 and 0.3 um, with the
+    devices 0.5 um apart: 54 ps (at 0.1 and 0.1 um the shortest rail drops fail M2.d)
+  * one RDY spine, on the side of the clear devices, in place of two: 13 ps
+  * Q and QB on the tracks next to outp and outn, below the drains: 9 ps
+  * tracks that clear each other packed onto one height: 4 ps
+  * a pitch of 1.0 um with the first track 0.6 um above the rail: 20 ps
+
+- **Result of the compacted floor plan.** The block is now 58.48 by 30.90 um
+  (1,807 um2) against 64.06 by 32.85 um (2,104 um2), with 143 fF of wiring in place
+  of 159 fF (19.4 fF on outp, 16.9 fF on Q and 12.5 fF on RDY). The table gives the
+  worst decision and the offset sigma of the 40 samples at each corner (``signoff sim
+  signoff/comparator.toml comparator --corner CORNER -j 2``, extracted), on commits
+  e3d3ee3 and a92838e. Each extraction lists the devices in another order, so the same
+  seeds give each device other mismatch values, and the sigma moves between layouts
+  for that reason alone.
+- **Decision time at ss_cold, unmet.** The 0.8 ns aim is out of reach of the wiring.
+  Even half of the wiring would leave 0.89 ns without mismatch, and the compacted
+  floor plan keeps 90% of it, because most of it lies in the drops and spines between
+  the devices and their tracks, which every terminal needs. Larger devices do not
+  close the gap either. In the extracted netlist of commit e3d3ee3, with widths scaled
+  and no wiring added for them, twice the set and stack devices gave 1.11 ns, twice
+  the ready PMOS 1.15 ns, both with twice the balancing devices and 1.5 times the
+  latch 0.97 ns, and the same with twice the latch and the tail 0.87 ns. The sizes
+  are therefore unchanged. Reaching the aim would take a latch drawn as abutted CMOS
+  pairs with shared gates, or a ready path with fewer stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst decision, e3d3ee3 (ns)
+     - Worst decision, a92838e (ns)
+     - Offset sigma, e3d3ee3 (mV)
+     - Offset sigma, a92838e (mV)
+   * - tt
+     - 0.673
+     - 0.614
+     - 6.43
+     - 5.60
+   * - ss_cold
+     - 1.240
+     - 1.126
+     - 6.18
+     - 5.67
+   * - ss_hot
+     - 1.141
+     - 1.039
+     - 6.76
+     - 5.78
+   * - ff_hot
+     - 0.648
+     - 0.599
+     - 8.33
+     - 6.54
+   * - ff_cold
+     - 0.432
+     - 0.399
+     - 6.31
+     - 5.64
 
 Core floor plan, compacted
 --------------------------
