@@ -368,6 +368,26 @@ Drawn comparator
      - 6.31
      - 5.64
 
+- **Latch and output logic as CMOS columns.** The latch, the set-reset latch and the
+  ready gate are now drawn above the input row as columns, each an NMOS under an
+  upside-down PMOS of the same gate, joined by one poly bridge across a 1.6 um gap,
+  with their drains joined on Metal1 in that gap. The two latch columns stand either
+  side of the axis, so the cross-coupling is one Metal3 bus per node 3 um long. Nets
+  that leave a column ride six Metal3 buses over the gap, and the drain, clock and
+  VSS connections drop on Metal2 into the input row's channel, at the x of a terminal
+  of the same net so that no drop there is crossed. The device sizes are unchanged
+  and the halved and dummy latch devices are gone. The block is 58.48 by 20.06 um
+  (1,173 um2) and carries 86.9 fF of wiring, with 6.9 fF on outp, 6.6 fF on Q,
+  7.0 fF on QB, 5.2 fF on RDY and 4.0 fF on clear. Hand runs at ss_cold without
+  mismatch, with the offset search at 16 steps, gave 0.876 ns for a first draw with
+  the buses 0.45 to 0.5 um apart and 0.795 ns with them 0.5 to 1.0 um apart, against
+  1.104 ns for the compacted floor plan. Over the 40
+  samples (``signoff sim signoff/comparator.toml comparator --corner CORNER -j 2``,
+  extracted) it decides in 0.778 to 0.815 ns at ss_cold with an offset sigma of
+  5.06 mV, and in 0.434 to 0.448 ns at tt with 5.12 mV. The worst at ss_cold is still
+  15 ps above 0.8 ns. The largest coupling left is 2.1 fF between the QB and RDY
+  buses.
+
 Core floor plan, compacted
 --------------------------
 

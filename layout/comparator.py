@@ -15,19 +15,17 @@ ROW_GAP = 0.15
 CHANNEL_MARGIN = 0.1
 TRACK_PITCH = 1.0
 RAIL_PITCH = 0.6            # the rail moves with no signal, so it stands closer
-SPINE_START = 1.2
-SPINE_STEP = 1.2
 TWIST_PASS = 0.8
 TRACK_GAP = 0.5             # track ends on one height, Metal3 spacing included
 
 # FLOOR PLAN
-# Rows from the bottom, split by "|" about the mirror axis and read left to right. Every
+# The input row, split by "|" about the mirror axis and read left to right. Every
 # device on the right is the mirror image of the one at the same distance on the left,
 # with the nets of each pair exchanged. The four input devices are halved and placed
 # so that the two drains see one centroid: XINP and XREFN stand at the first and fourth
 # place from the outer end on the left and at the second and third on the right. The
-# latch pairs are interdigitated. The cancel devices are the size of a halved input
-# device and stand beyond the input devices. "DUMMY:NAME" is a copy of NAME with every
+# cancel devices are the size of a halved input device and stand beyond the input
+# devices. "DUMMY:NAME" is a copy of NAME with every
 # terminal on the row's rail.
 ROWS = [
     ("nmos", ["DUMMY:XCANCELREFN", "XCANCELREFN", "XCANCELINP", "XINP/2", "XINN/2", "XREFP/2",
@@ -38,20 +36,10 @@ RAIL = {"nmos": "VSS", "pmos": "VDD"}
 TIE = {"nmos": "ptap1", "pmos": "ntap1"}
 
 # NET CLASSES
-# The first of each pair keeps its spine on the left
-MIRRORED_NETS = [("outp", "outn"), ("drainp", "drainn"), ("Q", "QB"), ("INP", "INN"),
-                 ("REFP", "REFN"), ("stackq", "stackqb"), ("readyp", "readyn")]
+MIRRORED_NETS = [("drainp", "drainn"), ("INP", "INN"), ("REFP", "REFN")]
 MIRROR = dict(MIRRORED_NETS + [(n, p) for p, n in MIRRORED_NETS])
-LEFT = {p for p, _ in MIRRORED_NETS}
-# RDY moves only after the decision, so it needs no mirror image, and its spine stands on
-# the left alone, above the clear devices
-ONE_SIDED = {"RDY"}
-# Tracks above the rail, from the devices up. The drops of a device's drain, gate and
-# source run side by side up to their tracks, so the latch, set-reset and drain nodes
-# take the nearest tracks, where their drops are shortest.
-TRACK_ORDER = ["outp", "Q", "drainp", "RDY", "tail", "stackq", "readyp", "clear", "INP", "REFP",
-               "CLK"]
-
+# Tracks above the rail, from the devices up, with the drain nodes nearest
+TRACK_ORDER = ["drainp", "tail", "INP", "REFP", "CLK"]
 
 def mirror(net):
     return MIRROR.get(net, net)
@@ -148,30 +136,9 @@ def channel_levels(sides, rail):
     return levels, twisted
 
 
-def spine_positions(spine_nets):
-    """Spines stand in slots either side of the axis, which is kept for the twists. The
-    first of a pair takes the left slot and its mirror image the right one, and a net
-    that is its own mirror image takes both, unless it is one-sided."""
-    slots = {}
-    pairs = sorted(net for net in spine_nets if net in LEFT)
-    own = sorted(net for net in spine_nets if mirror(net) == net)
-    for index, net in enumerate(pairs + own):
-        x = snap(SPINE_START + index * SPINE_STEP)
-        if net in LEFT:
-            slots[net], slots[mirror(net)] = [-x], [x]
-        elif net in ONE_SIDED:
-            slots[net] = [-x]
-        else:
-            slots[net] = [-x, x]
-    unplaced = set(spine_nets) - set(slots)
-    if unplaced:
-        raise LayoutError("no spine slot for %s" % " ".join(sorted(unplaced)))
-    return slots
-
-
-def track_spans(level, terminals, spines, twisted):
-    """The nets of one level with the ends of their tracks, from their terminals, their
-    spines and, for a twisted pair, the crossing on the axis."""
+def track_spans(level, terminals, twisted):
+    """The nets of one level with the ends of their tracks, from their terminals and, for
+    a twisted pair, the crossing on the axis."""
     climbing = {first for first, _ in twisted}
     passing = {second for _, second in twisted}
     left, right = level
@@ -181,8 +148,6 @@ def track_spans(level, terminals, spines, twisted):
             break
         own = left == right
         xs = [t.x for t in terminals if t.net == net and (own or (t.x < 0) == (side == "L"))]
-        if xs or net in climbing or net in passing:
-            xs += [x for x in spines.get(net, []) if own or (x < 0) == (side == "L")]
         if net in climbing:
             xs.append(0.0)
         elif net in passing:
@@ -505,7 +470,7 @@ def main():
     levels, twisted = channel_levels(sides, RAIL[kind])
     sketch = block_pins(devices, reach, 100.0)
     planned = terminals + sketch.down
-    spans = [track_spans(level, planned, {}, twisted) for level in levels]
+    spans = [track_spans(level, planned, twisted) for level in levels]
     heights = pack(levels, spans, twisted)
     top = max(item.box.top for item in placed)
     channel = top + ROW_GAP + CHANNEL_MARGIN

@@ -157,7 +157,7 @@ holds either figure in the mode.
 
 The drawn core is 37,024 um2 with 1,008 fF of extracted wiring capacitance (85,492
 um2 and 1,364 fF before its floor plan was compacted), and the drawn comparator is
-1,807 um2 with 143 fF. Both pass DRC with no error and LVS in the same run. The five
+1,173 um2 with 87 fF. Both pass DRC with no error and LVS in the same run. The five
 planted faults were caught: the bias start-up pull-down on the wrong node
 (`startup`), the OTA bias mirrors drawn at half width (`sndr` on the model), a C2
 flip switch drawn to the other output (LVS), a comparator latch gate drawn to its
