@@ -55,7 +55,7 @@ save v(clk) v(q) v(qb) v(rdy)
 * Every trial starts from the operating point, so each one sees the same held state
 * and none carries the decision of the one before. Q above QB after the first
 * evaluation means the input lies above the threshold. A trial ends 2.7 ns after CLK
-* rises, more than twice the slowest decision at 1 mV of the drawn comparator (0.82 ns
+* rises, more than twice the slowest decision at 1 mV of the drawn comparator (0.79 ns
 * at ss_cold).
 set lo = -100e-3
 set hi = 100e-3

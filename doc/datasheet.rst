@@ -287,7 +287,7 @@ with 1,008 fF of extracted wiring, mirrored about its vertical axis.
 
 .. image:: comparator_layout.png
 
-The drawn StrongARM comparator, 1,173 um2 with 87 fF of extracted wiring, its input
+The drawn StrongARM comparator, 1,173 um2 with 86 fF of extracted wiring, its input
 quad on one centroid and its latch and output gates drawn as CMOS columns either side
 of the same axis.
 
@@ -496,7 +496,7 @@ Known limits
   (1.76 of 3 mV). The transistor residues scatter by about 2 mV with the history of
   the inputs, which no linear start state or tail term in the model follows.
 - A few design targets of the plan, none of them a row, are missed: the drawn
-  comparator decides in up to 0.82 ns at ss_cold (extracted, 40 samples) against
+  comparator decides in up to 0.79 ns at ss_cold (extracted, 40 samples) against
   0.5 ns, which its schematic misses too (0.73 ns), and the OTA's open-loop gain at
   ff_hot is 67.4 dB
   against 68 dB.

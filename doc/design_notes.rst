@@ -320,9 +320,9 @@ Drawn comparator
   of 159 fF (19.4 fF on outp, 16.9 fF on Q and 12.5 fF on RDY). The table gives the
   worst decision and the offset sigma of the 40 samples at each corner (``signoff sim
   signoff/comparator.toml comparator --corner CORNER -j 2``, extracted), on commits
-  e3d3ee3 and a92838e. Each extraction lists the devices in another order, so the same
-  seeds give each device other mismatch values, and the sigma moves between layouts
-  for that reason alone.
+  e3d3ee3 and a92838e and for the CMOS columns with their buses spread (below). Each
+  extraction lists the devices in another order, so the same seeds give each device
+  other mismatch values, and the sigma moves between layouts for that reason alone.
 - **Decision time at ss_cold, unmet.** The 0.8 ns aim is out of reach of the wiring.
   Even half of the wiring would leave 0.89 ns without mismatch, and the compacted
   floor plan keeps 90% of it, because most of it lies in the drops and spines between
@@ -333,40 +333,6 @@ Drawn comparator
   latch 0.97 ns, and the same with twice the latch and the tail 0.87 ns. The sizes
   are therefore unchanged. Reaching the aim would take a latch drawn as abutted CMOS
   pairs with shared gates, or a ready path with fewer stages.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Worst decision, e3d3ee3 (ns)
-     - Worst decision, a92838e (ns)
-     - Offset sigma, e3d3ee3 (mV)
-     - Offset sigma, a92838e (mV)
-   * - tt
-     - 0.673
-     - 0.614
-     - 6.43
-     - 5.60
-   * - ss_cold
-     - 1.240
-     - 1.126
-     - 6.18
-     - 5.67
-   * - ss_hot
-     - 1.141
-     - 1.039
-     - 6.76
-     - 5.78
-   * - ff_hot
-     - 0.648
-     - 0.599
-     - 8.33
-     - 6.54
-   * - ff_cold
-     - 0.432
-     - 0.399
-     - 6.31
-     - 5.64
 
 - **Latch and output logic as CMOS columns.** The latch, the set-reset latch and the
   ready gate are now drawn above the input row as columns, each an NMOS under an
@@ -387,6 +353,65 @@ Drawn comparator
   5.06 mV, and in 0.434 to 0.448 ns at tt with 5.12 mV. The worst at ss_cold is still
   15 ps above 0.8 ns. The largest coupling left is 2.1 fF between the QB and RDY
   buses.
+- **Buses spread, RDY over the VDD rail.** At a decision QB falls while RDY rises, and
+  Q rises while outp falls, so the coupling between each of those pairs counts about
+  twice. RDY now rides over the VDD rail, 2.15 um above QB in place of 0.8 um, QB
+  stands 0.95 um above outn in place of 0.75 um, and clear 1.5 um below Q in place
+  of 1.0 um. The outline, the device sizes and the other buses are unchanged. The
+  coupling from QB to RDY went from 2.12 to 0.88 fF, from Q to clear from 1.33 to
+  0.80 fF and from outn to QB from 1.13 to 0.89 fF, and the block carries 85.9 fF of
+  wiring. Hand runs at ss_cold without mismatch (16 steps) gave 0.769 ns against
+  0.795 ns. Clear 2.0 um below Q and QB 1.25 um above outn gave 0.768 ns, no further
+  gain. Q cannot move away from outp, which keeps 1.16 fF to it: 0.1 um lower its
+  Metal2 drop comes within 0.21 um of its neighbour (M2.b), and 0.35 um lower it
+  shorts Q to VSS. Over the 40 samples the block decides in 0.755 to 0.791 ns at
+  ss_cold, which meets the 0.8 ns aim. The table gives every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst decision, e3d3ee3 (ns)
+     - Worst decision, a92838e (ns)
+     - Worst decision, buses spread (ns)
+     - Offset sigma, e3d3ee3 (mV)
+     - Offset sigma, a92838e (mV)
+     - Offset sigma, buses spread (mV)
+   * - tt
+     - 0.673
+     - 0.614
+     - 0.431
+     - 6.43
+     - 5.60
+     - 5.11
+   * - ss_cold
+     - 1.240
+     - 1.126
+     - 0.791
+     - 6.18
+     - 5.67
+     - 5.07
+   * - ss_hot
+     - 1.141
+     - 1.039
+     - 0.728
+     - 6.76
+     - 5.78
+     - 5.27
+   * - ff_hot
+     - 0.648
+     - 0.599
+     - 0.419
+     - 8.33
+     - 6.54
+     - 6.34
+   * - ff_cold
+     - 0.432
+     - 0.399
+     - 0.281
+     - 6.31
+     - 5.64
+     - 5.12
 
 Core floor plan, compacted
 --------------------------

@@ -217,7 +217,9 @@ RIGHT_DEVICES = {"XLATNP": "XLATNN", "XLATPP": "XLATPN", "XRSTOP": "XRSTON", "XR
                  "XSETQ": "XSETQB", "XBALANCEQ": "XBALANCEQB", "XCLEARP2": "XCLEARN2",
                  "XREADYP2": "XREADYN2", "XCLEARP1": "XCLEARN1", "XREADYP1": "XREADYN1"}
 BAR_Y = {"drainp": -2.5, "drainn": -2.5, "stackq": -1.5, "stackqb": -1.5, "clear": -0.8}
-BUS = {"clear": -1.2, "Q": -0.2, "outp": 0.55, "outn": 1.05, "QB": 1.8, "RDY": 2.6}
+# RDY rides over the VDD rail, well clear of QB, because the two move in opposite
+# directions at every decision and their coupling counts twice
+BUS = {"clear": -1.7, "Q": -0.2, "outp": 0.55, "outn": 1.05, "QB": 2.0, "RDY": 4.15}
 PIN_Y = GAP / 2
 BAR = 0.25
 VDD_RAIL = GAP + 2.35

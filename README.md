@@ -157,7 +157,7 @@ holds either figure in the mode.
 
 The drawn core is 37,024 um2 with 1,008 fF of extracted wiring capacitance (85,492
 um2 and 1,364 fF before its floor plan was compacted), and the drawn comparator is
-1,173 um2 with 87 fF. Both pass DRC with no error and LVS in the same run. The five
+1,173 um2 with 86 fF. Both pass DRC with no error and LVS in the same run. The five
 planted faults were caught: the bias start-up pull-down on the wrong node
 (`startup`), the OTA bias mirrors drawn at half width (`sndr` on the model), a C2
 flip switch drawn to the other output (LVS), a comparator latch gate drawn to its
@@ -169,10 +169,11 @@ transistors, are in `doc/crossings.rst`; they were made with the earlier core an
 the schematic comparator and have not been rerun.
 
 Design targets of the plan that are missed, none of them a row of the specification:
-the drawn comparator decides in 1.25 ns at ss_cold against 0.5 ns (0.79 ns on the
-schematic with its wire-load estimates), the OTA's open-loop gain at ff_hot is
-67.4 dB against 68 dB, its GBW at ss_hot is 182 MHz against 190 MHz, and the loop's
-unity gain at ss_cold is 61 MHz against 67 MHz. The residue error, which these
+the drawn comparator decides in up to 0.79 ns at ss_cold against 0.5 ns, as its
+schematic with its wire-load estimates does (extracted, worst of 40 samples of
+`signoff sim signoff/comparator.toml comparator --corner ss_cold`), the OTA's
+open-loop gain at ff_hot is 67.4 dB against 68 dB, its GBW at ss_hot is 182 MHz
+against 190 MHz, and the loop's unity gain at ss_cold is 61 MHz against 67 MHz. The residue error, which these
 targets were set for, stays under half its limit. `doc/design_notes.rst` has the
 causes.
 
