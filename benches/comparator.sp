@@ -55,7 +55,8 @@ save v(clk) v(q) v(qb) v(rdy)
 * Every trial starts from the operating point, so each one sees the same held state
 * and none carries the decision of the one before. Q above QB after the first
 * evaluation means the input lies above the threshold. A trial ends 2.7 ns after CLK
-* rises, twice the slowest decision at 1 mV of the drawn comparator (1.26 ns at ss_cold).
+* rises, more than twice the slowest decision at 1 mV of the drawn comparator (0.79 ns
+* at ss_cold).
 * The search ends in the cell of 200 mV/1024 that a bisection of +-100 mV finds in ten
 * trials, and tries only points of that bisection. After the trial at zero it steps out
 * from 3.125 mV, doubling, until the threshold is bracketed, and then halves. An offset

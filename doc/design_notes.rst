@@ -341,6 +341,141 @@ Drawn comparator
   -0.68 mV on the schematic to -2.25 mV extracted (``comparator`` bench, nominal), well
   inside the redundancy. The ``residue`` bench at tt gives 1.47 mV with the extracted
   comparator (nominal, extracted core and comparator).
+- **Decision time and wiring at ss_cold.** On commit e3d3ee3 the extracted comparator
+  decided in 1.171 to 1.240 ns at ss_cold over its 40 samples (``signoff sim
+  signoff/comparator.toml comparator --corner ss_cold -j 2``), against 0.73 ns without
+  mismatch on the schematic, whose devices carry the kit's pre-layout overlap and
+  fringe terms. Without mismatch and extracted (the same command with ``--samples 0``,
+  and ``--schematic`` for the schematic), Q rose 0.78 ns after CLK (0.56 ns on the
+  schematic), QB fell 0.19 ns later (0.09 ns) and RDY rose 0.23 ns after that
+  (0.08 ns), so the set-reset latch and the ready gate lost about as much as the
+  StrongARM latch. Its outp carried 20.7 fF of wiring, Q 20.1 fF (6.9 fF of it to QB)
+  and RDY 19.4 fF, out of 159 fF in all.
+- **How much wiring 0.8 ns allows.** Hand runs of the deck that signoff wrote, at
+  ss_cold without mismatch, with every wiring capacitor of the extracted netlist
+  scaled by 0.5, 0.35, 0.25 and 0 gave 0.89, 0.80, 0.75 and 0.58 ns against 1.20 ns
+  (signoff itself refuses a netlist with less than half of Magic's wiring). Removing
+  the capacitors of one group of nets at a time saved 0.28 ns on outp and outn,
+  0.23 ns on Q and QB, 0.13 ns on RDY, 0.07 ns on the drains and tail and 0.03 ns on
+  CLK. A worst decision of 0.8 ns therefore needs about a quarter of that wiring.
+- **Floor plans tried.** Layouts were compared at ss_cold without mismatch. Small
+  differences were measured in hand runs with the offset search taken to 16 steps,
+  because the bench's 10 steps leave the overdrive anywhere between 0.9 and 1.1 mV,
+  which moved the decision by up to 10 ps from one layout to the next. The first floor
+  plan gave 1.205 ns. Moving the set-reset and ready devices next to the latch gave
+  1.21 to 1.22 ns in four orders, and no gain in four more on the compacted floor
+  plan, because each order shortened one of outp, Q and RDY and lengthened another.
+  Devices 0.5 um apart in place of 0.8 um narrowed the block from 64.06 to 58.48 um
+  and left 1.20 ns. The PMOS row facing the latch NMOS row across one shared channel
+  gave 1.31 ns, because the 13 tracks of that channel made the drops of both rows
+  longer than the spines they replaced. A single track between the two tracks of each
+  twisted pair gave 1.22 ns, because RDY, between Q and QB, took the coupling that
+  they lost. What helped was shorter drops and spines, for 101 ps in all:
+
+  * row and channel margins of 0.15 and 0.1 um in place of 0.5 and 0.3 um, with the
+    devices 0.5 um apart: 54 ps (at 0.1 and 0.1 um the shortest rail drops fail M2.d)
+  * one RDY spine, on the side of the clear devices, in place of two: 13 ps
+  * Q and QB on the tracks next to outp and outn, below the drains: 9 ps
+  * tracks that clear each other packed onto one height: 4 ps
+  * a pitch of 1.0 um with the first track 0.6 um above the rail: 20 ps
+
+- **Result of the compacted floor plan.** The block is now 58.48 by 30.90 um
+  (1,807 um2) against 64.06 by 32.85 um (2,104 um2), with 143 fF of wiring in place
+  of 159 fF (19.4 fF on outp, 16.9 fF on Q and 12.5 fF on RDY). The table gives the
+  worst decision and the offset sigma of the 40 samples at each corner (``signoff sim
+  signoff/comparator.toml comparator --corner CORNER -j 2``, extracted), on commits
+  e3d3ee3 and a92838e and for the CMOS columns with their buses spread (below). Each
+  extraction lists the devices in another order, so the same seeds give each device
+  other mismatch values, and the sigma moves between layouts for that reason alone.
+- **Decision time at ss_cold, unmet.** The 0.8 ns aim is out of reach of the wiring.
+  Even half of the wiring would leave 0.89 ns without mismatch, and the compacted
+  floor plan keeps 90% of it, because most of it lies in the drops and spines between
+  the devices and their tracks, which every terminal needs. Larger devices do not
+  close the gap either. In the extracted netlist of commit e3d3ee3, with widths scaled
+  and no wiring added for them, twice the set and stack devices gave 1.11 ns, twice
+  the ready PMOS 1.15 ns, both with twice the balancing devices and 1.5 times the
+  latch 0.97 ns, and the same with twice the latch and the tail 0.87 ns. The sizes
+  are therefore unchanged. Reaching the aim would take a latch drawn as abutted CMOS
+  pairs with shared gates, or a ready path with fewer stages.
+
+- **Latch and output logic as CMOS columns.** The latch, the set-reset latch and the
+  ready gate are now drawn above the input row as columns, each an NMOS under an
+  upside-down PMOS of the same gate, joined by one poly bridge across a 1.6 um gap,
+  with their drains joined on Metal1 in that gap. The two latch columns stand either
+  side of the axis, so the cross-coupling is one Metal3 bus per node 3 um long. Nets
+  that leave a column ride six Metal3 buses over the gap, and the drain, clock and
+  VSS connections drop on Metal2 into the input row's channel, at the x of a terminal
+  of the same net so that no drop there is crossed. The device sizes are unchanged
+  and the halved and dummy latch devices are gone. The block is 58.48 by 20.06 um
+  (1,173 um2) and carries 86.9 fF of wiring, with 6.9 fF on outp, 6.6 fF on Q,
+  7.0 fF on QB, 5.2 fF on RDY and 4.0 fF on clear. Hand runs at ss_cold without
+  mismatch, with the offset search at 16 steps, gave 0.876 ns for a first draw with
+  the buses 0.45 to 0.5 um apart and 0.795 ns with them 0.5 to 1.0 um apart, against
+  1.104 ns for the compacted floor plan. Over the 40
+  samples (``signoff sim signoff/comparator.toml comparator --corner CORNER -j 2``,
+  extracted) it decides in 0.778 to 0.815 ns at ss_cold with an offset sigma of
+  5.06 mV, and in 0.434 to 0.448 ns at tt with 5.12 mV. The worst at ss_cold is still
+  15 ps above 0.8 ns. The largest coupling left is 2.1 fF between the QB and RDY
+  buses.
+- **Buses spread, RDY over the VDD rail.** At a decision QB falls while RDY rises, and
+  Q rises while outp falls, so the coupling between each of those pairs counts about
+  twice. RDY now rides over the VDD rail, 2.15 um above QB in place of 0.8 um, QB
+  stands 0.95 um above outn in place of 0.75 um, and clear 1.5 um below Q in place
+  of 1.0 um. The outline, the device sizes and the other buses are unchanged. The
+  coupling from QB to RDY went from 2.12 to 0.88 fF, from Q to clear from 1.33 to
+  0.80 fF and from outn to QB from 1.13 to 0.89 fF, and the block carries 85.9 fF of
+  wiring. Hand runs at ss_cold without mismatch (16 steps) gave 0.769 ns against
+  0.795 ns. Clear 2.0 um below Q and QB 1.25 um above outn gave 0.768 ns, no further
+  gain. Q cannot move away from outp, which keeps 1.16 fF to it: 0.1 um lower its
+  Metal2 drop comes within 0.21 um of its neighbour (M2.b), and 0.35 um lower it
+  shorts Q to VSS. Over the 40 samples the block decides in 0.755 to 0.791 ns at
+  ss_cold, which meets the 0.8 ns aim. The table gives every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst decision, e3d3ee3 (ns)
+     - Worst decision, a92838e (ns)
+     - Worst decision, buses spread (ns)
+     - Offset sigma, e3d3ee3 (mV)
+     - Offset sigma, a92838e (mV)
+     - Offset sigma, buses spread (mV)
+   * - tt
+     - 0.673
+     - 0.614
+     - 0.431
+     - 6.43
+     - 5.60
+     - 5.11
+   * - ss_cold
+     - 1.240
+     - 1.126
+     - 0.791
+     - 6.18
+     - 5.67
+     - 5.07
+   * - ss_hot
+     - 1.141
+     - 1.039
+     - 0.728
+     - 6.76
+     - 5.78
+     - 5.27
+   * - ff_hot
+     - 0.648
+     - 0.599
+     - 0.419
+     - 8.33
+     - 6.54
+     - 6.34
+   * - ff_cold
+     - 0.432
+     - 0.399
+     - 0.281
+     - 6.31
+     - 5.64
+     - 5.12
 
 Core floor plan, compacted
 --------------------------
