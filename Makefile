@@ -62,7 +62,7 @@ plots: deps rtl extract
 # Each block's shortest bench at the process and passive crossings, outside CI
 CROSSINGS = ss_bcs_cold,ss_bcs_hot,ff_wcs_hot,ff_wcs_cold
 crossings: deps rtl extract
-	signoff sim crossings/eldra_crossings.toml ota_loop startup residue --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/blocks
+	signoff sim crossings/eldra_crossings.toml ota_loop ota_loop40 startup residue residue40 --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/blocks
 	signoff sim crossings/eldra_crossings.toml comparator --corner $(CROSSINGS) --samples 2 -j 4 --out build/crossings/comparator
 
 # Tests, then both sign-off configurations side by side, then what is still open
