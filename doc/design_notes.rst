@@ -862,7 +862,10 @@ On 128 points an ideal quantiser's SNDR moves between 37.00 and 37.48 dB with th
 phase of the samples, and stage 1 samples in effect 0.2 to 0.5 ns before the early
 phase falls. The aligned loss therefore takes the quantiser at the instants shifted by
 the fitted delay. Even so a single short run carries about 0.2 dB of scatter, as tt
-shows with a larger loss at 1 MHz than near Nyquist.
+shows with a larger loss at 1 MHz than near Nyquist. These runs took the converter's
+truncation tolerance at 7. At the ramp's 14 (``make sine``, ss_cold, bin 63, the
+earlier comparator layout) the same record gives 35.89 dB against an ideal 37.07 dB, an
+aligned loss of 1.46 dB, 3.64 mV of residue error and a delay of 480 ps.
 
 - **Cause.** The input transmission gates of stage 1. At ss_cold and 1.08 V both
   devices sit near threshold at the 0.6 V common mode, so the on-resistance peaks
