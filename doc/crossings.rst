@@ -144,6 +144,6 @@ The 40 MS/s mode misses its stretch goal of 10 mV at both fast crossings (up to
 13.6 mV at ff_wcs_hot and 11.7 mV at ff_wcs_cold, 1.5 ns). The wcs passives lower the
 mode's current there to 13.96 and 14.32 uA, against 17.86 and 17.93 uA at ff_hot and
 ff_cold (``startup`` with FAST high, ``signoff sim ... startup --at fast=1`` at the four
-corners, outside CI), while the fast transistors settle no faster. The mode's CMFB
+corners, outside CI). The mode's CMFB
 margin at ss_bcs_hot (47.2 deg) is the closest to its limit of any loop. No row of the
 specification covers the crossings or the mode's residue.

@@ -165,8 +165,9 @@ own drain (LVS) and the correction logic holding stage 2 one period too few
 (`logic_errors`). The switch sweep (`switch_ron`, printed by `make check`) gives at
 most 989 ohm for the input gates and 1685 ohm for the flip, zero-short and reset
 gates over 0.35 to 0.85 V at ss_cold. The crossing runs, with passives against
-transistors, are in `doc/crossings.rst`; they were made with the earlier core and
-the schematic comparator and have not been rerun.
+transistors and the drawn core and comparator, are in `doc/crossings.rst`. At 25 MS/s
+every figure there is within its limit; the 40 MS/s residue reaches 13.6 mV at
+ff_wcs_hot, over the mode's stretch goal.
 
 Design targets of the plan that are missed, none of them a row of the specification:
 the drawn comparator decides in up to 0.79 ns at ss_cold against 0.5 ns, as its
