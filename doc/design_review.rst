@@ -190,9 +190,12 @@ and R13.
      - The ten-sample residue row missed at 11.2 mV, 4.4 mV of which was
        deterministic.
      - serious
-     - The deterministic errors were removed first (R12). No larger pair or
-       capacitors were needed.
-     - ``residue_mismatch``.
+     - The deterministic errors were removed first (R12). The row now also runs
+       at ss_cold, where it holds with the present draws. Four resizings of the
+       pair, fold sinks and PMOS sources, each predicted 0.46 to 0.74 mV of
+       input offset against 0.81 mV, cost loop gain or phase margin in the
+       40 MS/s mode at ff_hot and were not kept (design notes, "Stage residue").
+     - ``residue_mismatch`` at tt and ss_cold.
    * - R17
      - A fault on a converter row cannot finish inside CI.
      - blocking
@@ -223,8 +226,12 @@ and R13.
      - Input offset storage needs the OTA inputs at VCMO, which leaves the
        PMOS tail no headroom at 1.08 V.
      - serious
-     - Not used. The mismatch row is met without it.
-     - ``residue_mismatch``.
+     - Not used. An auxiliary pair that held the first-stage outputs of every
+       sampling phase, in place of the first-stage clear, was tried on the
+       schematic and left 46 to 48 mV of the previous residue at ss_cold,
+       because the clear and the store need two parts of the sampling phase.
+     - ``residue_mismatch``; the ``residue`` runs of that attempt in the design
+       notes.
    * - R21
      - A layout fault that rewires a net removes the names the loop break
        looks for, and a small capacitor error moves the margin by under a
@@ -238,7 +245,8 @@ and R13.
      - The co-simulated correction logic doubled the converter's CPU time.
      - serious
      - The cost was ngspice lowering ``trtol`` to 1 for the whole circuit once
-       an XSPICE device is present. ``set xtrtol=7`` restores it, the
+       an XSPICE device is present. ``set xtrtol`` restores it (14 in the
+       converter decks, which gives the same 128 codes as 7), the
        correction outputs stay event nodes read from a VCD, and the
        co-simulation delay is 4 ns. The logic now adds 1.8% to the analog run.
      - A timed pair of short converter runs at tt (296.3 s against 291.1 s of
