@@ -112,7 +112,10 @@ bench or run that now covers it.
        widths from a Ron sweep: input gates of at most 1 kohm, flip, short and
        reset gates of at most 2 kohm over 0.35 to 0.85 V.
      - ``switch_ron`` (printed at every corner) and ``ota_loop`` at ss_cold
-       with the real flip switch.
+       with the real flip switch. The input gates' peak at mid-rail delays the
+       sampled input by a level-dependent 243 to 471 ps at ss_cold, which the
+       model takes from a small-signal table of the extracted core (``sndr``
+       and ``sfdr`` on the model), and ``make sine`` measures on transistors.
 
 Review of the first transistor cut
 ----------------------------------
