@@ -13,9 +13,10 @@ OUTPUTS = ("dout0", "dout1", "dout2", "dout3", "dout4", "dout5", "dvalid")
 SHOWN_CONVERSIONS = 8
 
 
-def arguments(argv):
-    parser = argparse.ArgumentParser(description="Codes, error and power of the converter ramp run.")
-    parser.add_argument("--ramp-start-ns", type=float, required=True)
+def arguments(argv, description="Codes, error and power of the converter ramp run.", start="--ramp-start-ns"):
+    """The run's record and format. The sine bench names its record start --start-ns."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument(start, dest="ramp_start_ns", type=float, required=True)
     parser.add_argument("--conversions", type=int, required=True)
     parser.add_argument("--period-ns", type=float, required=True)
     parser.add_argument("--latency-periods", type=int, required=True)

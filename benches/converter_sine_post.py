@@ -1,4 +1,3 @@
-import argparse
 import sys
 from pathlib import Path
 
@@ -16,16 +15,8 @@ SLOPE_STEP = 0.2e-9
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(description="SNDR of the converter sine run against an ideal quantiser.")
-    parser.add_argument("--start-ns", type=float, required=True)
-    parser.add_argument("--conversions", type=int, required=True)
-    parser.add_argument("--period-ns", type=float, required=True)
-    parser.add_argument("--latency-periods", type=int, required=True)
-    parser.add_argument("--full-scale", type=float, required=True, help="differential full scale in V")
-    parser.add_argument("--bits", type=int, required=True)
-    args = parser.parse_args(argv)
-    args.ramp_start_ns = args.start_ns
-    return args
+    return converter_post.arguments(argv, "SNDR of the converter sine run against an ideal quantiser.",
+                                    "--start-ns")
 
 
 def rising_crossings(time, signal, level):

@@ -74,10 +74,9 @@ def network_line(name):
     raise ExtractionError(f"{NETWORK.name} has no {name}")
 
 
-# OTA DC TRANSFER
-DC_DECK = """ELDRA OTA differential DC transfer in the amplify configuration
-
-.include {header}
+# SUPPLIES, REFERENCES AND STATIC LEVELS
+# The head of the DC and tracking decks, around the core's netlist
+DECK_HEAD = """.include {header}
 .include {netlist}
 {includes}
 
@@ -90,7 +89,12 @@ XREF vrefp vrefn th1p th1n th2p th2n vcmo 0 refladder
 XBIAS ib1 vdd vdd vdd vcmi {mode} vdd 0 bias
 VHI hi 0 {{vdd}}
 VLO lo 0 0
-VCI cisrc 0 0.6
+"""
+
+# OTA DC TRANSFER
+DC_DECK = """ELDRA OTA differential DC transfer in the amplify configuration
+
+""" + DECK_HEAD + """VCI cisrc 0 0.6
 RCIP cisrc vinp 50
 RCIN cisrc vinn 50
 
@@ -197,20 +201,7 @@ def loop_dynamics(header, netlist, folder, fast=False):
 # TRACKING
 TRACK_DECK = """ELDRA stage-1 tracking delay in the sampling phase
 
-.include {header}
-.include {netlist}
-{includes}
-
-VDD vdd 0 {{vdd}}
-VRP srcp 0 0.85
-RRP srcp vrefp 50
-VRN srcn 0 0.35
-RRN srcn vrefn 50
-XREF vrefp vrefn th1p th1n th2p th2n vcmo 0 refladder
-XBIAS ib1 vdd vdd vdd vcmi {mode} vdd 0 bias
-VHI hi 0 {{vdd}}
-VLO lo 0 0
-
+""" + DECK_HEAD + """
 * INPUT
 * The bench's 50 ohm sources, driven differentially about the common mode
 VSP sp 0 dc {vcm} ac 0.5

@@ -187,3 +187,12 @@ def test_largest_tone_is_the_signal(large, small):
 def test_record_with_no_tone_fails(record):
     with pytest.raises(measure.MeasureError):
         measure.signal_bin(record)
+
+
+@pytest.mark.parametrize("name, value", [("--conversions", "0"), ("--period-ns", "-40"), ("--bits", "7")])
+def test_garbled_record_is_refused(name, value):
+    args = list(ARGS)
+    args[args.index(name) + 1] = value
+    done = subprocess.run([sys.executable, str(SCRIPT), *args], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "error" in done.stderr
