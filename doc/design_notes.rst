@@ -387,16 +387,15 @@ Drawn comparator
   e3d3ee3 and a92838e and for the CMOS columns with their buses spread (below). Each
   extraction lists the devices in another order, so the same seeds give each device
   other mismatch values, and the sigma moves between layouts for that reason alone.
-- **Decision time at ss_cold, unmet.** The 0.8 ns aim is out of reach of the wiring.
-  Even half of the wiring would leave 0.89 ns without mismatch, and the compacted
-  floor plan keeps 90% of it, because most of it lies in the drops and spines between
-  the devices and their tracks, which every terminal needs. Larger devices do not
+- **Decision time of the compacted floor plan.** The 0.8 ns aim was out of reach of
+  that floor plan's wiring. Even half of the wiring would leave 0.89 ns without
+  mismatch, and the compacted floor plan kept 90% of it, because most of it lay in the
+  drops and spines between the devices and their tracks, which every terminal needed. Larger devices do not
   close the gap either. In the extracted netlist of commit e3d3ee3, with widths scaled
   and no wiring added for them, twice the set and stack devices gave 1.11 ns, twice
   the ready PMOS 1.15 ns, both with twice the balancing devices and 1.5 times the
   latch 0.97 ns, and the same with twice the latch and the tail 0.87 ns. The sizes
-  are therefore unchanged. Reaching the aim would take a latch drawn as abutted CMOS
-  pairs with shared gates, or a ready path with fewer stages.
+  were therefore kept, and the latch was redrawn as CMOS pairs with shared gates.
 
 - **Latch and output logic as CMOS columns.** The latch, the set-reset latch and the
   ready gate are now drawn above the input row as columns, each an NMOS under an
