@@ -801,6 +801,19 @@ check and 7.6 of faults for ``signoff/eldra.toml``), with every row's values as 
   comparator runs (15.5, 16.5 and 15.3 minutes, 7.5 s) it gives 35.3 minutes for 305
   core-minutes. With the faults' 7.6 minutes the whole CI run would take about 44
   minutes, still above 40.
+- **Faults check.** signoff gives each of the three faults an equal share of the cores,
+  two here, so the bias-mirror fault runs its five model runs in three waves after the
+  spec check, and the longest of each model run's three transistor runs, the residue
+  table, sets each wave.
+- **Residue table in two halves, not kept.** Splitting the model bench's residue table
+  into two runs side by side, the second starting one level early so that each judged
+  level follows the same level, gave the same SNDR and SFDR at tt and ss_cold but moved
+  the table's transistor residues. The last level of the first half read 57 uV (tt) and
+  99 uV (ss_cold) off, because the input no longer stepped to the next level while it
+  was amplified, and the first levels of the second half read up to 66 uV off at
+  ss_cold, because they came 0.64 us after the power-up instead of 1.3 us.
+  ``model_agreement`` moved from 1.746 to 1.753 mV at ss_cold (``signoff sim
+  signoff/eldra.toml model --corner tt,ss_cold``, each way).
 
 Tracking near Nyquist
 ---------------------
