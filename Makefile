@@ -65,21 +65,21 @@ crossings: deps rtl extract
 	signoff sim crossings/eldra_crossings.toml ota_loop ota_loop40 startup residue residue40 --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/blocks
 	signoff sim crossings/eldra_crossings.toml comparator --corner $(CROSSINGS) --samples 2 -j 4 --out build/crossings/comparator
 
-# Tests, then both sign-off configurations side by side, then what is still open
+# Tests beside the sign-off configurations, the 40 MS/s ramp and the switch sweep, then what is still open
 check: deps rtl extract
-	python3 -m pytest -q tests
 	mkdir -p build/check
+	python3 -m pytest -q tests > build/check/tests.log 2>&1 & tests=$$!; \
 	signoff sim signoff/eldra.toml converter40 --corner tt --out build/converter40 > build/check/converter40.log 2>&1 & fast=$$!; \
+	signoff sim signoff/eldra.toml switch_ron --corner ss_cold --out build/switch_ron > build/check/switch_ron.log 2>&1 & ron=$$!; \
 	pids=""; for config in $(CONFIGS); do \
 	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	wait $$fast || status=1; \
+	status=0; for pid in $$pids $$fast $$ron $$tests; do wait $$pid || status=1; done; \
+	echo "TESTS"; cat build/check/tests.log; \
 	for config in $(CONFIGS); do echo "SIGN-OFF RUN OF $$config"; cat build/check/$$(basename $$config .toml).log; done; \
 	echo "WHOLE CONVERTER AT 40 MS/S AND TT (printed, no row)"; cat build/check/converter40.log; \
+	echo "SWITCH ON-RESISTANCE AT SS_COLD (printed, no row)"; cat build/check/switch_ron.log; \
 	echo $$status > build/check/status
-	@echo "SWITCH ON-RESISTANCE AT SS_COLD (printed, no row)"
-	signoff sim signoff/eldra.toml switch_ron --corner ss_cold
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 	@echo "VERDICTS"

@@ -206,8 +206,8 @@ ideal quantiser of the same samples (ss_cold and bin 63, 12.3 MHz, unless given;
 
     make sine CORNER=tt BIN=5
 
-Run the tests, then the three sign-off configurations side by side, then print the
-open items and the verdicts:
+Run the tests, the three sign-off configurations, the 40 MS/s ramp at tt and the switch
+sweep side by side, then print the open items and the verdicts:
 
     make check
 
