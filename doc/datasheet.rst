@@ -126,7 +126,7 @@ Results
 -------
 
 Every figure below is from the sign-off run of the clean-clone CI run of commit
-eaf57b2, at the five locked corners: tt (1.2 V, 27 C); ss_cold (1.08 V, -20 C) and
+a85350d, at the five locked corners: tt (1.2 V, 27 C); ss_cold (1.08 V, -20 C) and
 ss_hot (1.08 V, 85 C) with wcs passives; ff_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C) with bcs passives. The
 source column says whether a figure comes from transistors with the extracted MDAC
 core and comparators (the rest schematic), from the schematic alone, from the real-number model, or
@@ -161,19 +161,19 @@ from an estimate.
      - extracted core and comparators
    * - Power on VDD, reference excluded (mW)
      - at most 3.6 at tt
-     - 3.31
-     - 2.06
-     - 2.49
-     - 3.39
-     - 4.43
+     - 3.29
+     - 2.04
+     - 2.47
+     - 3.38
+     - 4.40
      - extracted core and comparators
    * - Stage-1 residue error, 1.5 ns non-overlap (mV)
      - at most 10
-     - 0.84
-     - 4.23
+     - 0.86
+     - 4.27
      - 0.93
-     - 0.96
-     - 0.71
+     - 0.95
+     - 0.73
      - extracted core and comparators
    * - OTA loop gain at DC (dB)
      - at least 50
@@ -193,51 +193,51 @@ from an estimate.
      - extracted core and comparators
    * - Comparator offset sigma, 40 samples (mV)
      - at most 20
-     - 5.76
-     - 5.33
-     - 6.25
-     - 8.36
-     - 5.66
+     - 5.40
+     - 5.17
+     - 5.79
+     - 7.10
+     - 5.31
      - extracted comparator
    * - SNDR, 12.384 MHz at -0.5 dBFS (dB)
      - at least 34.5
-     - 37.19
-     - 36.77
-     - 37.11
-     - 37.15
+     - 37.17
+     - 36.29
+     - 37.01
      - 37.14
+     - 37.15
      - model
    * - SFDR, same record (dB)
      - at least 45 (stretch)
-     - 52.1
-     - 50.6
-     - 51.7
-     - 51.9
-     - 51.9
+     - 52.0
+     - 45.5
+     - 51.6
+     - 51.6
+     - 52.0
      - model
    * - DNL, code density (LSB)
      - 
      - 0.09
-     - 0.22
+     - 0.19
      - 0.07
-     - 0.13
+     - 0.10
      - 0.12
      - model
    * - INL, code density (LSB)
      - 
      - 0.11
      - 0.16
-     - 0.12
+     - 0.13
      - 0.24
      - 0.11
      - model
    * - Model against transistors, stage-1 residue (mV)
      - at most 3
      - 1.02
-     - 1.74
+     - 1.75
      - 0.79
-     - 0.57
-     - 0.98
+     - 0.65
+     - 1.18
      - model and extracted core
    * - Input-referred noise (uV rms)
      - at most 1000
@@ -245,13 +245,15 @@ from an estimate.
      - 359
      - 401
      - 455
-     - 429
+     - 430
      - estimate from .noise
 
 A 6-bit quantiser alone gives 37.4 dB at -0.5 dBFS by the textbook formula and
 37.18 dB on this 4096-point coherent record, which the model with ideal stages
-reproduces. The model therefore loses at most 0.41 dB (ss_cold) to stage errors,
-tracking, comparator offsets and noise, and SNDR has 2.3 dB of margin.
+reproduces. The model therefore loses at most 0.89 dB (ss_cold) to stage errors,
+tracking, comparator offsets and noise, and SNDR has 1.8 dB of margin. Most of the loss
+at ss_cold is the input gates' level-dependent tracking delay, which the model takes
+from a small-signal run of the extracted core; its SFDR there is 45.5 dB.
 
 The noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the noise bench takes ``.noise`` densities of the sampling
@@ -263,7 +265,7 @@ parasitic capacitance, the stage-1 amplification 321 uV (the OTA's first stage
 295 uV of it), stage 2 referred to the input 172 uV, and stages 3 and 4 96 uV. The
 same code returns kT/C within 1.4% on a single switched RC.
 
-The power at tt is 3.31 mW on VDD. One MDAC core draws 635 uA in the loop bench, so
+The power at tt is 3.29 mW on VDD. One MDAC core draws 635 uA in the loop bench, so
 the four OTAs take about 3.0 mW, and the comparators, stage logic, clock generator and
 bias the rest. The correction
 logic on VDDD is 102 cells with 21 registers and is not simulated for power.
@@ -340,7 +342,7 @@ project's own rows.
      - extracted core and comparators
    * - Power on VDD at 40 MS/s, reference excluded (mW)
      - 
-     - 4.66
+     - 4.63
      - 
      - 
      - 
@@ -348,19 +350,19 @@ project's own rows.
      - extracted core and comparators
    * - Stage-1 residue error at 40 MS/s, 1.0 ns non-overlap (mV)
      - at most 10 (stretch)
-     - 2.57
-     - 5.61
-     - 6.95
-     - 2.25
-     - 2.54
+     - 2.67
+     - 5.97
+     - 7.02
+     - 2.28
+     - 2.51
      - extracted core and comparators
    * - Stage-1 residue error at 40 MS/s, 1.5 ns non-overlap (mV)
      - at most 10 (stretch)
-     - 2.88
-     - 8.23
-     - 9.65
-     - 3.54
-     - 3.28
+     - 2.90
+     - 8.01
+     - 9.67
+     - 3.59
+     - 3.31
      - extracted core and comparators
    * - OTA loop gain at DC (dB)
      - at least 50
@@ -404,35 +406,35 @@ project's own rows.
      - schematic
    * - SNDR, 19.81 MHz at -0.5 dBFS (dB)
      - at least 34.5 (stretch)
-     - 36.98
-     - 36.37
-     - 36.53
-     - 36.99
-     - 36.85
+     - 36.95
+     - 35.25
+     - 36.32
+     - 36.94
+     - 36.82
      - model
    * - SFDR, same record (dB)
      - 
+     - 51.5
+     - 40.1
+     - 43.6
      - 51.0
-     - 43.8
-     - 44.9
-     - 50.7
-     - 51.1
+     - 51.2
      - model
    * - DNL / INL, code density (LSB)
      - 
      - 0.19 / 0.15
      - 0.26 / 0.23
-     - 0.32 / 0.28
-     - 0.23 / 0.26
+     - 0.33 / 0.30
+     - 0.23 / 0.25
      - 0.22 / 0.16
      - model
    * - Model against transistors, stage-1 residue at 40 MS/s (mV)
      - 
-     - 1.60
-     - 2.31
-     - 4.85
-     - 2.82
-     - 1.94
+     - 1.54
+     - 2.51
+     - 4.87
+     - 3.08
+     - 2.09
      - model and extracted core
    * - Input-referred noise (uV rms)
      - 
@@ -488,19 +490,24 @@ violation, with 13.83 ns of setup slack (slow corner) and 0.12 ns of hold slack
 Known limits
 ------------
 
-- The 40 MS/s mode is tight at two corners: its residue at ss_hot has 0.35 mV to
-  spare and its loop gain at ff_hot 0.66 dB. The model agrees with the transistors
-  in that mode within 4.85 mV at ss_hot, against the 3 mV asked of the 25 MS/s model,
+- The 40 MS/s mode is tight at two corners: its residue at ss_hot has 0.33 mV to
+  spare and its loop gain at ff_hot 0.66 dB. At the fast crossings with wcs passives
+  its residue reaches 13.6 mV (crossing runs, outside CI). The model agrees with the
+  transistors in that mode within 4.87 mV at ss_hot, against the 3 mV asked of the 25 MS/s model,
   and its SFDR at ss_cold and ss_hot is under 45 dB. No row holds either figure in
   the mode.
 - The model's agreement with the transistors is closest to its limit at ss_cold
-  (1.76 of 3 mV). The transistor residues scatter by about 2 mV with the history of
+  (1.75 of 3 mV). The transistor residues scatter by about 2 mV with the history of
   the inputs, which no linear start state or tail term in the model follows.
 - A few design targets of the plan, none of them a row, are missed: the drawn
   comparator decides in up to 0.79 ns at ss_cold (extracted, 40 samples) against
   0.5 ns, which its schematic misses too (0.73 ns), and the OTA's open-loop gain at
-  ff_hot is 67.4 dB
-  against 68 dB.
+  ff_hot is 67.4 dB against 68 dB.
+- Near Nyquist at ss_cold the input gates' on-resistance, which peaks at the common
+  mode, delays the sampled input by 243 to 471 ps with the level. On 128 transistor
+  conversions at 12.3 MHz this costs 1.2 to 1.5 dB of SNDR against an ideal quantiser
+  of the same samples, and 0.7 dB at 1 MHz, where the model accounts for only 0.1 to
+  0.2 dB (``make sine``, design notes, "Tracking near Nyquist").
 - The stage logic, clock generator, bias and ladder are simulated from their
   schematics with estimated wire loads; only the MDAC core and the comparator are
   drawn.

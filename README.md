@@ -59,7 +59,7 @@ netlists: four cores and eleven comparators in the whole converter.
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
-commit eaf57b2, with an empty HOME, at the five locked corners (tt; ss_cold and
+commit a85350d, with an empty HOME, at the five locked corners (tt; ss_cold and
 ss_hot at 1.08 V with wcs passives; ff_hot at 1.08 V and 85 C and ff_cold at 1.32 V
 and -20 C, both with bcs passives). Every transistor bench simulates the extracted
 MDAC core and the extracted comparators (capacitance extracted, fingers merged) and
@@ -67,7 +67,7 @@ the schematics of the stage logic, clock generator, bias and ladder. The benches
 release RST_N at 0.2 us, shorter than the interface's 1 us, and judge conversions
 from 0.6 us on. The model takes its parameters from runs of the same netlists at the
 corner it is judged at, and the noise figures are estimates from `.noise`. Mismatch
-rows use fixed seeds. That CI run took 62 minutes on 8 cores and ended SIGNOFF PASS
+rows use fixed seeds. That CI run took 40.3 minutes on 8 cores and ended SIGNOFF PASS
 for `signoff/eldra.toml` (all 24 binding rows and the stretch rows sfdr, residue40
 and sndr_fast met), `signoff/mdac_core.toml` and `signoff/comparator.toml`. Three
 rows hold the OTA loop in the 40 MS/s mode. The specification has no such rows, so
@@ -78,12 +78,12 @@ they are the project's own, in `signoff/eldra.toml`.
 | Whole converter at tt, worst error on the 128-conversion ramp | at most 1 LSB | 1 | | | | | met |
 | Whole converter, distinct codes on the ramp | at least 64 | 64 | 64 | 64 | 64 | 64 | met |
 | Whole converter, worst error on the ramp (LSB) | at most 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Power at tt, VDD only (mW) | at most 3.6 | 3.31 | | | | | met |
-| Stage-1 residue error at 1.0 ns non-overlap (mV) | at most 10 | 0.64 | 3.26 | 0.69 | 0.94 | 0.65 | met |
-| Stage-1 residue error at 1.5 ns non-overlap (mV) | at most 10 | 0.84 | 4.23 | 0.93 | 0.96 | 0.71 | met |
-| Stage-1 residue error, worst of ten mismatch samples at 1.5 ns (mV) | at most 10 | 5.39 | 8.42 | | | | met |
-| Stage-1 residue error at 40 MS/s with FAST high, 1.0 ns non-overlap, stretch (mV) | at most 10 | 2.57 | 5.61 | 6.95 | 2.25 | 2.54 | met |
-| Stage-1 residue error at 40 MS/s with FAST high, 1.5 ns non-overlap, stretch (mV) | at most 10 | 2.88 | 8.23 | 9.65 | 3.54 | 3.28 | met |
+| Power at tt, VDD only (mW) | at most 3.6 | 3.29 | | | | | met |
+| Stage-1 residue error at 1.0 ns non-overlap (mV) | at most 10 | 0.66 | 3.18 | 0.69 | 0.94 | 0.67 | met |
+| Stage-1 residue error at 1.5 ns non-overlap (mV) | at most 10 | 0.86 | 4.27 | 0.93 | 0.95 | 0.73 | met |
+| Stage-1 residue error, worst of ten mismatch samples at 1.5 ns (mV) | at most 10 | 4.08 | 6.96 | | | | met |
+| Stage-1 residue error at 40 MS/s with FAST high, 1.0 ns non-overlap, stretch (mV) | at most 10 | 2.67 | 5.97 | 7.02 | 2.28 | 2.51 | met |
+| Stage-1 residue error at 40 MS/s with FAST high, 1.5 ns non-overlap, stretch (mV) | at most 10 | 2.90 | 8.01 | 9.67 | 3.59 | 3.31 | met |
 | OTA loop gain at DC (dB) | at least 50 | 59.0 | 60.6 | 57.4 | 54.7 | 59.4 | met |
 | OTA loop phase margin (deg) | at least 60 | 77.6 | 81.0 | 74.0 | 67.3 | 78.8 | met |
 | CMFB loop phase margin (deg) | at least 45 | 90.5 | 80.8 | 87.7 | 86.1 | 88.2 | met |
@@ -92,13 +92,13 @@ they are the project's own, in `signoff/eldra.toml`.
 | CMFB loop phase margin, FAST high (deg) | at least 45 | 87.3 | 79.2 | 75.1 | 81.7 | 87.3 | met |
 | Drawn core, OTA loop phase margin (deg) | at least 60 | 77.6 | 81.0 | 74.0 | 67.3 | 78.8 | met |
 | Bias settling after the supply ramp (us) | at most 2 | 0.069 | 0.117 | 0.123 | 0.049 | 0.033 | met |
-| Comparator offset, 40 samples, sigma (mV, extracted) | at most 20 | 5.76 | 5.33 | 6.25 | 8.36 | 5.66 | met |
-| Drawn comparator alone, 40 samples, sigma (mV, extracted) | at most 20 | 6.43 | | | | | met |
-| SNDR at 12.384 MHz, -0.5 dBFS (dB, model) | at least 34.5 | 37.19 | 36.77 | 37.11 | 37.15 | 37.14 | met |
-| SFDR, same record, stretch (dB, model) | at least 45 | 52.1 | 50.6 | 51.7 | 51.9 | 51.9 | met |
-| Model against transistors, stage-1 residue (mV) | at most 3 | 1.02 | 1.74 | 0.79 | 0.57 | 0.98 | met |
-| SNDR at 40 MS/s and 19.81 MHz, -0.5 dBFS, stretch (dB, model) | at least 34.5 | 36.98 | 36.37 | 36.53 | 36.99 | 36.85 | met |
-| Input-referred noise (uV rms, estimate from .noise) | at most 1000 | 415 | 359 | 401 | 455 | 429 | met |
+| Comparator offset, 40 samples, sigma (mV, extracted) | at most 20 | 5.40 | 5.17 | 5.79 | 7.10 | 5.31 | met |
+| Drawn comparator alone, 40 samples, sigma (mV, extracted) | at most 20 | 5.11 | | | | | met |
+| SNDR at 12.384 MHz, -0.5 dBFS (dB, model) | at least 34.5 | 37.17 | 36.29 | 37.01 | 37.14 | 37.15 | met |
+| SFDR, same record, stretch (dB, model) | at least 45 | 52.0 | 45.5 | 51.6 | 51.6 | 52.0 | met |
+| Model against transistors, stage-1 residue (mV) | at most 3 | 1.02 | 1.75 | 0.79 | 0.65 | 1.18 | met |
+| SNDR at 40 MS/s and 19.81 MHz, -0.5 dBFS, stretch (dB, model) | at least 34.5 | 36.95 | 35.25 | 36.32 | 36.94 | 36.82 | met |
+| Input-referred noise (uV rms, estimate from .noise) | at most 1000 | 415 | 359 | 401 | 455 | 430 | met |
 | Noise estimator on a switched RC, error from kT/C (%) | at most 5 | 1.36 | | | | | met |
 | Correction logic bench, codes in error / codes checked | 0 / at least 1000 | 0 / 1487 | | | | | met |
 | Correction logic reset test, unknown output bits | 0 | 0 | | | | | met |
@@ -111,46 +111,46 @@ Figures that carry no row, from the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Converter power on VDD (mW) | 3.31 | 2.06 | 2.49 | 3.40 | 4.43 |
+| Converter power on VDD (mW) | 3.29 | 2.04 | 2.47 | 3.38 | 4.40 |
 | OTA loop unity-gain frequency (MHz) | 82.9 | 60.6 | 64.5 | 88.6 | 103.9 |
 | Feedback factor at 10 MHz | 0.319 | 0.338 | 0.334 | 0.300 | 0.301 |
 | OTA open-loop gain (dB) | 70.6 | 71.4 | 68.4 | 67.4 | 71.7 |
 | OTA GBW (MHz) | 245 | 199 | 182 | 239 | 319 |
 | Core supply current in the loop bench (uA) | 635 | 432 | 525 | 728 | 778 |
-| Comparator decision at 1 mV overdrive, worst of 40 (ns, extracted) | 0.68 | 1.25 | 1.15 | 0.66 | 0.44 |
+| Comparator decision at 1 mV overdrive, worst of 40 (ns, extracted) | 0.44 | 0.79 | 0.72 | 0.42 | 0.29 |
 | On-chip VREFP - VREFN over the ramp (V) | 0.4990 | 0.4991 | 0.4990 | 0.4989 | 0.4989 |
-| Stage-1 output common mode over the ramp (V) | 0.584 | 0.567 | 0.609 | 0.622 | 0.568 |
+| Stage-1 output common mode over the ramp (V) | 0.585 | 0.567 | 0.609 | 0.622 | 0.568 |
 | Bias current to each OTA (uA) | 9.84 | 6.34 | 9.43 | 13.34 | 10.66 |
-| Model DNL / INL, code density of a 2048-sample ramp (LSB) | 0.09 / 0.11 | 0.22 / 0.16 | 0.07 / 0.12 | 0.13 / 0.24 | 0.12 / 0.11 |
-| Stage OTA fit: open-loop gain (dB) / damping / slew rate (V/us) | 70.7 / 1.05 / 224 | 71.4 / 1.24 / 176 | 68.5 / 0.91 / 181 | 67.5 / 0.74 / 225 | 71.7 / 1.10 / 412 |
-| Model's 4096-point record, CPU (s) / ratio to transistors | 1.88 / 6,910 | 1.99 / 6,670 | 1.86 / 6,705 | 1.90 / 6,443 | 1.98 / 6,843 |
+| Model DNL / INL, code density of a 2048-sample ramp (LSB) | 0.09 / 0.11 | 0.19 / 0.16 | 0.07 / 0.13 | 0.10 / 0.24 | 0.12 / 0.11 |
+| Stage OTA fit: open-loop gain (dB) / damping / slew rate (V/us) | 70.7 / 1.05 / 223 | 71.4 / 1.24 / 180 | 68.5 / 0.91 / 181 | 67.5 / 0.74 / 223 | 71.7 / 1.11 / 391 |
+| Model's 4096-point record, CPU (s) / ratio to transistors | 1.95 / 6,038 | 1.92 / 6,361 | 1.98 / 5,706 | 1.98 / 5,656 | 1.97 / 6,314 |
 
 Figures of the 40 MS/s mode that carry no row, from the same run. The bias current
-alone comes from a `signoff sim` run of `startup` with FAST high, outside CI. In that
-CI run the `converter40` ramp was still a stretch row; `make check` now runs it at tt
-beside the sign-off runs and prints it.
+alone comes from a `signoff sim` run of `startup` with FAST high, outside CI. The
+`converter40` ramp has no row; `make check` runs it at tt beside the sign-off runs and
+prints it.
 
 | Figure, FAST high, 40 MS/s | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Converter power on VDD (mW) | 4.66 | | | | |
+| Converter power on VDD (mW) | 4.63 | | | | |
 | Whole converter ramp: distinct codes / worst error (LSB) | 64 / 1 | | | | |
 | Bias current to each OTA (uA) | 15.92 | 13.05 | 14.16 | 17.86 | 17.93 |
 | OTA loop unity-gain frequency (MHz) | 139.0 | 134.1 | 94.4 | 108.8 | 186.0 |
 | Feedback factor at 10 MHz | 0.308 | 0.322 | 0.325 | 0.292 | 0.289 |
 | OTA open-loop gain (dB) | 71.4 | 72.4 | 68.2 | 64.3 | 72.5 |
 | Core supply current in the loop bench (uA) | 873 | 692 | 673 | 875 | 1089 |
-| Model SFDR at 19.81 MHz (dB) | 51.0 | 43.8 | 44.9 | 50.7 | 51.1 |
-| Model DNL / INL (LSB) | 0.19 / 0.15 | 0.26 / 0.23 | 0.32 / 0.28 | 0.23 / 0.26 | 0.22 / 0.16 |
-| Model against transistors, stage-1 residue at 40 MS/s (mV) | 1.60 | 2.31 | 4.85 | 2.82 | 1.94 |
+| Model SFDR at 19.81 MHz (dB) | 51.5 | 40.1 | 43.6 | 51.0 | 51.2 |
+| Model DNL / INL (LSB) | 0.19 / 0.15 | 0.26 / 0.23 | 0.33 / 0.30 | 0.23 / 0.25 | 0.22 / 0.16 |
+| Model against transistors, stage-1 residue at 40 MS/s (mV) | 1.54 | 2.51 | 4.87 | 3.08 | 2.09 |
 | Input-referred noise (uV rms, estimate) | 441 | 395 | 412 | 460 | 465 |
-| Stage OTA fit: open-loop gain (dB) / damping / slew rate (V/us) | 71.4 / 0.74 / 331 | 72.4 / 0.72 / 355 | 68.3 / 0.75 / 251 | 64.2 / 0.66 / 268 | 72.5 / 0.68 / 470 |
+| Stage OTA fit: open-loop gain (dB) / damping / slew rate (V/us) | 71.4 / 0.74 / 328 | 72.4 / 0.72 / 357 | 68.3 / 0.75 / 252 | 64.2 / 0.66 / 265 | 72.5 / 0.68 / 450 |
 
-The mode is tight at two corners. The 40 MS/s residue at ss_hot has 0.35 mV to spare
+The mode is tight at two corners. The 40 MS/s residue at ss_hot has 0.33 mV to spare
 and the loop gain at ff_hot 0.66 dB, and more current for one costs the other (design
 notes, "40 MS/s mode"). The model in the mode agrees with the transistors within
-4.85 mV at ss_hot, more than the 3 mV that the specification asks of the 25 MS/s
+4.87 mV at ss_hot, more than the 3 mV that the specification asks of the 25 MS/s
 model. Its settling and tail terms fit the 25 ns run of stage 1 at ss_hot only to
-4.35 mV (`settle_fit_mv`, against 0.70 mV at 25 MS/s), and that fit sets the
+4.37 mV (`settle_fit_mv`, against 0.70 mV at 25 MS/s), and that fit sets the
 difference.
 Its SFDR at ss_cold and ss_hot is under the 45 dB of the 25 MS/s stretch row. No row
 holds either figure in the mode.
