@@ -814,6 +814,88 @@ check and 7.6 of faults for ``signoff/eldra.toml``), with every row's values as 
   ss_cold, because they came 0.64 us after the power-up instead of 1.3 us.
   ``model_agreement`` moved from 1.746 to 1.753 mV at ss_cold (``signoff sim
   signoff/eldra.toml model --corner tt,ss_cold``, each way).
+- **Residue judged from 0.4 us, not kept.** With the levels and the judged window moved
+  0.2 us earlier (``signoff sim ... residue --at tstart=0.4u``, 1.5 ns), the worst error
+  at tt moved by 0.5 uV but at ss_cold by 62 uV, because the power-up has not settled
+  there five periods after the reset release.
+- **Coarser comparator time steps, not kept.** Trials at a 50 ps and the decision run at
+  a 20 ps print step took 40 s in place of 72 s for 16 samples at tt and ss_cold
+  (``signoff sim signoff/eldra.toml comparator --samples 8``, the earlier layout), but
+  moved two offsets by one and two cells of the search and the worst decision at
+  ss_cold from 1.227 to 1.276 ns.
+
+The clean-clone CI runs of commits a85350d and 5051e2b (which only starts the tests
+and the switch sweep beside the sign-off runs) took 40.3 and 48.8 minutes, with
+identical values in ``values.csv``. Their spec checks took 33.0 and 41.9 minutes and
+their faults 6.9 and 6.7 minutes. The CPU column is the ngspice and Icarus time of
+each bench's processes, sampled every 3 s, so runs of a few seconds are undercounted;
+the wall columns come from the run folders. The same runs took about a quarter more
+CPU in the second CI run, on the same machine with none of our other runs beside it, so the
+machine's own speed moved the CI time by 8 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes, a85350d / 5051e2b
+     - Wall minutes, all runs
+     - Longest run
+   * - ``converter``
+     - 5
+     - 60.0 / 72.3
+     - 74.0 / 87.1
+     - 15.7 / 18.3
+   * - ``residue`` (ten samples each at tt and ss_cold)
+     - 30
+     - 68.1 / 88.7
+     - 76.1 / 97.6
+     - 3.4 / 3.7
+   * - ``residue40``
+     - 10
+     - 24.0 / 33.9
+     - 24.4 / 34.2
+     - 2.8 / 3.9
+   * - ``model``
+     - 5
+     - 25.1 / 32.6
+     - 27.1 / 35.6
+     - 5.7 / 7.6
+   * - ``model40``
+     - 5
+     - 26.3 / 33.7
+     - 18.8 / 24.3
+     - 4.3 / 5.8
+   * - ``comparator`` of ``signoff/eldra.toml``
+     - 200
+     - 18.2 / 24.4
+     - 23.2 / 30.0
+     - 0.3 / 0.3
+   * - ``comparator`` of ``signoff/comparator.toml``
+     - 40
+     - 4.7 / 4.6
+     - 11.9 / 12.0
+     - 0.5 / 0.6
+   * - ``converter40`` (``make check``)
+     - 1
+     - 12.4 / 15.1
+     - 15.4 / 18.2
+     - 15.4 / 18.2
+   * - ``model`` of the bias-mirror fault
+     - 5
+     - 22.2 / 20.7
+     - 11.2 / 9.5
+     - 2.5 / 2.3
+   * - ``noise``
+     - 5
+     - 0.6 / 0.8
+     - 6.0 / 7.4
+     - 1.5 / 1.9
+   * - ``flow``, ``ota_loop``, ``ota_loop40``, ``startup``, ``logic``, ``core_loop``
+     - 22
+     - 1.2 / 1.6
+     - 4.5 / 5.2
+     - 1.5 / 1.8
 
 Tracking near Nyquist
 ---------------------

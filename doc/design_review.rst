@@ -187,8 +187,8 @@ and R13.
        and judge from 0.6 us, after the ss_cold residues were shown equal
        within 5 uV to those judged from 1.4 us. CI is timed on a clean clone at
        the end of every change.
-     - The measured CI time (36 minutes, against 56 before) and the bench-time table in the
-       design notes.
+     - The measured CI time (40.3 and 48.8 minutes in the clean-clone runs of a85350d
+       and 5051e2b) and the bench-time table in the design notes.
    * - R16
      - The ten-sample residue row missed at 11.2 mV, 4.4 mV of which was
        deterministic.

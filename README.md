@@ -67,7 +67,8 @@ the schematics of the stage logic, clock generator, bias and ladder. The benches
 release RST_N at 0.2 us, shorter than the interface's 1 us, and judge conversions
 from 0.6 us on. The model takes its parameters from runs of the same netlists at the
 corner it is judged at, and the noise figures are estimates from `.noise`. Mismatch
-rows use fixed seeds. That CI run took 40.3 minutes on 8 cores and ended SIGNOFF PASS
+rows use fixed seeds. That CI run took 40.3 minutes on 8 cores (a second one, of commit
+5051e2b with the same values, 48.8 minutes on a slower day of the machine) and ended SIGNOFF PASS
 for `signoff/eldra.toml` (all 24 binding rows and the stretch rows sfdr, residue40
 and sndr_fast met), `signoff/mdac_core.toml` and `signoff/comparator.toml`. Three
 rows hold the OTA loop in the 40 MS/s mode. The specification has no such rows, so
