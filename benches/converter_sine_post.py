@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import converter_post  # noqa: E402
 import measure  # noqa: E402
-from waves import WaveError, at, falling_crossings, read_run, read_vcd, run_file  # noqa: E402
+from waves import WaveError, at, falling_crossings, read_run, read_vcd, rising_crossings, run_file  # noqa: E402
 
 PROBE_FILE = "converter_probe.txt"
 PROBE_COLUMNS = ("time", "phi2", "r1", "p2e", "d1h", "d1l", "ref_p", "ref_n", "ref_z")
@@ -17,10 +17,6 @@ SLOPE_STEP = 0.2e-9
 def arguments(argv):
     return converter_post.arguments(argv, "SNDR of the converter sine run against an ideal quantiser.",
                                     "--start-ns")
-
-
-def rising_crossings(time, signal, level):
-    return falling_crossings(time, -signal, -level)
 
 
 def first_after(events, instants, within):

@@ -58,6 +58,10 @@ def falling_crossings(time, signal, level):
     return time[index] + (time[index + 1] - time[index]) * before / (before - after)
 
 
+def rising_crossings(time, signal, level):
+    return falling_crossings(time, -signal, -level)
+
+
 def at(wave, name, instants):
     return np.interp(instants, wave["time"], wave[name])
 

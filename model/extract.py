@@ -16,7 +16,7 @@ import core_loop  # noqa: E402
 from model.netlist import logical_lines, subcircuit_names  # noqa: E402
 import residue_inputs  # noqa: E402
 import residue_post  # noqa: E402
-from waves import WaveError, falling_crossings, read_wave  # noqa: E402
+from waves import WaveError, falling_crossings, read_wave, rising_crossings  # noqa: E402
 
 NETWORK = ROOT / "cells" / "mdac_network.spice"
 RESIDUE_DECK = ROOT / "benches" / "residue.sp"
@@ -378,10 +378,6 @@ def stage_deck(header, netlist, levels, period_ns, nonoverlap_ns, fast, extra_sa
                 raise ExtractionError(f"{RESIDUE_DECK.name} no longer holds '{old}'")
             text = text.replace(old, old + " " + " ".join(extra_saves))
     return text
-
-
-def rising_crossings(time, signal, level):
-    return falling_crossings(time, -signal, -level)
 
 
 def following(events, instants):
