@@ -55,16 +55,6 @@ def run_ngspice(folder, name, text):
     return output, usage.ru_utime + usage.ru_stime
 
 
-def printed(output, name):
-    match = re.findall(rf"^{name} = (\S+)\s*$", output, re.M)
-    if not match:
-        raise ExtractionError(f"the deck printed no {name}")
-    value = float(match[-1])
-    if not math.isfinite(value):
-        raise ExtractionError(f"{name} is {value}")
-    return value
-
-
 def network_line(name):
     """Nodes, model and parameters of one device of the MDAC network."""
     for line in NETWORK.read_text().splitlines():
