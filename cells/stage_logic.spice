@@ -25,12 +25,4 @@ XSP SP SP_B VDD VSS sg13g2_inv_2
 XSZ SZ SZ_B VDD VSS sg13g2_inv_2
 XSN SN SN_B VDD VSS sg13g2_inv_2
 
-* WIRE LOADS
-XW1 S VSS cparasitic c=20f
-XW2 S_B VSS cparasitic c=20f
-XW3 A VSS cparasitic c=15f
-XW4 A_B VSS cparasitic c=15f
-XW5 SE VSS cparasitic c=10f
-XW6 CK VSS cparasitic c=10f
-XW7 EN VSS cparasitic c=3f
 .ends stage_logic

@@ -1112,3 +1112,23 @@ Correction logic and measurement code
 - **Spurious fall in a test wave.** Removing one sampling fall from a synthetic wave
   left a slow extra fall that the script counted. The held-high stretch was extended
   to the next rising edge.
+
+Drawn stage logic
+-----------------
+
+- **Short port stubs.** The first drawing failed M4.d (Metal4 area at least
+  0.144 um²) on two port stubs, RDYL and S_B, whose tracks lay on the level next to
+  the cell's edge. A 0.3 um stub from there to the edge covers only 0.13 um². Every
+  stub is now at least 0.5 um long and runs on past its via where the track is that
+  close to the edge.
+- **Via spots on the kit pins.** A via1 pad is placed on the largest LEF rectangle of
+  a pin that holds it. On sg13g2_nand3_1 that puts the Y via in line with the drop
+  from A, and on sg13g2_and3_1 it puts the A via within 0.16 um of the drop from B,
+  under the Metal2 spacing. Both are given their x by hand (0.92 and 0.6 um in the
+  cell).
+- **EN on a row-long track.** With the switch decoders at the ends of the row and the
+  buffers between them, EN from the sg13g2_and3_1 carried 9.7 fF of extracted wiring.
+  The decoders now stand in the middle and the large buffers at the ends, mirrored on
+  the right so that S and S_B see wires of about one length, and EN carries 7.4 fF.
+  Note that the kit cells tie the substrate and the well under their own rails, so the
+  row has no tap cells.

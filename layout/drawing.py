@@ -433,3 +433,155 @@ def draw_inverter(canvas, device, x, y):
         terminals.append(Terminal(net, px + dx, py + dy, METAL2))
     box = pya.DBox(x, y, x + 3.5, y + 4.8)
     return Placed(device["name"], "stdcell", box, terminals)
+
+
+# STANDARD CELL ROWS
+STDCELL_LEF = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+STDCELL_SPICE = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+METAL4_TEXT = (50, 25)
+TRACK_PITCH = 0.5
+TRACK_GAP = 0.6             # between track ends on one level
+SHORTEST_TRACK = 0.5        # with the via ends, above the Metal3 area rule
+STUB = 0.3
+SHORTEST_STUB = 0.5
+POWER_STUB = 1.0
+
+
+def read_lef(path=STDCELL_LEF):
+    """Every macro's size and the Metal1 rectangles of each of its pins."""
+    macros, macro, pin, layer = {}, None, None, None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "MACRO":
+                macro = macros[words[1]] = {"size": None, "pins": {}}
+                pin = None
+            elif macro is None:
+                continue
+            elif words[0] == "SIZE":
+                macro["size"] = (float(words[1]), float(words[3]))
+            elif words[0] == "PIN":
+                pin = macro["pins"][words[1]] = []
+            elif words[0] == "OBS":
+                pin = None
+            elif words[0] == "LAYER":
+                layer = words[1]
+            elif words[0] == "RECT" and pin is not None and layer == "Metal1":
+                pin.append(tuple(float(w) for w in words[1:5]))
+    return macros
+
+
+def pin_spot(rects, x=None):
+    """A via1 pad (0.21 by 0.29 um) wholly on the pin, on its largest rectangle that
+    holds one, or on one at the given x."""
+    fits = [r for r in rects if r[2] - r[0] >= 0.21 - 1e-6 and r[3] - r[1] >= 0.29 - 1e-6]
+    if x is not None:
+        fits = [r for r in fits if r[0] + 0.105 <= x + 1e-6 and x - 1e-6 <= r[2] - 0.105]
+    if not fits:
+        raise LayoutError("no room for a via on the pin at %s" % x)
+    rect = max(fits, key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
+    return (x if x is not None else (rect[0] + rect[2]) / 2), (rect[1] + rect[3]) / 2
+
+
+class StandardRow:
+    """Kit cells brought in once each by reference and abutted in one row centred on x = 0.
+    An entry (name, model, "mirror") is placed mirrored about its own vertical axis."""
+
+    def __init__(self, canvas, entries, y):
+        self.canvas = canvas
+        self.macros = read_lef()
+        self.ports = {name: cell["ports"] for name, cell in read_subcircuits([STDCELL_SPICE]).items()}
+        library = pya.Layout()
+        library.read(STDCELL_GDS)
+        cells = {}
+        self.placed = []
+        width = sum(self.macros[entry[1]]["size"][0] for entry in entries)
+        x = snap(-width / 2)
+        for entry in entries:
+            name, model, mirror = entry[0], entry[1], "mirror" in entry[2:]
+            size = self.macros[model]["size"][0]
+            if model not in cells:
+                cells[model] = canvas.layout.create_cell(model)
+                cells[model].copy_tree(library.cell(model))
+            if mirror:
+                canvas.place(cells[model], x + size, y, rotation=pya.DTrans.M90)
+            else:
+                canvas.place(cells[model], x, y)
+            self.placed.append((name, model, x, size if mirror else None))
+            x = snap(x + size)
+        self.left, self.right, self.y = snap(-width / 2), x, y
+
+    def drops(self, devices, spots, rails=("VDD", "VSS")):
+        """Each net's via spots on the pins, in top-cell microns."""
+        nets = {}
+        for name, model, x, mirror_width in self.placed:
+            if name not in devices:
+                continue
+            for pin, net in zip(self.ports[model], devices[name]["nets"]):
+                if net in rails:
+                    continue
+                if pin not in self.macros[model]["pins"]:
+                    raise LayoutError("%s has no pin %s in the LEF" % (model, pin))
+                local = spots.get((model, pin))
+                px, py = pin_spot(self.macros[model]["pins"][pin], local)
+                if mirror_width is not None:
+                    px = mirror_width - px
+                nets.setdefault(net, []).append((snap(x + px), snap(self.y + py)))
+        return nets
+
+
+def pack_tracks(spans):
+    """Levels for {net: (low, high)}, the first level nearest the row."""
+    levels, ends = {}, []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        for index, end in enumerate(ends):
+            if end + TRACK_GAP <= low:
+                break
+        else:
+            index = len(ends)
+            ends.append(None)
+        ends[index] = high
+        levels[net] = index
+    return levels, len(ends)
+
+
+def track_span(points):
+    low, high = min(points), max(points)
+    if high - low < SHORTEST_TRACK:
+        middle = (low + high) / 2
+        low, high = middle - SHORTEST_TRACK / 2, middle + SHORTEST_TRACK / 2
+    return snap(low), snap(high)
+
+
+def draw_net(canvas, name, drops, track_y, stub_x=None, edge_y=None):
+    """Metal2 drops from the pins to a Metal3 track, and a Metal4 stub from the track
+    to the cell's edge with the port's label on it."""
+    points = [x for x, _ in drops] + ([stub_x] if stub_x is not None else [])
+    low, high = track_span(points)
+    canvas.box(METAL3, low - 0.145, track_y - WIRE / 2, high + 0.145, track_y + WIRE / 2)
+    for x, y in drops:
+        canvas.via1(x, y)
+        canvas.vertical(METAL2, x, y, track_y)
+        canvas.via2(x, track_y)
+    if stub_x is not None:
+        canvas.via3(stub_x, track_y)
+        # A stub from the outer track runs on past it to meet the Metal4 area rule
+        toward = 1 if edge_y < track_y else -1
+        reach = track_y + toward * 0.145
+        if abs(reach - edge_y) < SHORTEST_STUB:
+            reach = edge_y + toward * SHORTEST_STUB
+        canvas.box(METAL4, stub_x - STUB / 2, reach, stub_x + STUB / 2, edge_y)
+        canvas.text(METAL4_TEXT, name, stub_x, (reach + edge_y) / 2)
+
+
+def draw_power_stub(canvas, name, x, rail_y, edge_y):
+    """A wide Metal4 stub from the edge to a row rail, joined by a pair of stacked vias."""
+    for dx in (-0.25, 0.25):
+        for via in (VIA1, VIA2, VIA3):
+            canvas.square(via, x + dx, rail_y, VIA)
+    for metal in (METAL2, METAL3):
+        canvas.box(metal, x - 0.4, rail_y - 0.2, x + 0.4, rail_y + 0.2)
+    canvas.box(METAL4, x - POWER_STUB / 2, edge_y, x + POWER_STUB / 2, rail_y + 0.2)
+    canvas.text(METAL4_TEXT, name, x, (edge_y + rail_y) / 2)
