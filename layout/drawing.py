@@ -585,3 +585,93 @@ def draw_power_stub(canvas, name, x, rail_y, edge_y):
         canvas.box(metal, x - 0.4, rail_y - 0.2, x + 0.4, rail_y + 0.2)
     canvas.box(METAL4, x - POWER_STUB / 2, edge_y, x + POWER_STUB / 2, rail_y + 0.2)
     canvas.text(METAL4_TEXT, name, x, (edge_y + rail_y) / 2)
+
+
+
+# PLACED BLOCKS
+METAL_STACK = [METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5]
+LABELS = {(8, 25): METAL1, (10, 25): METAL2, (30, 25): METAL3, (50, 25): METAL4, (67, 25): METAL5}
+METAL4_TEXT = (50, 25)
+MIM = (36, 0)
+
+
+def read_block(canvas, name):
+    """A block's own GDS read into the canvas. A kit cell that two blocks hold is kept once."""
+    options = pya.LoadLayoutOptions()
+    options.cell_conflict_resolution = pya.LoadLayoutOptions.SkipNewCell
+    path = os.path.join(ROOT, "build/gds/%s.gds" % name)
+    if not os.path.exists(path):
+        raise LayoutError("%s is missing; make layout draws it" % path)
+    canvas.layout.read(path, options)
+    cell = canvas.layout.cell(name)
+    if cell is None:
+        raise LayoutError("%s holds no cell %s" % (path, name))
+    canvas.layers = {}
+    return cell
+
+
+class Block:
+    """A drawn block's labelled nets, each as its metal regions in the block's own nm."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        netlist = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, cell, []))
+        regions = {spec: netlist.make_layer(layout.layer(*spec), "%d_%d" % spec) for spec in METAL_STACK}
+        for lower, upper in zip(METAL_STACK, METAL_STACK[1:]):
+            netlist.connect(regions[lower], regions[upper])
+        for region in regions.values():
+            netlist.connect(region)
+        netlist.extract_netlist()
+
+        # Only the block's own labels name nets; the kit cells inside carry pin names of their own
+        self.nets = {}
+        for label, metal in LABELS.items():
+            index = layout.find_layer(*label)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each():
+                if not shape.is_text():
+                    continue
+                net = netlist.probe_net(regions[metal], pya.DPoint(shape.text.x / 1000, shape.text.y / 1000))
+                if net is None:
+                    raise LayoutError("%s: the label %s lies on no metal" % (cell.name, shape.text.string))
+                self.nets.setdefault(shape.text.string, {spec: netlist.shapes_of_net(net, region, True)
+                                                         for spec, region in regions.items()})
+        self.metal = {spec: pya.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged()
+                      for spec in (METAL3, METAL4, METAL5, MIM)}
+        self.box = cell.dbbox()
+
+    def region(self, net, spec):
+        if net not in self.nets:
+            raise LayoutError("%s has no labelled net %s" % (self.cell.name, net))
+        return self.nets[net][spec]
+
+    def columns(self, net, edge, clearance=0.31, keep_clear=(METAL4, MIM), reach=0.0):
+        """(x, y, left, right) in um: a spot on one of the net's horizontal Metal3 pieces
+        (left to right), from which a Metal4 column reaches the block's bottom (edge "down")
+        or top ("up") with no other net's Metal4 within clearance. With reach, a piece may be
+        lengthened by up to that much along its own height where no other Metal3 lies."""
+        own = self.region(net, METAL4)
+        others = self.metal[METAL3] - self.region(net, METAL3)
+        found = []
+        for piece in self.region(net, METAL3).each():
+            box = piece.bbox()
+            if box.height() > 400:
+                continue
+            y = box.center().y
+            left, right = box.left, box.right
+            if reach:
+                span = int(reach * 1000)
+                row = others & pya.Region(pya.Box(box.left - span, box.bottom - 210, box.right + span, box.top + 210))
+                lefts = [shape.bbox().right + 210 + 145 for shape in row.each() if shape.bbox().right <= box.left]
+                rights = [shape.bbox().left - 210 - 145 for shape in row.each() if shape.bbox().left >= box.right]
+                left, right = max(lefts + [box.left - span]), min(rights + [box.right + span])
+            for x in range(-(-(left + 150) // 50) * 50, right - 149, 50):
+                reach_y = self.box.bottom * 1000 - 500 if edge == "down" else self.box.top * 1000 + 500
+                low, high = sorted((int(reach_y), y + (250 if edge == "down" else -250)))
+                column = pya.Region(pya.Box(x - int(clearance * 1000), low, x + int(clearance * 1000), high))
+                blocked = [(self.metal[spec] - own if spec == METAL4 else self.metal[spec]) & column
+                           for spec in keep_clear]
+                if all(region.is_empty() for region in blocked):
+                    found.append((x / 1000, y / 1000, box.left / 1000, box.right / 1000))
+        return found
