@@ -59,11 +59,4 @@ XMP3 VCMI VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=
 XRC VCMI VSS VSS rppd w=1u l=120u
 XCC VCMI VSS cap_cmim w=36u l=36u
 
-* WIRE LOADS
-XW1 VBN VSS cparasitic c=20f
-XW2 VBP VSS cparasitic c=10f
-XW3 VCMI VSS cparasitic c=30f
-XW4 NM VSS cparasitic c=20f
-XW5 VDB VSS cparasitic c=10f
-XW6 FAST VSS cparasitic c=20f
 .ends bias
