@@ -433,3 +433,260 @@ def draw_inverter(canvas, device, x, y):
         terminals.append(Terminal(net, px + dx, py + dy, METAL2))
     box = pya.DBox(x, y, x + 3.5, y + 4.8)
     return Placed(device["name"], "stdcell", box, terminals)
+
+
+# STACKED ROWS
+# A block drawn as rows from the bottom, each facing up into a channel of Metal3 tracks
+# above it. A band above the rows faces down into the last channel, and a column at
+# their right reaches it on Metal4 too. Nets that reach more than one channel, and
+# ports, run on Metal4 spines, and the ports go on down to the block's bottom edge. VSS
+# and VDD run on wide Metal4 straps at the left and the right edge, which the Metal1
+# rails at the back of the rows reach.
+METAL4_TEXT = (50, 25)
+STRAP = 2.0                 # supply strap width
+PORT_WIRE = 0.3
+SPINE_PITCH = 0.7
+STACK_PITCH = 0.8           # between the tracks of a channel
+STACK_GAP = 0.6             # between two tracks on one level
+STACK_MARGIN = 0.5          # row top to the first track, last track to the rail above
+STACK_RAIL = 0.45           # rail centre below the back of its row
+RAIL_OF = {"nmos": "VSS", "pmos": "VDD"}
+
+
+def stack_device(devices, entry, rail="VSS"):
+    """"DUMMY:NAME" is a copy of NAME with every terminal on the rail."""
+    name = entry.split("/")[0]
+    if name.startswith("DUMMY:"):
+        model = devices[name[len("DUMMY:"):]]
+        return dict(model, name=name, nets=[rail] * len(model["nets"]))
+    return devices[name]
+
+
+def draw_line(canvas, devices, kind, entries, x, y, gap, down=False, climb=False):
+    """Items left to right from x, their backs on y. "TIE" is the tie of the row's kind
+    and "TIE:ntap1" names one. In a band that faces down, every item but a capacitor is
+    turned over about its own middle so that its terminals face the channel below.
+    climb takes the Metal2 terminals up to Metal4, which drop to the channel over the
+    wiring below."""
+    placed = []
+    for entry in entries:
+        name, _, parts = entry.partition("/")
+        if name.startswith("TIE"):
+            tie = name.partition(":")[2] or ("ntap1" if kind == "pmos" else "ptap1")
+            device = {"model": tie, "nets": ["VDD" if tie == "ntap1" else "VSS"]}
+        else:
+            device = stack_device(devices, entry)
+
+        def draw(target):
+            model = device["model"]
+            if model in ("ptap1", "ntap1"):
+                return draw_tap(target, model, device["nets"][0], x, y)
+            if model.startswith("sg13_"):
+                return draw_mos(target, name, device, x, y, int(parts or 1),
+                                long_pads=True, top_vias=True)[0]
+            if model.startswith("cap_"):
+                return draw_capacitor(target, name, device, x, y)
+            return draw_resistor(target, name, device, x, y)
+
+        if down and not device["model"].startswith("cap_"):
+            trial = draw(Canvas("scratch"))
+            axis = snap(trial.box.bottom + trial.box.top) / 2
+            canvas.flip_y = axis
+            item = draw(canvas)
+            canvas.flip_y = None
+            for terminal in item.terminals:
+                terminal.y = snap(2 * axis - terminal.y)
+            item.active = [pya.DBox(b.left, 2 * axis - b.top, b.right, 2 * axis - b.bottom)
+                           for b in (item.active or [])]
+        else:
+            item = draw(canvas)
+        if climb:
+            for terminal in [t for t in item.terminals if t.layer == METAL2]:
+                for layer in (METAL2, METAL3):
+                    canvas.box(layer, terminal.x - WIRE / 2, terminal.y - 0.36,
+                               terminal.x + WIRE / 2, terminal.y + 0.36)
+                canvas.via2(terminal.x, terminal.y)
+                canvas.via3(terminal.x, terminal.y)
+                terminal.layer = METAL4
+        placed.append(item)
+        x = item.box.right + gap
+
+    active = [b for item in placed if item.kind in ("pmos", "ntap1") for b in (item.active or [])]
+    if active:
+        canvas.box(NWELL, min(b.left for b in active) - 0.31, min(b.bottom for b in active) - 0.31,
+                   max(b.right for b in active) + 0.31, max(b.top for b in active) + 0.31)
+    return placed
+
+
+def strap_stack(canvas, x, y, first=METAL1):
+    """Vias from a rail or a track at y up to the strap centred on x."""
+    chain = [(METAL1, VIA1), (METAL2, VIA2), (METAL3, VIA3)]
+    for metal, via in chain[[metal for metal, _ in chain].index(first):]:
+        canvas.box(metal, x - STRAP / 2 + 0.1, y - 0.15, x + STRAP / 2 - 0.1, y + 0.15)
+        for offset in (-0.6, 0.0, 0.6):
+            canvas.square(via, x + offset, y, VIA)
+
+
+def draw_rail(canvas, items, net, y, strap_x):
+    """Joins the terminals of one row on net to a Metal1 rail at y that runs to the
+    strap, and takes them off the row's terminals."""
+    xs = [strap_x]
+    for item in items:
+        for terminal in [t for t in item.terminals if t.net == net]:
+            canvas.vertical(METAL2, terminal.x, terminal.y, y)
+            canvas.via1(terminal.x, y)
+            xs.append(terminal.x)
+        item.terminals = [t for t in item.terminals if t.net != net]
+    canvas.box(METAL1, min(xs) - 0.15, y - 0.15, max(xs) + 0.15, y + 0.15)
+    strap_stack(canvas, strap_x, y)
+
+
+def allocate_spines(wanted, blocked, low, high):
+    """Spine x for each net, nearest its preferred x on a grid of SPINE_PITCH that no
+    other spine or blocked wire on an overlapping range of channels takes. wanted maps
+    a net to (preferred x, first channel, last channel); blocked lists (x, first, last)."""
+    taken = list(blocked)
+    spines = {}
+    for net in sorted(wanted, key=lambda n: (wanted[n][2] - wanted[n][1], n), reverse=True):
+        preferred, first, last = wanted[net]
+        slots = [snap(low + k * SPINE_PITCH) for k in range(int((high - low) / SPINE_PITCH) + 1)]
+        for x in sorted(slots, key=lambda s: abs(s - preferred)):
+            if all(abs(x - other) >= SPINE_PITCH - 1e-6 or last < lo or hi < first
+                   for other, lo, hi in taken):
+                spines[net] = x
+                taken.append((x, first, last))
+                break
+        else:
+            raise LayoutError("no room for the spine of %s" % net)
+    return spines
+
+
+def pack_tracks(spans):
+    """Levels from the bottom for spans {net: (low, high)}: the first level on which a
+    span keeps STACK_GAP from every other."""
+    levels, level_of = [], {}
+    for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+        low, high = spans[net]
+        for index, ends in enumerate(levels):
+            if all(low - other_high >= STACK_GAP or other_low - high >= STACK_GAP
+                   for other_low, other_high in ends):
+                ends.append((low, high))
+                level_of[net] = index
+                break
+        else:
+            levels.append([(low, high)])
+            level_of[net] = len(levels) - 1
+    return level_of, len(levels)
+
+
+def draw_stack(canvas, devices, rows, top, side, ports, gap=0.5):
+    """Draws rows [(kind, entries)] from the bottom, the top band's entries above them
+    and the side column's entries right of them, standing on the bottom row's back. Both
+    the band and the column send their terminals on Metal4 to the last channel. Labels
+    every port on a Metal4 stub at the bottom edge, VSS and VDD on their straps, and
+    returns the x of each."""
+    left = STRAP + 1.0
+
+    def draw_all(target):
+        placed = []
+        y = 0.0
+        for index, (kind, entries) in enumerate(rows):
+            items = draw_line(target, devices, kind, entries, left, y, gap)
+            placed.append(items)
+            base = max(item.box.top for item in items) + STACK_MARGIN
+            count = levels[index][1] if levels else 1
+            if levels:
+                for net, level in levels[index][0].items():
+                    track_y[(index, net)] = snap(base + level * STACK_PITCH)
+            y = snap(base + (count - 1) * STACK_PITCH + STACK_MARGIN + STACK_RAIL + 0.5)
+        upper = draw_line(target, devices, "top", top, left, y, gap, down=True, climb=True)
+        inner = max(item.box.right for items in placed + [upper] for item in items) + 1.0
+        column = draw_line(target, devices, "side", side, inner, 0.0, gap, climb=True)
+        return placed, upper + column, inner
+
+    def channel_terminals(placed, extra):
+        channels = []
+        for index, ((kind, _), items) in enumerate(zip(rows, placed)):
+            channels.append([t for item in items for t in item.terminals if t.net != RAIL_OF[kind]])
+        channels[-1] += [t for item in extra for t in item.terminals]
+        return channels
+
+    # Terminal x from a scratch pass, which gives the same x as the real rows
+    levels, track_y = [], {}
+    placed, extra, inner = draw_all(Canvas("scratch"))
+    right = max(item.box.right for items in placed + [extra] for item in items) + 1.0
+    vss_x, vdd_x = STRAP / 2, right + STRAP / 2
+    channels = channel_terminals(placed, extra)
+
+    # Spines, each near its terminals in the channel where they lie closest together
+    reach = {}
+    for index, terminals in enumerate(channels):
+        for terminal in terminals:
+            reach.setdefault(terminal.net, set()).add(index)
+    wanted = {}
+    for net, found in reach.items():
+        if net in ("VSS", "VDD") or (len(found) < 2 and net not in ports):
+            continue
+        groups = [[t.x for t in channels[index] if t.net == net] for index in sorted(found)]
+        xs = min(groups, key=lambda group: max(group) - min(group))
+        wanted[net] = (sum(xs) / len(xs), -1 if net in ports else min(found), max(found))
+    drops = [(t.x, len(rows) - 1, len(rows) - 1) for t in channels[-1] if t.layer == METAL4]
+    spines = allocate_spines(wanted, drops, left, inner - 1.5)
+
+    # Tracks
+    for index, terminals in enumerate(channels):
+        spans = {}
+        for terminal in terminals:
+            spans.setdefault(terminal.net, []).append(terminal.x)
+        for net, xs in spans.items():
+            if net in spines and wanted[net][1] <= index <= wanted[net][2]:
+                xs.append(spines[net])
+            if net in ("VSS", "VDD"):
+                xs.append(vss_x if net == "VSS" else vdd_x)
+            low, high = min(xs), max(xs)
+            spans[net] = (low, max(high, low + 1.0))
+        levels.append(pack_tracks(spans))
+
+    # Rows, rails and channels
+    placed, extra, _ = draw_all(canvas)
+    for (kind, _), items in zip(rows, placed):
+        back = min(item.box.bottom for item in items)
+        draw_rail(canvas, items, RAIL_OF[kind], back - STACK_RAIL,
+                  vss_x if RAIL_OF[kind] == "VSS" else vdd_x)
+    channels = channel_terminals(placed, extra)
+    bottom = -STACK_RAIL - 1.0
+
+    # Wiring
+    for index, terminals in enumerate(channels):
+        for net in levels[index][0]:
+            ty = track_y[(index, net)]
+            xs = [t.x for t in terminals if t.net == net]
+            if net in spines and wanted[net][1] <= index <= wanted[net][2]:
+                xs.append(spines[net])
+                canvas.via3(spines[net], ty)
+            if net in ("VSS", "VDD"):
+                strap_x = vss_x if net == "VSS" else vdd_x
+                xs.append(strap_x)
+                strap_stack(canvas, strap_x, ty, first=METAL3)
+            low, high = min(xs), max(max(xs), min(xs) + 1.0)
+            canvas.box(METAL3, low - 0.145, ty - WIRE / 2, high + 0.145, ty + WIRE / 2)
+        for terminal in terminals:
+            ty = track_y[(index, terminal.net)]
+            layer = terminal.layer
+            canvas.vertical(layer, terminal.x, terminal.y, ty)
+            (canvas.via2 if layer == METAL2 else canvas.via3)(terminal.x, ty)
+    top_track = max(track_y.values())
+    for net, x in spines.items():
+        ys = [track_y[(index, net)] for index in range(len(rows)) if (index, net) in track_y]
+        if net in ports:
+            canvas.box(METAL4, x - PORT_WIRE / 2, bottom, x + PORT_WIRE / 2, max(ys) + 0.145)
+            canvas.text(METAL4_TEXT, net, x, bottom + 0.5)
+        else:
+            canvas.vertical(METAL4, x, min(ys), max(ys))
+    for net, x in (("VSS", vss_x), ("VDD", vdd_x)):
+        canvas.box(METAL4, x - STRAP / 2, bottom, x + STRAP / 2, top_track + 0.5)
+        canvas.text(METAL4_TEXT, net, x, bottom + 0.5)
+    missing = [net for net in ports if net not in spines and net not in ("VSS", "VDD")]
+    if missing:
+        raise LayoutError("ports with no spine: %s" % " ".join(missing))
+    return dict(spines, VSS=vss_x, VDD=vdd_x)
