@@ -14,17 +14,20 @@ $(COSIM): rtl/eldra_correction.sv benches/cosim/eldra_correction_cosim.sv
 	mkdir -p $(RTL_BUILD)
 	iverilog -g2012 -Wall -Wno-timescale -s eldra_correction_cosim -o $@ $^
 
-# The drawn MDAC core and comparator
+# The drawn MDAC core, comparator and bias
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/gds/mdac_core.gds build/gds/comparator.gds
+layout: build/gds/mdac_core.gds build/gds/comparator.gds build/gds/bias.gds
 
 build/gds/mdac_core.gds: layout/mdac_core.py layout/drawing.py model/netlist.py cells/mdac_core.spice cells/ota.spice cells/mdac_network.spice
 	klayout -zz -r layout/mdac_core.py
 
 build/gds/comparator.gds: layout/comparator.py layout/drawing.py model/netlist.py cells/comparator.spice
 	klayout -zz -r layout/comparator.py
+
+build/gds/bias.gds: layout/bias.py layout/drawing.py model/netlist.py cells/bias.spice
+	klayout -zz -r layout/bias.py
 
 # Magic's flat netlist, then its fingers merged into one instance a device
 extract: build/extracted/mdac_core_merged.spice build/extracted/comparator_merged.spice
