@@ -1112,3 +1112,22 @@ Correction logic and measurement code
 - **Spurious fall in a test wave.** Removing one sampling fall from a synthetic wave
   left a slow extra fall that the script counted. The held-high stretch was extended
   to the next rising edge.
+
+Drawn bias
+----------
+
+- **Narrow-width shift in the beta multiplier.** The first drawn bias halved XMN1 and
+  the output mirrors into 2 um fingers for the common-centroid row, while XMN2 kept
+  its four fingers of 4 um. The extracted startup bench then gave 10.9 uA and
+  VCMI = 0.318 V at tt against 9.8 uA and 0.284 V on the schematic (7.5 uA against
+  6.3 uA at ss_cold). A schematic run with only XMN1 split into two 2 um devices gave
+  the same shift, so the ratio K = 4 no longer held between fingers of different
+  width. XMN2 is now drawn as eight fingers of 2 um and XMNS as two halves beside
+  XMN1, and the extracted bias gives 9.78 uA and 0.283 V at tt, within 1 % of the
+  schematic at all five corners.
+- **Resistor legs.** The folding routine limits XRF and XRC to two legs, because each
+  bend adds about 1 um more to the length that LVS compares than to the length that
+  the kit model sees. Their legs are 51 and 59 um long, so the resistors stand in a
+  column beside the rows rather than in a band of their own. The dummies are an
+  unfolded copy of XRS at one side and a copy of XRC at the other, with both ends on
+  VSS, and LVS drops them as shorted devices.
