@@ -14,11 +14,11 @@ $(COSIM): rtl/eldra_correction.sv benches/cosim/eldra_correction_cosim.sv
 	mkdir -p $(RTL_BUILD)
 	iverilog -g2012 -Wall -Wno-timescale -s eldra_correction_cosim -o $@ $^
 
-# The drawn MDAC core, comparator and stage logic
+# The drawn blocks
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/gds/mdac_core.gds build/gds/comparator.gds build/gds/stage_logic.gds
+layout: build/gds/mdac_core.gds build/gds/comparator.gds build/gds/stage_logic.gds build/gds/bias.gds build/gds/mdac_stage.gds
 
 build/gds/mdac_core.gds: layout/mdac_core.py layout/drawing.py model/netlist.py cells/mdac_core.spice cells/ota.spice cells/mdac_network.spice
 	klayout -zz -r layout/mdac_core.py
@@ -29,12 +29,22 @@ build/gds/comparator.gds: layout/comparator.py layout/drawing.py model/netlist.p
 build/gds/stage_logic.gds: layout/stage_logic.py layout/drawing.py model/netlist.py cells/stage_logic.spice
 	klayout -zz -r layout/stage_logic.py
 
+build/gds/bias.gds: layout/bias.py layout/drawing.py model/netlist.py cells/bias.spice
+	klayout -zz -r layout/bias.py
+
+build/gds/mdac_stage.gds: layout/mdac_stage.py layout/drawing.py cells/mdac_stage.spice build/gds/mdac_core.gds build/gds/comparator.gds build/gds/stage_logic.gds
+	klayout -zz -r layout/mdac_stage.py
+
 # Magic's flat netlist, then its fingers merged into one instance a device
-extract: build/extracted/mdac_core_merged.spice build/extracted/comparator_merged.spice
+extract: build/extracted/mdac_core_merged.spice build/extracted/comparator_merged.spice build/extracted/mdac_stage_merged.spice
 
 build/extracted/mdac_core_merged.spice: build/gds/mdac_core.gds layout/merge_fingers.py model/netlist.py signoff/mdac_core.toml
 	signoff extract -D merged= signoff/mdac_core.toml mdac_core
 	python3 layout/merge_fingers.py build/extracted/mdac_core.spice -o $@
+
+build/extracted/mdac_stage_merged.spice: build/gds/mdac_stage.gds layout/merge_fingers.py model/netlist.py signoff/mdac_stage.toml
+	signoff extract -D merged= signoff/mdac_stage.toml mdac_stage
+	python3 layout/merge_fingers.py build/extracted/mdac_stage.spice -o $@
 
 build/extracted/comparator_merged.spice: build/gds/comparator.gds layout/merge_fingers.py model/netlist.py signoff/comparator.toml
 	signoff extract -D merged= signoff/comparator.toml comparator

@@ -1132,3 +1132,45 @@ Drawn stage logic
   the right so that S and S_B see wires of about one length, and EN carries 7.4 fF.
   Note that the kit cells tie the substrate and the well under their own rails, so the
   row has no tap cells.
+
+Drawn bias
+----------
+
+- **Narrow-width shift in the beta multiplier.** The first drawn bias halved XMN1 and
+  the output mirrors into 2 um fingers for the common-centroid row, while XMN2 kept
+  its four fingers of 4 um. The extracted startup bench then gave 10.9 uA and
+  VCMI = 0.318 V at tt against 9.8 uA and 0.284 V on the schematic (7.5 uA against
+  6.3 uA at ss_cold). A schematic run with only XMN1 split into two 2 um devices gave
+  the same shift, so the ratio K = 4 no longer held between fingers of different
+  width. XMN2 is now drawn as eight fingers of 2 um and XMNS as two halves beside
+  XMN1, and the extracted bias gives 9.78 uA and 0.283 V at tt, within 1 % of the
+  schematic at all five corners.
+- **Resistor legs.** The folding routine limits XRF and XRC to two legs, because each
+  bend adds about 1 um more to the length that LVS compares than to the length that
+  the kit model sees. Their legs are 51 and 59 um long, so the resistors stand in a
+  column beside the rows rather than in a band of their own. The dummies are an
+  unfolded copy of XRS at one side and a copy of XRC at the other, with both ends on
+  VSS, and LVS drops them as shorted devices.
+
+Drawn stage
+-----------
+
+The stage places the drawn core on top, the two comparators and the stage logic in
+one row under it, and brings every port to the bottom edge on Metal4. The low
+comparator is the mirror image of the high one, and the logic stands on the axis, so
+the comparator inputs, the threshold lines, the comparator clock and the switch drives
+are mirror images about the core's axis. Columns leave the core on Metal4 where no
+other Metal4 or MIM lies between a port's Metal3 track and the core's bottom edge, and
+Metal3 tracks under the core carry each net to the logic, the comparators or the gap
+beside the logic through which the stage ports pass the row.
+
+- **Core tracks too short for a column.** SP and SN end on tracks of 1.3 um between
+  two drops, and SP_B and SN_B on tracks whose free spots lie within 0.4 um of the
+  core's own Via3. The stage lengthens those four tracks on their own height, up to
+  4 um and clear of every other Metal3, to the first spot with a free column.
+- **First DRC of the stage.** Tracks of a net whose column and pin share an x came out
+  shorter than the Metal3 area rule (M3.d); they are now at least 0.8 um long. The
+  supply straps ended under the outer cuts of their 2 um columns (V3.c1), and a 2 um
+  column came within 0.21 um of a core Metal4 line, under the 0.24 um that a wide line
+  needs (M4.e). Three Via3 cuts fell on the core's own cuts and merged into oversized
+  ones (V3.a, V3.b), so a column now also keeps 0.41 um from any cut of the core.

@@ -18,6 +18,7 @@ STRAP = 2.0                 # supply straps and their columns
 BAND_MARGIN = 1.0
 ROW_GAP = 1.0               # comparator to logic, beside the passing columns
 OUTER_MARGIN = 1.0
+SHORTEST_TRACK = 0.8        # Metal3 area
 
 # NETS
 # Core ports that come from the stage's bottom edge pass the row in the gap on their side
@@ -27,7 +28,7 @@ PASSING = {"left": ["VIP", "VCMI", "VREFP", "IB", "OUTP"],
 DRIVES = ["SE", "S", "S_B", "A", "A_B", "SP", "SP_B", "SN", "SN_B", "SZ", "SZ_B"]
 PAIRS = [("VIP", "VIN"), ("OUTP", "OUTN"), ("SP", "SN"), ("SP_B", "SN_B")]
 SUPPLIES = ["VDD", "VSS"]
-STUBS = {"SP", "SN"}          # core tracks too short to take a column, lengthened on their own height
+STUBS = {"SP", "SN", "SP_B", "SN_B"}  # core tracks too short to take a column, lengthened on their own height
 
 # Comparator ports and the stage nets on them: the high comparator stands on the left and
 # the low one, its mirror image, on the right, with the thresholds exchanged
@@ -75,6 +76,8 @@ class Wiring:
 
     def track(self, net, y, x0, x1, width=WIRE):
         low, high = sorted((snap(x0), snap(x1)))
+        if high - low < SHORTEST_TRACK:
+            low, high = snap((low + high - SHORTEST_TRACK) / 2), snap((low + high + SHORTEST_TRACK) / 2)
         for other, oy, olow, ohigh, owidth in self.tracks:
             if other != net and abs(oy - y) < (width + owidth) / 2 + 0.25 and low < ohigh + 0.6 and olow < high + 0.6:
                 raise LayoutError("the tracks of %s and %s meet at y = %g" % (net, other, y))
@@ -96,6 +99,8 @@ def pack(spans):
     """Levels from the bottom, each a list of (net, low, high) that clear each other."""
     levels = []
     for net, low, high in spans:
+        if high - low < SHORTEST_TRACK:
+            low, high = (low + high - SHORTEST_TRACK) / 2, (low + high + SHORTEST_TRACK) / 2
         for level in levels:
             if all(high + TRACK_CLEARANCE < other_low or other_high + TRACK_CLEARANCE < low
                    for _, other_low, other_high in level):
@@ -206,7 +211,7 @@ def main():
 
     # BAND B WIRES
     for net in SUPPLIES:
-        wiring.track(net, level_y_b[net], -outer[net], outer[net], STRAP)
+        wiring.track(net, level_y_b[net], -outer[net] - STRAP / 2, outer[net] + STRAP / 2, STRAP)
     for net, xs in spans_b.items():
         if net not in SUPPLIES:
             wiring.track(net, level_y_b[net], min(xs), max(xs))
@@ -254,7 +259,7 @@ def main():
         return all(other == net or abs(x - ox) >= (width + owidth) / 2 + 0.3 for other, ox, owidth in taken)
 
     def pick(net, prefer, width=WIRE, mirror=None):
-        clearance = width / 2 + 0.21
+        clearance = width / 2 + (0.25 if width > WIRE else 0.21)
         reach = 4.0 if net in STUBS else 0.0
         spots = sorted(core.columns(net, "down", clearance, reach=reach), key=lambda spot: abs(spot[0] - prefer))
         images = {round(spot[0], 2): spot for spot in core.columns(mirror, "down", clearance, reach=reach)} if mirror else {}
@@ -304,7 +309,7 @@ def main():
 
     # BAND A WIRES
     for net in SUPPLIES:
-        wiring.track(net, level_y_a[net], -outer[net], outer[net], STRAP)
+        wiring.track(net, level_y_a[net], -outer[net] - STRAP / 2, outer[net] + STRAP / 2, STRAP)
         for side in (-1, 1):
             wiring.column(net, side * outer[net], level_y_b[net], level_y_a[net], STRAP)
             wiring.via(side * outer[net], level_y_b[net], STRAP)

@@ -5,7 +5,7 @@ import os
 import pya
 
 ROOT = os.getcwd()
-CELLS = {"mdac_core": (900, 1100), "comparator": (700, 700)}
+CELLS = {"mdac_core": (900, 1100), "comparator": (700, 700), "mdac_stage": (900, 900), "bias": (600, 600)}
 
 # LAYER COLOURS
 LAYERS = [
