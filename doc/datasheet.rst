@@ -508,6 +508,10 @@ Known limits
   conversions at 12.3 MHz this costs 1.2 to 1.5 dB of SNDR against an ideal quantiser
   of the same samples, and 0.7 dB at 1 MHz, where the model accounts for only 0.1 to
   0.2 dB (``make sine``, design notes, "Tracking near Nyquist").
-- The stage logic, clock generator, bias and ladder are simulated from their
-  schematics with estimated wire loads; only the MDAC core and the comparator are
-  drawn.
+- The clock generator and the ladder are simulated from their schematics with
+  estimated wire loads. The MDAC core, the comparator, the bias and the stage logic
+  are drawn and simulated extracted, and one stage is assembled from them. The drawn
+  stage's own row (``residue_stage_drawn`` of ``signoff/mdac_stage.toml``) stays open
+  until the clock generator and the ladder that drive its bench are drawn; with those
+  two as schematics it gives 3.53 mV at worst (ff_hot, 1.5 ns, extracted stage)
+  against 10 mV.

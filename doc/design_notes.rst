@@ -1174,3 +1174,12 @@ beside the logic through which the stage ports pass the row.
   column came within 0.21 um of a core Metal4 line, under the 0.24 um that a wide line
   needs (M4.e). Three Via3 cuts fell on the core's own cuts and merged into oversized
   ones (V3.a, V3.b), so a column now also keeps 0.41 um from any cut of the core.
+- **Stage wiring against the leaves alone.** The residue bench with two stages
+  extracted whole (``signoff run signoff/mdac_stage.toml``, nominal, clock generator
+  and ladder as schematics) gives 2.60 to 3.53 mV over five corners and both
+  non-overlaps, against 0.76 to 4.26 mV with the leaves extracted apart and no wiring
+  between them (``signoff sim signoff/eldra.toml residue --samples 0``). At tt the
+  error at zero input moves from 0.06 mV to 0.56 mV, so the stage wiring adds an
+  offset of about half a millivolt, which the correction absorbs. At ss_cold the
+  drawn stage reads 2.81 mV against 4.26 mV. The stage-level wiring is about 348 fF
+  (1,597 fF for the whole stage less the blocks' own).

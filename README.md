@@ -37,7 +37,17 @@ alone.
 The MDAC core of a stage (OTA, common-mode feedback, switches and capacitors) and the
 StrongARM comparator are drawn in KLayout with the kit's PCells, each mirrored about
 its axis, and every converter, residue and model run simulates their extracted
-netlists: four cores and eleven comparators in the whole converter.
+netlists: four cores and eleven comparators in the whole converter. The bias and the
+stage logic (the kit's standard cells placed as instances in one row) are drawn too and
+simulated extracted. One stage is assembled from the drawn core, its two comparators
+and its logic by `layout/mdac_stage.py`, with straight Metal4 columns and Metal3
+tracks placed by the script, the low comparator mirroring the high one about the
+core's axis, and every port on the bottom edge. `signoff/mdac_stage.toml` extracts it
+whole and runs the residue bench on two drawn stages.
+
+| Stage | Bias |
+|---|---|
+| ![Stage layout](doc/mdac_stage_layout.png) | ![Bias layout](doc/bias_layout.png) |
 
 | MDAC core | Comparator |
 |---|---|
@@ -213,8 +223,9 @@ sweep side by side, then print the open items and the verdicts:
     make check
 
 `.ci/run` installs what these need on a fresh machine and runs `make check`. Other
-targets: `make layout` draws the MDAC core and the comparator into `build/gds/`,
-`make extract` extracts both and merges their fingers, `make flow` takes the correction logic
+targets: `make layout` draws the MDAC core, the comparator, the bias, the stage logic
+and the stage into `build/gds/`, `make extract` extracts the core, the comparator and
+the stage and merges their fingers, `make flow` takes the correction logic
 through the OpenROAD flow into `build/flow`, `make plots` remakes the datasheet's
 plots from a model run at tt (it installs matplotlib when missing), and `make
 crossings` runs each block's shortest bench at the process and passive crossings
@@ -225,12 +236,12 @@ crossings` runs each block's shortest bench at the process and passive crossings
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a block: `ota`, `mdac_network`, `comparator`, `stage_logic`, `clockgen`, `bias`, `refladder`, and the levels above them |
-| `layout/` | the KLayout scripts of the MDAC core and the comparator on shared drawing routines, the finger merge of their extractions, and their plots |
+| `layout/` | the KLayout scripts of the MDAC core, the comparator, the bias, the stage logic and the stage on shared drawing routines, the finger merge of their extractions, and their plots |
 | `benches/` | ngspice testbenches, their post-processing scripts, the command benches of the model, noise estimate, logic and flow, and the co-simulation harness |
 | `model/` | the real-number SystemVerilog model of the stage and converter, its testbenches, the parameter extraction, the noise estimator and the FFT and code-density measures |
 | `rtl/` | the correction logic |
 | `flow/` | the OpenROAD flow script, configuration and constraints of the correction logic |
-| `signoff/` | the sign-off configurations of the converter, the drawn core and the drawn comparator, the locked limits and the open items |
+| `signoff/` | the sign-off configurations of the converter, the drawn core, comparator, bias and stage, the locked limits and the open items |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `tests/` | pytest tests of the measurement code, the finger merge and the co-simulation, and planted faults |
 | `doc/` | the datasheet and its plots (written by `doc/plots.py` and `layout/plot.py`), design notes, the design review table and the crossing runs |
