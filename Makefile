@@ -36,7 +36,7 @@ build/gds/mdac_stage.gds: layout/mdac_stage.py layout/drawing.py cells/mdac_stag
 	klayout -zz -r layout/mdac_stage.py
 
 # Magic's flat netlist, then its fingers merged into one instance a device
-extract: build/extracted/mdac_core_merged.spice build/extracted/comparator_merged.spice build/extracted/mdac_stage_merged.spice
+extract: layout build/extracted/mdac_core_merged.spice build/extracted/comparator_merged.spice build/extracted/mdac_stage_merged.spice
 
 build/extracted/mdac_core_merged.spice: build/gds/mdac_core.gds layout/merge_fingers.py model/netlist.py signoff/mdac_core.toml
 	signoff extract -D merged= signoff/mdac_core.toml mdac_core
