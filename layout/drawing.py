@@ -195,6 +195,20 @@ def reflect(item):
     return item
 
 
+def climb_terminals(canvas, items):
+    """Takes the Metal2 terminals of a row that faces down up to Metal4, whose drops
+    cross the drops of the row below."""
+    for item in items:
+        for terminal in item.terminals:
+            if terminal.layer == METAL2:
+                for layer in (METAL2, METAL3):
+                    canvas.box(layer, terminal.x - WIRE / 2, terminal.y - 0.36,
+                               terminal.x + WIRE / 2, terminal.y + 0.36)
+                canvas.via2(terminal.x, terminal.y)
+                canvas.via3(terminal.x, terminal.y)
+                terminal.layer = METAL4
+
+
 # DEVICE BUILDERS
 def build_mos(canvas, name, device, parts, swap=False):
     """A MOS PCell of one parts-th of the device, with its strips and gates read back."""
@@ -741,13 +755,7 @@ def draw_line(canvas, devices, kind, entries, x, y, gap, down=False, climb=False
         else:
             item = draw(canvas)
         if climb:
-            for terminal in [t for t in item.terminals if t.layer == METAL2]:
-                for layer in (METAL2, METAL3):
-                    canvas.box(layer, terminal.x - WIRE / 2, terminal.y - 0.36,
-                               terminal.x + WIRE / 2, terminal.y + 0.36)
-                canvas.via2(terminal.x, terminal.y)
-                canvas.via3(terminal.x, terminal.y)
-                terminal.layer = METAL4
+            climb_terminals(canvas, [item])
         placed.append(item)
         x = item.box.right + gap
 

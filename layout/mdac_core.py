@@ -5,8 +5,8 @@ import pya
 
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
 from drawing import (METAL1, METAL2, METAL3, METAL3_TEXT, METAL4, METAL5, NWELL, ROOT,  # noqa: E402
-                     VIA, VIA4, WIRE, Canvas, LayoutError, draw_capacitor, draw_inverter, draw_mos,
-                     draw_resistor, draw_tap, flatten, microns, read_subcircuits, reflect, snap)
+                     VIA, VIA4, WIRE, Canvas, LayoutError, climb_terminals, draw_capacitor, draw_inverter,
+                     draw_mos, draw_resistor, draw_tap, flatten, microns, read_subcircuits, reflect, snap)
 
 OUTPUT = os.path.join(ROOT, "build/gds/mdac_core.gds")
 
@@ -277,20 +277,6 @@ def draw_rail(canvas, items, down):
         item.terminals = [t for t in item.terminals if t is kept or t not in leaving]
 
 
-def climb(canvas, items):
-    """Takes the Metal2 terminals of a row that faces down up to Metal4, whose drops
-    cross the drops of the row below."""
-    for item in items:
-        for terminal in item.terminals:
-            if terminal.layer == METAL2:
-                for layer in (METAL2, METAL3):
-                    canvas.box(layer, terminal.x - WIRE / 2, terminal.y - 0.36,
-                               terminal.x + WIRE / 2, terminal.y + 0.36)
-                canvas.via2(terminal.x, terminal.y)
-                canvas.via3(terminal.x, terminal.y)
-                terminal.layer = METAL4
-
-
 def corridor_span(devices, kind, names):
     """How far the corridor switches of a row reach from the axis, AXIS_GAP included."""
     inner = groups(names)[0][1]
@@ -330,7 +316,7 @@ def draw_row(canvas, devices, kind, face, names, y, corridor, beside=0.0):
         draw_rail(canvas, items, down)
         placed += items
     if down:
-        climb(canvas, placed)
+        climb_terminals(canvas, placed)
 
     # The switches in the corridor have no ties of their own
     inner_items = []

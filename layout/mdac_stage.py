@@ -43,8 +43,7 @@ def stage_nets():
     nets = {}
     for instance in stage["devices"]:
         nets[instance["name"]] = dict(zip(
-            subcircuits.get(instance["model"], {}).get("ports") or PORTS[instance["model"]],
-            instance["nets"]))
+            PORTS[instance["model"]], instance["nets"]))
     return stage["ports"], nets
 
 
@@ -91,7 +90,7 @@ class Wiring:
             offset = (index - (count - 1) / 2) * 0.41
             self.canvas.square((49, 0), x + offset, y, 0.19)
 
-    def pin(self, net, x, y, width=WIRE):
+    def pin(self, net, x, y):
         self.canvas.text(METAL4_TEXT, net, x, y + 0.1)
 
 
@@ -111,15 +110,11 @@ def pack(spans):
     return levels
 
 
-def choose(candidates, taken, prefer, mirror=False):
-    """The candidate nearest prefer that keeps COLUMN_PITCH from every x taken (and whose
-    mirror image does too, for a pair)."""
-    def free(x):
-        return all(abs(x - other) >= COLUMN_PITCH for other in taken)
-
+def choose(candidates, taken, prefer):
+    """The candidate nearest prefer that keeps COLUMN_PITCH from every x taken."""
     ranked = sorted(candidates, key=lambda spot: abs(spot[0] - prefer))
     for spot in ranked:
-        if free(spot[0]) and (not mirror or (free(-spot[0]) and abs(spot[0]) >= COLUMN_PITCH / 2)):
+        if all(abs(spot[0] - other) >= COLUMN_PITCH for other in taken):
             return spot
     raise LayoutError("no free column near %g" % prefer)
 
