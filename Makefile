@@ -36,15 +36,24 @@ build/gds/mdac_stage.gds: layout/mdac_stage.py layout/drawing.py cells/mdac_stag
 	klayout -zz -r layout/mdac_stage.py
 
 # Magic's flat netlist, then its fingers merged into one instance a device
-extract: layout build/extracted/mdac_core_merged.spice build/extracted/comparator_merged.spice build/extracted/mdac_stage_merged.spice
+extract: layout build/extracted/mdac_core_merged.spice build/extracted/comparator_merged.spice build/extracted/mdac_stage_merged.spice \
+         build/extracted/stage_logic_merged.spice build/extracted/bias_merged.spice
 
 build/extracted/mdac_core_merged.spice: build/gds/mdac_core.gds layout/merge_fingers.py model/netlist.py signoff/mdac_core.toml
 	signoff extract -D merged= signoff/mdac_core.toml mdac_core
 	python3 layout/merge_fingers.py build/extracted/mdac_core.spice -o $@
 
 build/extracted/mdac_stage_merged.spice: build/gds/mdac_stage.gds layout/merge_fingers.py model/netlist.py signoff/mdac_stage.toml
-	signoff extract -D merged= signoff/mdac_stage.toml mdac_stage
+	signoff extract -D merged= -D bias= signoff/mdac_stage.toml mdac_stage
 	python3 layout/merge_fingers.py build/extracted/mdac_stage.spice -o $@
+
+build/extracted/stage_logic_merged.spice: build/gds/stage_logic.gds layout/merge_fingers.py model/netlist.py signoff/eldra.toml
+	signoff extract -D logic= -D bias= signoff/eldra.toml stage_logic
+	python3 layout/merge_fingers.py build/extracted/stage_logic.spice -o $@
+
+build/extracted/bias_merged.spice: build/gds/bias.gds layout/merge_fingers.py model/netlist.py signoff/bias.toml
+	signoff extract -D merged= signoff/bias.toml bias
+	python3 layout/merge_fingers.py build/extracted/bias.spice -o $@
 
 build/extracted/comparator_merged.spice: build/gds/comparator.gds layout/merge_fingers.py model/netlist.py signoff/comparator.toml
 	signoff extract -D merged= signoff/comparator.toml comparator

@@ -183,9 +183,21 @@ Stage residue
   non-overlap gaps, ahead of the auxiliary loop, is the next thing to try.
 - **Larger capacitors, not tried.** Capacitors of 300 fF would cut the 1/beta by only
   11% and load the previous stage half as much again.
-- **Where the row stands.** ``residue_mismatch`` holds at ss_cold with the present
-  draws (8.42 mV worst of ten, extracted core), so it is not on the pending list, but
-  its margin comes from the draws, not from a lower offset.
+- **Where the row stood.** ``residue_mismatch`` held at ss_cold with the draws before
+  the bias was drawn (8.42 mV worst of ten, extracted core), but its margin came from
+  the draws, not from a lower offset.
+- **Residue with mismatch after the bias was drawn.** The extracted bias has other
+  devices than its schematic (XMN2 as eight fingers, dummies), so every later device
+  takes other mismatch draws from the same seeds. In the clean-clone CI run of commit
+  a157b7f, with Magic's extraction of the bias and stage logic, the ten seeds at
+  ss_cold gave 4.47 to 10.45 mV at 1.5 ns, seed 4 the worst with a zero-input error
+  of -3.77 mV, against 10 mV (``signoff sim signoff/eldra.toml residue --corner
+  ss_cold`` gave the same). With their fingers merged, as every configuration now
+  simulates them, the draws change again, and the same run gives 5.19 to 8.65 mV, with
+  a zero-input sigma of 2.53 mV. Without mismatch the stage gives 4.48 mV there
+  (4.26 mV unmerged, 4.23 mV before the bias was drawn). The row holds again, but only
+  by the draws: the offset has had five recorded attempts (the four sizings and the
+  offset storage above), and the clear ahead of an auxiliary loop is the attempt left.
 
 40 MS/s mode
 ------------
@@ -1183,3 +1195,30 @@ beside the logic through which the stage ports pass the row.
   offset of about half a millivolt, which the correction absorbs. At ss_cold the
   drawn stage reads 2.81 mV against 4.26 mV. The stage-level wiring is about 348 fF
   (1,597 fF for the whole stage less the blocks' own).
+
+Drawn blocks in the converter runs
+----------------------------------
+
+- **Time step too small at ss_hot.** With the drawn bias and stage logic in every deck,
+  the clean-clone CI run of commit a157b7f lost its ``converter`` run at ss_hot: ngspice
+  stopped at 2.48028 us with "Timestep too small", and ``ramp_codes`` and
+  ``ramp_error`` had no value there. A hand run of the same deck with every node saved
+  from 2.46 us stopped at the same time. Its last accepted steps were 45 to 75 ps
+  long, and in the last one the drains of three stage comparators and the enable
+  lines of the stage logic moved by 0.44 to 0.49 V: at ``xtrtol=14`` a
+  regeneration was crossed in one step, and after it ngspice found no step it
+  would accept. The same deck at ``xtrtol=7``, the simulator's default,
+  ran to the end (26.4 minutes of wall time beside three other runs, against 21.4
+  minutes for the run at 14 with the schematic bias), and so did the deck at 14 with
+  either the bias or the stage logic as a schematic. The converter decks now run at
+  7. With the merged netlists below, ``signoff sim signoff/eldra.toml converter`` at
+  the five corners and ``converter40`` at tt all ran to the end with 64 codes and at
+  most 1 LSB of error; the power at tt is 3.271 mW (4.604 mW at 40 MS/s). Each run
+  took 29 to 33 minutes of wall time, nine runs side by side on the 8 cores.
+- **Fingers of the stage logic and the bias merged.** Magic's extraction of the stage
+  logic has 116 MOS fingers against 52 devices, and the bias 63 against 31. The first
+  1.8 us of the ss_hot converter deck took 433 s of user time with those netlists,
+  357 s with the stage logic as a schematic and 306 s with both extractions merged by
+  ``layout/merge_fingers.py`` (three runs side by side, one thread each). Every
+  configuration now simulates the merged netlists (``make extract``), as it does for
+  the core and the comparator.

@@ -78,8 +78,8 @@ bench or run that now covers it.
        wrong.
      - serious
      - RST_N, through RSTA, presets each CMFB control node and shorts the OTA
-       outputs to VCMO. The converter bench holds reset for 1 us and converts
-       after ten settling periods.
+       outputs to VCMO. The converter bench releases reset at 0.2 us and judges
+       conversions from 0.6 us, ten periods after the release (R15).
      - ``converter`` prints the stage-1 and stage-4 output common modes
        (``cm1_v``, ``cm4_v``) and its first conversions at every corner,
        ss_cold included.
@@ -194,7 +194,9 @@ and R13.
        deterministic.
      - serious
      - The deterministic errors were removed first (R12). The row now also runs
-       at ss_cold, where it holds with the present draws. Four resizings of the
+       at ss_cold, where it holds with the present draws (it missed at
+       10.45 mV with the unmerged extraction of the drawn bias, whose draws
+       differ; design notes, "Stage residue"). Four resizings of the
        pair, fold sinks and PMOS sources, each predicted 0.46 to 0.74 mV of
        input offset against 0.81 mV, cost loop gain or phase margin in the
        40 MS/s mode at ff_hot and were not kept (design notes, "Stage residue").
@@ -203,9 +205,11 @@ and R13.
      - A fault on a converter row cannot finish inside CI.
      - blocking
      - No fault aims at a converter row. The bias start-up fault stays on
-       ``startup``, the two layout faults (core and comparator) are caught by
-       LVS, the bias-mirror fault aims at ``sndr`` on the model bench, and the
-       logic fault at the logic bench.
+       ``startup``, the three layout faults (core, comparator and the assembled
+       stage) are caught by LVS, the bias-mirror fault aims at ``sndr`` on the
+       model bench, and the logic fault at the logic bench. The two bias faults
+       rebuild the drawn bias from the patched schematic, because the bias is
+       simulated extracted.
      - The faults check of every configuration and the measured CI time.
    * - R18
      - Magic extracts one device a finger, which would make the converter 1.74
@@ -213,8 +217,9 @@ and R13.
      - blocking
      - ``layout/merge_fingers.py`` merges parallel fingers of equal length
        into one instance with summed widths and junction areas, and the
-       ``extracted`` keys of the drawn core and comparator point at those
-       netlists.
+       ``extracted`` keys of the drawn core, comparator, bias and stage logic,
+       and of the whole drawn stage in ``signoff/mdac_stage.toml``, point at
+       those netlists.
      - ``tests/test_merge_fingers.py``; the timed extracted converter run.
    * - R19
      - The other benches must fit on the cores that the converter runs leave.
@@ -242,14 +247,18 @@ and R13.
      - minor
      - XP, XN and the CMFB node VC are labelled in the top cell. The planted
        layout fault draws a flip switch to the other output, which LVS
-       catches.
-     - The faults check of ``signoff/mdac_core.toml``.
+       catches. The assembled stage has its own layout fault: the low
+       comparator's threshold columns land on the other threshold tracks,
+       which LVS catches as TH1P and TH1N each lacking a gate.
+     - The faults checks of ``signoff/mdac_core.toml`` and
+       ``signoff/mdac_stage.toml``.
    * - R22
      - The co-simulated correction logic doubled the converter's CPU time.
      - serious
      - The cost was ngspice lowering ``trtol`` to 1 for the whole circuit once
-       an XSPICE device is present. ``set xtrtol`` restores it (14 in the
-       converter decks, which gives the same 128 codes as 7), the
+       an XSPICE device is present. ``set xtrtol`` restores it to 7 in the
+       converter decks (14 gave the same 128 codes with a quarter less CPU
+       time, but lost the ss_hot run once the bias and stage logic were drawn), the
        correction outputs stay event nodes read from a VCD, and the
        co-simulation delay is 4 ns. The logic now adds 1.8% to the analog run.
      - A timed pair of short converter runs at tt (296.3 s against 291.1 s of

@@ -30,11 +30,12 @@ set num_threads=1
 
 * TIME STEP
 * With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for every device.
-* That nearly doubled the CPU time, and at tt the run now stops at 63 ns with a time step
-* too small at vrefp. xtrtol sets it back, here to twice the default of 7. The steps after each
-* clock edge are set by truncation error alone, and at 14 the ramp gives the same 128 codes
-* and a power within 1 uW of that at 7, at both rates, with a quarter less CPU time.
-set xtrtol=14
+* That nearly doubled the CPU time, and at tt the run stopped at 63 ns with a time step
+* too small at vrefp. xtrtol sets it back to the default of 7. Twice that saved a quarter of
+* the CPU time with the same codes, until the run at ss_hot with the drawn stage logic and
+* bias stopped at 2.48 us with a time step too small: its last steps of 45 to 75 ps
+* crossed the comparators' regeneration in one step each.
+set xtrtol=7
 
 save vinp vinn xadc.xs1.se clkd vdd vdd#branch vrefp vrefn xadc.r1p xadc.r1n xadc.r4p xadc.r4n
 run
