@@ -1214,7 +1214,12 @@ Drawn blocks in the converter runs
   7. With the merged netlists below, ``signoff sim signoff/eldra.toml converter`` at
   the five corners and ``converter40`` at tt all ran to the end with 64 codes and at
   most 1 LSB of error; the power at tt is 3.271 mW (4.604 mW at 40 MS/s). Each run
-  took 29 to 33 minutes of wall time, nine runs side by side on the 8 cores.
+  took 29 to 33 minutes of wall time, nine runs side by side on the 8 cores. In the
+  clean-clone CI run of commit 6b459d5, with every configuration side by side, the
+  converter run at ss_hot ended after 43.9 minutes of wall time (30.4 of CPU), and the
+  other four, and the 40 MS/s ramp, reached the bench limit of 45 minutes after 31.2
+  to 31.5 minutes of CPU and were stopped. The limit of the three whole-converter
+  benches is now 75 minutes.
 - **Fingers of the stage logic and the bias merged.** Magic's extraction of the stage
   logic has 116 MOS fingers against 52 devices, and the bias 63 against 31. The first
   1.8 us of the ss_hot converter deck took 433 s of user time with those netlists,

@@ -39,7 +39,8 @@ StrongARM comparator are drawn in KLayout with the kit's PCells, each mirrored a
 its axis, and every converter, residue and model run simulates their extracted
 netlists: four cores and eleven comparators in the whole converter. The bias and the
 stage logic (the kit's standard cells placed as instances in one row) are drawn too and
-simulated extracted. One stage is assembled from the drawn core, its two comparators
+simulated extracted. Each extraction is simulated with its parallel fingers merged into
+one instance a device. One stage is assembled from the drawn core, its two comparators
 and its logic by `layout/mdac_stage.py`, with straight Metal4 columns and Metal3
 tracks placed by the script, the low comparator mirroring the high one about the
 core's axis, and every port on the bottom edge. `signoff/mdac_stage.toml` extracts it
@@ -224,8 +225,8 @@ sweep side by side, then print the open items and the verdicts:
 
 `.ci/run` installs what these need on a fresh machine and runs `make check`. Other
 targets: `make layout` draws the MDAC core, the comparator, the bias, the stage logic
-and the stage into `build/gds/`, `make extract` extracts the core, the comparator and
-the stage and merges their fingers, `make flow` takes the correction logic
+and the stage into `build/gds/`, `make extract` extracts the core, the comparator, the
+bias, the stage logic and the stage and merges their fingers, `make flow` takes the correction logic
 through the OpenROAD flow into `build/flow`, `make plots` remakes the datasheet's
 plots from a model run at tt (it installs matplotlib when missing), and `make
 crossings` runs each block's shortest bench at the process and passive crossings
