@@ -90,7 +90,7 @@ bench or run that now covers it.
        within 30 minutes. The operating point fails at ss_cold, so the bench
        powers up from zero. With the co-simulation's tolerance restored and KLU
        (R22) and the shorter reset (R15) a run takes at most 19.4 minutes
-       beside the other benches. Back at the default ``xtrtol`` of 7 (R22) a run took 30.4 minutes of CPU time at ss_hot in CI, and the others over 31.5, so the bench limit is 75 minutes. The planted faults aim at short benches.
+       beside the other benches. Back at the default ``xtrtol`` of 7 (R22) a run took 30.4 minutes of CPU time at ss_hot in CI, and the others over 31, so the bench limit is 75 minutes. The planted faults aim at short benches.
      - The bench-time table in the design notes; the clean-clone CI run of
        d50e01c took 36 minutes in all with the model bench and its fault.
    * - R9

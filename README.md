@@ -174,7 +174,19 @@ planted faults were caught: the bias start-up pull-down on the wrong node
 (`startup`), the OTA bias mirrors drawn at half width (`sndr` on the model), a C2
 flip switch drawn to the other output (LVS), a comparator latch gate drawn to its
 own drain (LVS) and the correction logic holding stage 2 one period too few
-(`logic_errors`). The switch sweep (`switch_ron`, printed by `make check`) gives at
+(`logic_errors`).
+
+The drawn bias is 6,073.7 um2 with 268.6 fF of extracted wiring, the stage logic
+418.45 um2 with 68.87 fF, and the assembled stage 217.75 by 219.24 um (47,738 um2)
+with 1,596.9 fF for the whole stage, about 348 fF of it between the blocks. All three
+pass DRC and LVS (`signoff/bias.toml`, `signoff/mdac_stage.toml`). The bias starts up
+in 0.069, 0.119, 0.123, 0.049 and 0.033 us at tt, ss_cold, ss_hot, ff_hot and ff_cold
+(`bias_startup_drawn`, extracted). The stage's own planted fault, the low comparator's
+threshold columns landed on the other threshold tracks, is caught by LVS. With two
+stages extracted whole, the residue bench gives 2.60 to 3.53 mV over the five corners
+and both non-overlaps (`residue_stage_drawn`, worst 3.53 mV at ff_hot and 1.5 ns), but
+the clock generator and ladder that feed it are schematics, so that row stays open
+until they are drawn. The switch sweep (`switch_ron`, printed by `make check`) gives at
 most 989 ohm for the input gates and 1685 ohm for the flip, zero-short and reset
 gates over 0.35 to 0.85 V at ss_cold. The crossing runs, with passives against
 transistors and the drawn core and comparator, are in `doc/crossings.rst`. At 25 MS/s
