@@ -1227,3 +1227,9 @@ Drawn blocks in the converter runs
   ``layout/merge_fingers.py`` (three runs side by side, one thread each). Every
   configuration now simulates the merged netlists (``make extract``), as it does for
   the core and the comparator.
+- **Bias faults and the merged netlist.** Once the benches simulate the merged bias,
+  a fault that only redraws ``bias.gds`` from the patched schematic would leave the
+  merged netlist of the unpatched bias in the copy. Both bias faults now build
+  ``build/extracted/bias_merged.spice``, which redraws and extracts the bias first; in a
+  hand copy with the half-width mirror patch applied, that target rewrote the merged
+  netlist.

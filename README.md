@@ -179,7 +179,8 @@ own drain (LVS) and the correction logic holding stage 2 one period too few
 The drawn bias is 6,073.7 um2 with 268.6 fF of extracted wiring, the stage logic
 418.45 um2 with 68.87 fF, and the assembled stage 217.75 by 219.24 um (47,738 um2)
 with 1,596.9 fF for the whole stage, about 348 fF of it between the blocks. All three
-pass DRC and LVS (`signoff/bias.toml`, `signoff/mdac_stage.toml`). The bias starts up
+pass DRC and LVS (`signoff/bias.toml`, `signoff/mdac_stage.toml`, in the clean-clone CI
+run of commit 6b459d5, from which the figures of this paragraph come). The bias starts up
 in 0.069, 0.119, 0.123, 0.049 and 0.033 us at tt, ss_cold, ss_hot, ff_hot and ff_cold
 (`bias_startup_drawn`, extracted). The stage's own planted fault, the low comparator's
 threshold columns landed on the other threshold tracks, is caught by LVS. With two
