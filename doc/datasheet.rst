@@ -174,7 +174,7 @@ from an estimate.
      - 0.93
      - 0.95
      - 0.73
-     - extracted core and comparators
+     - extracted core and comparators, stage wiring not extracted
    * - OTA loop gain at DC (dB)
      - at least 50
      - 59.0
@@ -247,6 +247,11 @@ from an estimate.
      - 455
      - 430
      - estimate from .noise
+
+With the stage extracted whole, as eldra_adc places it, the stage-1 residue error is
+2.60 to 3.53 mV at the five corners (``residue_stage_drawn``, CI run of commit
+6b459d5), because the SP and SN drive lines couple to the opposite top plate and add
+an error proportional to K.
 
 A 6-bit quantiser alone gives 37.4 dB at -0.5 dBFS by the textbook formula and
 37.18 dB on this 4096-point coherent record, which the model with ideal stages
@@ -355,7 +360,7 @@ project's own rows.
      - 7.02
      - 2.28
      - 2.51
-     - extracted core and comparators
+     - extracted core and comparators, stage wiring not extracted
    * - Stage-1 residue error at 40 MS/s, 1.5 ns non-overlap (mV)
      - at most 10 (stretch)
      - 2.90
@@ -363,7 +368,7 @@ project's own rows.
      - 9.67
      - 3.59
      - 3.31
-     - extracted core and comparators
+     - extracted core and comparators, stage wiring not extracted
    * - OTA loop gain at DC (dB)
      - at least 50
      - 59.0
@@ -513,5 +518,6 @@ Known limits
   are drawn and simulated extracted, and one stage is assembled from them. The drawn
   stage's own row (``residue_stage_drawn`` of ``signoff/mdac_stage.toml``) stays open
   until the clock generator and the ladder that drive its bench are drawn; with those
-  two as schematics it gives 3.53 mV at worst (ff_hot, 1.5 ns, extracted stage)
-  against 10 mV.
+  two as schematics it gives 2.60 to 3.53 mV (worst at ff_hot, 1.5 ns), mostly an
+  error proportional to K from the SP and SN lines' coupling to the opposite top
+  plates, against 10 mV.

@@ -1190,10 +1190,13 @@ beside the logic through which the stage ports pass the row.
   extracted whole (``signoff run signoff/mdac_stage.toml``, nominal, clock generator
   and ladder as schematics) gives 2.60 to 3.53 mV over five corners and both
   non-overlaps, against 0.76 to 4.26 mV with the leaves extracted apart and no wiring
-  between them (``signoff sim signoff/eldra.toml residue --samples 0``). At tt the
-  error at zero input moves from 0.06 mV to 0.56 mV, so the stage wiring adds an
-  offset of about half a millivolt, which the correction absorbs. At ss_cold the
-  drawn stage reads 2.81 mV against 4.26 mV. The stage-level wiring is about 348 fF
+  between them (``signoff sim signoff/eldra.toml residue --samples 0``). Most of the
+  difference is an error proportional to K, which the correction does not absorb: in
+  the stage's extraction (``make extract``) the SP drive line couples 0.378 fF to the
+  N top plate and 0.055 fF to the P plate, and SN the mirror image, so the 1.2 V edge
+  of the reference switch that closes puts about 0.45 fC on the opposite plate, about
+  2.3 mV at the output over the 200 fF feedback capacitor. At ss_cold the drawn stage
+  reads 2.81 mV against 4.26 mV. The stage-level wiring is about 348 fF
   (1,597 fF for the whole stage less the blocks' own).
 
 Drawn blocks in the converter runs

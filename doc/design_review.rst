@@ -263,6 +263,13 @@ and R13.
        co-simulation delay is 4 ns. The logic now adds 1.8% to the analog run.
      - A timed pair of short converter runs at tt (296.3 s against 291.1 s of
        CPU), in the design notes.
+   * - R23
+     - Result tables gave the residue of blocks extracted apart; the drawn
+       stage's SP and SN lines couple to the opposite top plates, an error
+       proportional to K.
+     - minor
+     - Tables name their netlist; the drawn stage's figure follows.
+     - ``residue_stage_drawn``.
    * - S1
      - No bench made the amplifier swing from one full-scale residue to the
        opposite one, so slow slewing passed every row (R12 from the plan).

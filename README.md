@@ -91,11 +91,11 @@ they are the project's own, in `signoff/eldra.toml`.
 | Whole converter, distinct codes on the ramp | at least 64 | 64 | 64 | 64 | 64 | 64 | met |
 | Whole converter, worst error on the ramp (LSB) | at most 1 | 1 | 1 | 1 | 1 | 1 | met |
 | Power at tt, VDD only (mW) | at most 3.6 | 3.29 | | | | | met |
-| Stage-1 residue error at 1.0 ns non-overlap (mV) | at most 10 | 0.66 | 3.18 | 0.69 | 0.94 | 0.67 | met |
-| Stage-1 residue error at 1.5 ns non-overlap (mV) | at most 10 | 0.86 | 4.27 | 0.93 | 0.95 | 0.73 | met |
+| Stage-1 residue error at 1.0 ns non-overlap, blocks extracted apart (mV) | at most 10 | 0.66 | 3.18 | 0.69 | 0.94 | 0.67 | met |
+| Stage-1 residue error at 1.5 ns non-overlap, blocks extracted apart (mV) | at most 10 | 0.86 | 4.27 | 0.93 | 0.95 | 0.73 | met |
 | Stage-1 residue error, worst of ten mismatch samples at 1.5 ns (mV) | at most 10 | 4.08 | 6.96 | | | | met |
-| Stage-1 residue error at 40 MS/s with FAST high, 1.0 ns non-overlap, stretch (mV) | at most 10 | 2.67 | 5.97 | 7.02 | 2.28 | 2.51 | met |
-| Stage-1 residue error at 40 MS/s with FAST high, 1.5 ns non-overlap, stretch (mV) | at most 10 | 2.90 | 8.01 | 9.67 | 3.59 | 3.31 | met |
+| Stage-1 residue error at 40 MS/s with FAST high, 1.0 ns non-overlap, blocks extracted apart, stretch (mV) | at most 10 | 2.67 | 5.97 | 7.02 | 2.28 | 2.51 | met |
+| Stage-1 residue error at 40 MS/s with FAST high, 1.5 ns non-overlap, blocks extracted apart, stretch (mV) | at most 10 | 2.90 | 8.01 | 9.67 | 3.59 | 3.31 | met |
 | OTA loop gain at DC (dB) | at least 50 | 59.0 | 60.6 | 57.4 | 54.7 | 59.4 | met |
 | OTA loop phase margin (deg) | at least 60 | 77.6 | 81.0 | 74.0 | 67.3 | 78.8 | met |
 | CMFB loop phase margin (deg) | at least 45 | 90.5 | 80.8 | 87.7 | 86.1 | 88.2 | met |
@@ -115,6 +115,11 @@ they are the project's own, in `signoff/eldra.toml`.
 | Correction logic bench, codes in error / codes checked | 0 / at least 1000 | 0 / 1487 | | | | | met |
 | Correction logic reset test, unknown output bits | 0 | 0 | | | | | met |
 | Correction logic flow: route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 13.83, 0.12 | | | | | met |
+
+With the stage extracted whole, as eldra_adc places it, the stage-1 residue error is
+2.60 to 3.53 mV at the five corners (`residue_stage_drawn`, CI run of commit 6b459d5),
+because the SP and SN drive lines couple to the opposite top plate and add an error
+proportional to K.
 
 The drawn comparator's own row is judged at tt alone, as its locked limits give it.
 The two comparator offset rows draw their samples with different seeds.
@@ -183,12 +188,10 @@ pass DRC and LVS (`signoff/bias.toml`, `signoff/mdac_stage.toml`, in the clean-c
 run of commit 6b459d5, from which the figures of this paragraph come). The bias starts up
 in 0.069, 0.119, 0.123, 0.049 and 0.033 us at tt, ss_cold, ss_hot, ff_hot and ff_cold
 (`bias_startup_drawn`, extracted). The stage's own planted fault, the low comparator's
-threshold columns landed on the other threshold tracks, is caught by LVS. With two
-stages extracted whole, the residue bench gives 2.60 to 3.53 mV over the five corners
-and both non-overlaps (`residue_stage_drawn`, worst 3.53 mV at ff_hot and 1.5 ns), but
-the clock generator and ladder that feed it are schematics, so that row stays open
-until they are drawn. The switch sweep (`switch_ron`, printed by `make check`) gives at
-most 989 ohm for the input gates and 1685 ohm for the flip, zero-short and reset
+threshold columns landed on the other threshold tracks, is caught by LVS. The stage's
+residue row with two stages extracted whole (`residue_stage_drawn`, after the first
+table) stays open until the clock generator and ladder that feed it are drawn. The
+switch sweep (`switch_ron`, printed by `make check`) gives at most 989 ohm for the input gates and 1685 ohm for the flip, zero-short and reset
 gates over 0.35 to 0.85 V at ss_cold. The crossing runs, with passives against
 transistors and the drawn core and comparator, are in `doc/crossings.rst`. At 25 MS/s
 every figure there is within its limit; the 40 MS/s residue reaches 13.6 mV at
