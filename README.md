@@ -191,7 +191,8 @@ in 0.069, 0.119, 0.123, 0.049 and 0.033 us at tt, ss_cold, ss_hot, ff_hot and ff
 threshold columns landed on the other threshold tracks, is caught by LVS. The stage's
 residue row with two stages extracted whole (`residue_stage_drawn`, after the first
 table) stays open until the clock generator and ladder that feed it are drawn. The
-switch sweep (`switch_ron`, printed by `make check`) gives at most 989 ohm for the input gates and 1685 ohm for the flip, zero-short and reset
+switch sweep (`switch_ron`, printed by `make check`) gives at most 989 ohm for the
+input gates and 1685 ohm for the flip, zero-short and reset
 gates over 0.35 to 0.85 V at ss_cold. The crossing runs, with passives against
 transistors and the drawn core and comparator, are in `doc/crossings.rst`. At 25 MS/s
 every figure there is within its limit; the 40 MS/s residue reaches 13.6 mV at
